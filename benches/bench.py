@@ -1,0 +1,259 @@
+#!/usr/bin/env python3
+"""Badstep command benches: one deck of the whole circuit, the trim search and the main transient in one ngspice."""
+
+import argparse
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import kit  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+import trim  # noqa: E402
+
+TARGET_HZ = 5e3
+LOAD_F = 470e-12
+LOAD_A = 10e-9
+SOURCE_OHM = 10
+TRIM_OHM = 10e3
+PROBE_S = 1.5e-3
+# a window that holds PROBE_PERIODS whole periods after the first one settles its code
+PROBE_WINDOWS_S = (0.25e-3, PROBE_S)
+PROBE_PERIODS = 5
+STEADY_S = 8e-3
+STARTUP_S = 22e-3
+DRIFT_S = 2e-3
+
+# TRIM WORD
+# coarse field first; in every field a set bit slows the ring
+FIELDS = (
+    trim.Field("load", (9, 8, 7, 6, 5, 4)),
+    trim.Field("drive", (3, 2, 1, 0), speeds=True),
+)
+
+# one mismatch-carrying device, read before the search and after the main run
+WITNESS = "@m.xdut.xcore.xdoubler.xmna.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+
+
+@dataclass
+class Context:
+    corner: str
+    vdd: float
+    folder: Path
+    header: Path
+    netlist: list
+    seed: str
+
+
+def context_from_signoff():
+    env = os.environ
+    folder = Path(env["SIGNOFF_DIR"])
+    return Context(corner=env["SIGNOFF_CORNER"], vdd=float(env["SIGNOFF_VDD"]), folder=folder,
+                   header=Path(env["SIGNOFF_HEADER"]), netlist=[Path(env["SIGNOFF_NETLIST"])],
+                   seed=env.get("SIGNOFF_SEED", ""))
+
+
+def context_standalone(corner, vdd, folder, seed=None):
+    folder = kit.prepare(folder)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner, vdd, mismatch=seed is not None, seed=seed or 1))
+    netlist = [ROOT / "circuits" / "ring.spice", ROOT / "circuits" / "core.spice"]
+    return Context(corner, vdd, folder, header, netlist, "" if seed is None else str(seed))
+
+
+def trim_width(netlist_files):
+    """Number of trim pins on badstep_ring, read from the netlist that is simulated."""
+    for path in netlist_files:
+        text = Path(path).read_text()
+        match = re.search(r"^\.subckt\s+badstep_ring\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.MULTILINE | re.IGNORECASE)
+        if match:
+            ports = match.group(1).replace("\n+", " ").split()
+            return sum(1 for port in ports if re.fullmatch(r"TRIM\d+", port, re.IGNORECASE))
+    raise RuntimeError("badstep_ring not found in the netlist")
+
+
+def write_deck(context, bench):
+    width = trim_width(context.netlist)
+    pins = sorted(pin for field in FIELDS for pin in field.pins)
+    if pins != list(range(width)):
+        raise RuntimeError(f"trim fields name pins {pins}, badstep_ring has {width}")
+    vdd = context.vdd
+    trims = " ".join(f"trim{i}" for i in range(width))
+    lines = [
+        f"* Badstep {bench} bench, {context.corner}, VIN {vdd} V",
+        f".include {context.header}",
+        *(f".include {path}" for path in context.netlist),
+        f".include {ROOT / 'circuits' / 'badstep.spice'}",
+        "",
+        "* TEG behind its source resistance",
+    ]
+    if bench == "startup":
+        lines.append(f"Vteg teg 0 pwl(0 0 10u {vdd})")
+    else:
+        lines.append(f"Vteg teg 0 {vdd}")
+    lines += [f"Rteg teg vin {SOURCE_OHM}", "", "* trim store"]
+    for i in range(width):
+        lines += [f"Vtrim{i} store{i} 0 0", f"Rtrim{i} store{i} trim{i} {TRIM_OHM:g}"]
+    lines += ["", "* load", f"Cload vout 0 {LOAD_F:g}"]
+    if bench == "loaded":
+        lines.append(f"Iload vout 0 {LOAD_A:g}")
+    lines += ["", f"Xdut vin vout 0 {trims} badstep", ""]
+    if bench != "startup":
+        # flying caps charged to VIN with both plates low, output near where it settles
+        start = 2 * vdd - (0.06 if bench == "loaded" else 0.01)
+        lines.append(f".ic v(vin)={vdd} v(vout)={start:.4f} v(xdut.xcore.flya)={vdd} v(xdut.xcore.flyb)={vdd}")
+    lines += [".end", ""]
+    deck = context.folder / f"{bench}.sp"
+    deck.write_text("\n".join(lines))
+    return deck, width
+
+
+class Bench:
+    def __init__(self, context, bench):
+        self.context = context
+        self.bench = bench
+        self.deck, self.width = write_deck(context, bench)
+        init = [line for line in kit.SPICEINIT.splitlines() if line.strip()]
+        self.session = ngspice.Session(context.folder / f"{bench}.ngspice.log", init)
+        self.session.load(self.deck)
+        self.cpu = []
+        self.code = None
+
+    def set_code(self, code):
+        for i in range(self.width):
+            level = self.context.vdd if code >> i & 1 else 0.0
+            self.session.command(f"alter vtrim{i} dc={level}")
+        self.code = code
+
+    def tran(self, stop, step):
+        start = time.process_time()
+        self.session.tran(step, stop)
+        self.cpu.append(time.process_time() - start)
+
+    def clock(self, skip=1):
+        t = self.session.vector("time")
+        return measure.clock(t, self.session.vector("xdut.clk"), self.context.vdd / 2, skip=skip)
+
+    def probe(self, code):
+        """Short run at one code: a brief window first, which settles a fast code by itself."""
+        self.set_code(code)
+        for length in PROBE_WINDOWS_S:
+            self.tran(length, 2e-6)
+            result = self.clock()
+            if result.periods >= PROBE_PERIODS:
+                break
+        print(f"probe code {code}: {result.f_hz / 1e3:.4g} kHz{' (bound)' if result.bounded else ''}, "
+              f"{result.periods} periods, {self.cpu[-1]:.1f} s", file=sys.stderr)
+        return trim.Probe(result.f_hz, result.bounded)
+
+    def witness(self):
+        lines = self.session.command(f"print {WITNESS}")
+        for line in lines:
+            match = re.search(r"=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                return float(match.group(1))
+        raise RuntimeError(f"no value for {WITNESS}")
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run(context, bench):
+    b = Bench(context, bench)
+    held = b.witness()
+    result = trim.search(FIELDS, b.probe, TARGET_HZ)
+    emit("code", result.code)
+    emit("trim_above_range", int(result.flag == "above_range"))
+    emit("trim_below_range", int(result.flag == "below_range"))
+
+    if bench == "clock":
+        b.set_code(result.code)
+        b.tran(PROBE_S, 1e-6)
+        t = b.session.vector("time")
+        clk = b.session.vector("xdut.clk")
+        final = measure.clock(t, clk, context.vdd / 2)
+        ph1 = b.session.vector("xdut.xcore.ph1")
+        ph2 = b.session.vector("xdut.xcore.ph2")
+        settled = t > t[-1] / 3
+        plates = measure.phases(t[settled], ph1[settled], ph2[settled], context.vdd / 2)
+        # ring edge, either way, to the next plate that rises
+        half = context.vdd / 2
+        clk_edges = [measure.crossings(t[settled], clk[settled], half, rising) for rising in (True, False)]
+        plate_rises = [measure.crossings(t, plate, half, True) for plate in (ph1, ph2)]
+        lag = measure.lag(np.concatenate(clk_edges), np.concatenate(plate_rises))
+        emit("f_khz", final.f_hz / 1e3)
+        emit("duty", final.duty)
+        emit("overlap_us", plates.overlap_s * 1e6)
+        emit("dead_us", plates.dead_min_s * 1e6)
+        emit("dead_pct", 100 * plates.dead_s * final.f_hz)
+        emit("delay_pct", 100 * lag * 2 * final.f_hz)
+        fastest = b.probe(trim.fastest_code(FIELDS))
+        slowest = b.probe(trim.slowest_code(FIELDS))
+        emit("f_fastest_khz", fastest.f_hz / 1e3)
+        emit("f_slowest_khz", slowest.f_hz / 1e3)
+        emit("f_slowest_bounded", int(slowest.bounded))
+    else:
+        b.set_code(result.code)
+        stop = STARTUP_S if bench == "startup" else STEADY_S
+        b.tran(stop, 2e-6)
+        t = b.session.vector("time")
+        vout = b.session.vector("vout")
+        if bench == "startup":
+            cross = measure.first_crossing(t, vout, 0.60)
+            start = measure.first_crossing(t, vout, 1.5 * context.vdd)
+            # a crossing that never happens is reported as the run length, which fails its row
+            emit("t_cross_ms", (cross if cross is not None else stop) * 1e3)
+            emit("t_start_ms", (start if start is not None else stop) * 1e3)
+        else:
+            clk = b.session.vector("xdut.clk")
+            final = measure.clock(t, clk, context.vdd / 2)
+            period = 1 / final.f_hz
+            settled = measure.output(t, vout, period, DRIFT_S)
+            emit("f_khz", final.f_hz / 1e3)
+            if bench == "loaded":
+                emit("vout", settled.least)
+                emit("ripple_mv", settled.ripple * 1e3)
+            if bench == "unloaded":
+                emit("ratio", settled.least / context.vdd)
+            emit("drift_mv", settled.drift * 1e3)
+            if bench == "noload":
+                edges = measure.crossings(t, clk, context.vdd / 2, True)
+                first, last = measure.whole_periods(edges, t[-1] - DRIFT_S)
+                current = -b.session.vector("vteg#branch")
+                emit("iin_na", measure.window_mean(t, current, first, last) * 1e9)
+
+    if b.witness() != held:
+        raise RuntimeError("mismatch draw changed between the search and the main run")
+    emit("cpu_s", max(b.cpu))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=("clock", "loaded", "unloaded", "startup", "noload"))
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--vdd", type=float, default=0.40)
+    parser.add_argument("--seed", type=int, default=None, help="mismatch sample (outside signoff)")
+    parser.add_argument("--work", default="build/sim")
+    args = parser.parse_args()
+    if args.corner:
+        context = context_standalone(args.corner, args.vdd, Path(args.work) / f"{args.bench}_{args.corner}", args.seed)
+    else:
+        context = context_from_signoff()
+    try:
+        run(context, args.bench)
+    except (ngspice.SimulationError, measure.MeasureError, RuntimeError, ValueError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Ring frequency at its end codes over corners and supplies, and the trimmed clock."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import kit  # noqa: E402
+
+RING = ROOT / "circuits" / "ring.spice"
+DOC = ROOT / "doc" / "ring.md"
+
+DRIVE_BITS = 4  # TRIM0..TRIM3, set = more footer drive (faster)
+LOAD_BITS = 6  # TRIM4..TRIM9, set = more load (slower)
+WIDTH = DRIVE_BITS + LOAD_BITS
+FASTEST = (2**DRIVE_BITS - 1, 0)
+SLOWEST = (0, 2**LOAD_BITS - 1)
+CORNERS = ("ss_0", "tt_27", "ff_70")
+SUPPLIES = (0.40, 0.60)
+CLK_LOAD = 5e-15  # first static gate of the clock generator
+CLK_WIRE = 2e-15  # wire estimate
+TARGET = 5.0e3
+# supply current of the output interface, taken at its two PMOS devices
+INTERFACE = " ".join(f"@m.x1.{name}.msky130_fd_pr__pfet_01v8_lvt[id]" for name in ("xi1p", "xi2p"))
+
+
+def word(drive, load):
+    return drive | (load << DRIVE_BITS)
+
+
+def deck(corner, vdd, drive, load, tstop, name, seed=1, mismatch=False, floors=None):
+    code = word(drive, load)
+    lines = [f"* ring {corner} {vdd:.2f} V code {code:#05x}", f".include {name}.header.spice",
+             f".include {RING}", "", "* SUPPLY", f"Vsrc src 0 {vdd}", "Rsrc src vin 10", "", "* TRIM"]
+    for bit in range(WIDTH):
+        level = vdd if (code >> bit) & 1 else 0
+        lines += [f"Vt{bit} t{bit}s 0 {level}", f"Rt{bit} t{bit}s t{bit} 10k"]
+    pins = " ".join(f"t{bit}" for bit in range(WIDTH))
+    lines += ["", "* RING AND LOAD", f"X1 vin 0 {pins} clk badstep_ring",
+              f"Cclk clk 0 {CLK_LOAD}", f"Cwire clk 0 {CLK_WIRE}", ""]
+    # alternate start so the ring needs no noise to begin
+    start = " ".join(f"v(x1.n{k})={vdd if k % 2 else 0}" for k in range(5))
+    lines += [f".ic {start} v(vin)={vdd} v(clk)=0 v(x1.s1)={vdd}",
+              f".save v(clk) v(x1.n0) i(Vsrc) {INTERFACE}",
+              f".tran {tstop / 4000:.4g} {tstop:.4g} uic",
+              ".control", "run", f"wrdata {name}.txt v(clk) v(x1.n0) i(Vsrc) {INTERFACE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def crossings(t, v, level, rising):
+    if rising:
+        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        idx = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def measure(path, vdd):
+    """Frequency, duty and input current over the last whole period of CLK."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < 10:
+        raise ValueError(f"{path}: bad waveform file")
+    t, clk, current = data[:, 0], data[:, 1], data[:, 5]
+    interface = data[:, 7] + data[:, 9]
+    up = crossings(t, clk, vdd / 2, True)
+    down = crossings(t, clk, vdd / 2, False)
+    if len(up) < 3:
+        return {"periods": max(len(up) - 1, 0)}
+    start, stop = up[-2], up[-1]
+    period = stop - start
+    high = [x for x in down if start < x < stop]
+    window = (t >= start) & (t <= stop)
+    iavg = -np.trapezoid(current[window], t[window]) / period
+    icross = np.trapezoid(interface[window], t[window]) / period
+    return {"periods": len(up) - 1, "f": 1 / period, "duty": (high[0] - start) / period if high else None,
+            "iin": iavg, "iinterface": icross}
+
+
+def simulate(folder, corner, vdd, drive, load, seed=1, mismatch=False, floors=None, guess=None):
+    """One transient, lengthened up to twice when it holds fewer than two periods."""
+    folder = Path(folder)
+    kit.prepare(folder)
+    tag = f"{corner}_{int(round(vdd * 100))}_{word(drive, load):03x}"
+    if mismatch:
+        tag += f"_mc{seed}"
+    if floors:
+        tag += "_floors"
+    (folder / f"{tag}.header.spice").write_text(kit.header(corner, vdd, mismatch=mismatch, seed=seed, floors=floors))
+    tstop = 10.0 / guess if guess else 1e-3
+    result = {"periods": 0}
+    cpu = 0.0
+    for _ in range(5):
+        (folder / f"{tag}.cir").write_text(deck(corner, vdd, drive, load, tstop, tag, seed, mismatch, floors))
+        wave = folder / f"{tag}.txt"
+        wave.unlink(missing_ok=True)
+        with open(folder / f"{tag}.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", f"{tag}.cir"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        cpu += usage.ru_utime + usage.ru_stime
+        if process.returncode != 0 or not wave.exists():
+            raise RuntimeError(f"ngspice failed on {folder / tag}.cir")
+        result = measure(wave, vdd)
+        if result["periods"] >= 6:
+            break
+        tstop *= 5
+    result["deck"] = str(folder / f"{tag}.cir")
+    result["cpu"] = cpu
+    return result
+
+
+def trim(folder, corner, vdd=0.40, seed=1, mismatch=False, floors=None):
+    """Least drive that reaches the target, then most load, then drive again one load step up."""
+    probes = {}
+
+    def probe(drive, load):
+        if (drive, load) not in probes:
+            result = simulate(folder, corner, vdd, drive, load, seed, mismatch, floors, guess=TARGET)
+            probes[(drive, load)] = result.get("f", 0.0)
+        return probes[(drive, load)]
+
+    def least_drive(load):
+        """Smallest drive code with f >= TARGET at this load, or the top code."""
+        drive = 0
+        for bit in reversed(range(DRIVE_BITS)):
+            if probe(drive | ((1 << bit) - 1), load) < TARGET:
+                drive |= 1 << bit
+        return drive
+
+    load = 0
+    if probe(0, 0) >= TARGET:
+        for bit in reversed(range(LOAD_BITS)):
+            if probe(0, load | (1 << bit)) >= TARGET:
+                load |= 1 << bit
+        if load < 2**LOAD_BITS - 1:
+            load += 1
+    drive = least_drive(load)
+    candidates = [(drive, load)]
+    if drive > 0:
+        candidates.append((drive - 1, load))
+    if load > 0:
+        candidates.append((0, load - 1))
+    code = min(candidates, key=lambda item: abs(probe(*item) - TARGET))
+    in_range = any(f >= TARGET for f in probes.values()) and any(0 < f < TARGET for f in probes.values())
+    return {"drive": code[0], "load": code[1], "f": probe(*code), "probes": probes, "in_range": in_range}
+
+
+def spread_table(folder, jobs=2):
+    cases = [(c, v, code) for v in SUPPLIES for c in CORNERS for code in (FASTEST, SLOWEST)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(lambda case: simulate(folder, case[0], case[1], *case[2]), cases))
+    return dict(zip(cases, runs))
+
+
+def khz(result):
+    return f"{result['f'] / 1e3:.2f}" if "f" in result else "no oscillation"
+
+
+def format_spread(table):
+    rows = ["| Supply | Corner | Fastest code (kHz) | Slowest code (kHz) | Range |", "|---|---|---|---|---|"]
+    for vdd in SUPPLIES:
+        for corner in CORNERS:
+            fast, slow = table[(corner, vdd, FASTEST)], table[(corner, vdd, SLOWEST)]
+            ratio = f"{fast['f'] / slow['f']:.0f}x" if "f" in fast and "f" in slow else "n/a"
+            rows.append(f"| {vdd:.2f} V | {corner} | {khz(fast)} | {khz(slow)} | {ratio} |")
+    checks = []
+    for vdd in SUPPLIES:
+        fast_ss = table[("ss_0", vdd, FASTEST)].get("f", 0)
+        slow_ff = table[("ff_70", vdd, SLOWEST)].get("f", float("inf"))
+        checks.append(f"At {vdd:.2f} V the fastest code at ss_0 runs at {fast_ss / 1e3:.2f} kHz (at least 4.5 needed) "
+                      f"and the slowest code at ff_70 at {slow_ff / 1e3:.2f} kHz (at most 5.5 allowed).")
+    return "\n".join(rows) + "\n\n" + "\n".join(checks) + "\n"
+
+
+def write_doc(text, marker):
+    doc = DOC.read_text()
+    begin, end = f"<!-- {marker} begin -->", f"<!-- {marker} end -->"
+    pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+    if not pattern.search(doc):
+        raise SystemExit(f"{DOC}: markers for {marker} missing")
+    DOC.write_text(pattern.sub(lambda _: f"{begin}\n{text}{end}", doc))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", help="run folder (default: a new folder under /tmp)")
+    parser.add_argument("--write", action="store_true", help="write the table into doc/ring.md")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+    folder = Path(args.folder) if args.folder else Path(tempfile.mkdtemp(prefix="ring_spread_"))
+    text = format_spread(spread_table(folder, args.jobs))
+    print(f"run folder {folder}\n")
+    print(text)
+    if args.write:
+        write_doc(text, "spread")
+
+
+if __name__ == "__main__":
+    main()

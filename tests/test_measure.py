@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+import measure
+
+
+def square(frequency, duty, periods, delay=0.0, edge=1e-6, points=40):
+    """Trapezoidal clock with known frequency and duty, rising edges at delay + k/frequency."""
+    period = 1.0 / frequency
+    t = np.linspace(0, periods * period, int(periods * points) + 1)
+    phase = ((t - delay) % period) / period
+    high = duty
+    v = np.clip(np.minimum(phase * period / edge, (high - phase) * period / edge + 1), 0, 1)
+    return t, 0.4 * v
+
+
+def test_clock_frequency_and_duty():
+    t, v = square(5e3, 0.3, 12, points=2000)
+    result = measure.clock(t, v, 0.2)
+    assert result.f_hz == pytest.approx(5e3, rel=0.01)
+    assert result.duty == pytest.approx(0.3, abs=0.01)
+    assert not result.bounded
+
+
+def test_clock_catches_factor_two_and_swapped_edge():
+    t, v = square(2.5e3, 0.7, 12, points=2000)
+    result = measure.clock(t, v, 0.2)
+    assert abs(result.f_hz / 5e3 - 1) > 0.4
+    assert result.duty == pytest.approx(0.7, abs=0.01)
+
+
+def test_clock_with_too_few_periods_is_bounded():
+    t, v = square(5e3, 0.5, 1.5, points=2000)
+    result = measure.clock(t, v, 0.2)
+    assert result.bounded
+    assert result.f_hz <= 2.0 / (t[-1] - t[0]) + 1e-9
+
+
+def test_clock_rejects_garbled_input():
+    t, v = square(5e3, 0.5, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.clock(t, v[:-1], 0.2)
+    bad = v.copy()
+    bad[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.clock(t, bad, 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.clock(t[::-1], v, 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.clock([], [], 0.2)
+
+
+def plates(dead, frequency=5e3, periods=4):
+    """Two plates, each high for half a period less the dead time, so both are low for `dead` twice a period."""
+    period = 1 / frequency
+    t = np.linspace(0, periods * period, 200001)
+    phase = t % period
+    first = np.where((phase > dead) & (phase < period / 2), 0.4, 0.0)
+    second = np.where(phase > period / 2 + dead, 0.4, 0.0)
+    return t, first, second
+
+
+def test_phases_dead_time_both_orders():
+    t, a, b = plates(dead=1e-6)
+    one = measure.phases(t, a, b, 0.2)
+    two = measure.phases(t, b, a, 0.2)
+    assert one.overlap_s == 0
+    assert one.dead_s == pytest.approx(1e-6, rel=0.02)
+    assert two.dead_s == pytest.approx(one.dead_s)
+
+
+def test_phases_sees_overlap():
+    period = 200e-6
+    t = np.linspace(0, 4 * period, 200001)
+    phase = t % period
+    first = np.where(phase < 103e-6, 0.4, 0.0)            # high 0 to 103 us
+    second = np.where((phase >= 100e-6) & (phase < 198e-6), 0.4, 0.0)   # high 100 to 198 us
+    result = measure.phases(t, first, second, 0.2)
+    assert result.overlap_s == pytest.approx(3e-6, rel=0.02)
+    assert result.dead_s == pytest.approx(2e-6, rel=0.02)
+    swapped = measure.phases(t, second, first, 0.2)
+    assert swapped.overlap_s == pytest.approx(result.overlap_s)
+
+
+def test_delay_is_the_longest_and_has_its_sign():
+    t = np.linspace(0, 1e-3, 100001)
+    cause = np.where((t % 2e-4) < 1e-4, 0.4, 0.0)
+    effect = np.where(((t - 3e-6) % 2e-4) < 1e-4, 0.4, 0.0)
+    assert measure.delay(t, cause, effect, 0.2, 0.2) == pytest.approx(3e-6, abs=2e-8)
+    # backwards the next effect edge comes almost a whole period later
+    assert measure.delay(t, effect, cause, 0.2, 0.2) == pytest.approx(197e-6, abs=2e-8)
+
+
+def test_output_least_ripple_drift():
+    t = np.linspace(0, 8e-3, 80001)
+    period = 200e-6
+    v = 0.7 + 1e-3 * t / 1e-3 + 2e-3 * np.sin(2 * np.pi * t / period)
+    result = measure.output(t, v, period, 2e-3)
+    # a sine of 2 mV amplitude on a 1 mV/ms ramp: 4 mV less half a period of ramp
+    assert result.ripple == pytest.approx(3.9e-3, rel=0.02)
+    assert result.least == pytest.approx(0.7 + 8e-3 - 2e-3 - 0.2e-3, abs=3e-4)
+    assert result.drift == pytest.approx(2e-3, rel=0.02)
+    falling = measure.output(t, 0.7 - 1e-3 * t / 1e-3, period, 2e-3)
+    assert falling.drift == pytest.approx(-2e-3, rel=0.02)
+
+
+def test_output_rejects_short_run():
+    t = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.output(t, np.ones_like(t), 200e-6, 2e-3)
+
+
+def test_window_mean_of_known_current():
+    t = np.linspace(0, 1e-3, 1001)
+    i = 20e-9 + 10e-9 * np.sign(np.sin(2 * np.pi * t / 1e-4))
+    assert measure.window_mean(t, i, 1e-4, 9e-4) == pytest.approx(20e-9, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(t, i, 0.5e-3, 2e-3)
+
+
+def test_first_crossing():
+    t = np.linspace(0, 1, 1001)
+    assert measure.first_crossing(t, t, 0.6) == pytest.approx(0.6, abs=1e-6)
+    assert measure.first_crossing(t, 0.5 * t, 0.6) is None

@@ -1,0 +1,55 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# ngspice keeps global state, so each case gets a process of its own
+SCRIPT = """
+import sys
+sys.path.insert(0, {benches!r})
+import ngspice
+session = ngspice.Session()
+try:
+    {body}
+except ngspice.SimulationError as error:
+    print("SimulationError:", error)
+    sys.exit(3)
+"""
+
+
+def run(body):
+    code = SCRIPT.format(benches=str(ROOT / "benches"), body=body)
+    return subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=120, cwd=CASES)
+
+
+def test_divider_has_its_known_answer():
+    done = run("session.load('divider.sp'); session.tran(1e-8, 5e-6); print('mid', session.vector('mid')[-1])")
+    assert done.returncode == 0, done.stdout + done.stderr
+    value = float(done.stdout.split("mid")[-1])
+    assert value == pytest.approx(0.3, rel=1e-3)
+
+
+def test_altered_source_changes_the_answer():
+    done = run("session.load('divider.sp'); session.command('alter v1 pwl=[ 0 0 1u 0.8 ]'); "
+               "session.tran(1e-8, 5e-6); print('mid', session.vector('mid')[-1])")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert float(done.stdout.split("mid")[-1]) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_broken_deck_fails():
+    done = run("session.load('broken.sp'); session.tran(1e-8, 5e-6)")
+    assert done.returncode == 3, done.stdout + done.stderr
+
+
+def test_missing_deck_fails():
+    done = run("session.load('absent.sp')")
+    assert done.returncode == 3, done.stdout + done.stderr
+
+
+def test_missing_vector_fails():
+    done = run("session.load('divider.sp'); session.tran(1e-8, 5e-6); session.vector('nowhere')")
+    assert done.returncode == 3, done.stdout + done.stderr

@@ -1,0 +1,82 @@
+# Clock generator
+
+The clock generator turns the ring's static clock (CLK) into two non-overlapping phases (PH1, PH2) and drives the bottom plates of the two flying capacitors with them. It is built entirely from static gates on VIN, using nfet_01v8_lvt and pfet_01v8_lvt. It has no DLS gates, bias or reset.
+
+| Port | Direction | Function |
+|---|---|---|
+| VIN | supply | input rail, 0.40 to 0.60 V |
+| VSS | supply | ground |
+| CLK | in | static full-swing clock from the ring interface |
+| PH1 | out | bottom plate of the first flying capacitor, high while CLK is high |
+| PH2 | out | bottom plate of the second flying capacitor, high while CLK is low |
+
+## Design
+
+CLK passes through two inverters, which give the true and complement clocks and sharpen a slow ring edge. These clocks feed a cross-coupled NAND2 latch. Each NAND's second input is the other phase's final-stage gate (g1a, g1b), so the two predriver stages of each phase serve as the latch's delay chain. Three inversions lie between each NAND output and its plate, a predriver pair and the final inverter, so the both-high gap at the latch outputs appears as a both-low gap at the plates.
+
+The plate load during an edge is light. The top plate is held only through a doubler switch of about 1 Mohm, so it follows the bottom plate, and the driver charges only the plate parasitics and the switch current. The final stage is therefore sized for on-resistance and leakage rather than for 40 pF:
+
+- The final PMOS is 50 fingers of 1 um at L = 0.6 um and conducts about 0.85 uA at ss_0. Against the switch current of 0.3 uA just after an edge, the high plate sits 27 mV below VIN at ss_0, and 4 mV below it at the end of the half period. The driver thus adds about 70 to 90 kohm, or 7 to 9%, to the switch's resistance at ss_0. Doubling the PMOS would halve this at about 3 nA more leakage at tt_27.
+- The final NMOS is 24 fingers of 7 um at L = 0.35 um. Its leakage is negligible, so it is made strong to keep the falling plate fast.
+- All PMOS use 1 um fingers. The kit's narrow-width bin gives them the best ratio of ss_0 drive to tt_27 leakage, and L = 0.6 um was the best trade between that ratio and gate charge.
+
+Our device table, per um at |VGS| = |VDS| = 0.4 V with the simulator floors of the project's corners:
+
+| Device | On at ss_0 | Off at tt_27 | Off at ff_70 |
+|---|---|---|---|
+| nfet_01v8_lvt, W = 7 um, L = 0.35 um | 8.7 nA | 0.62 pA | 14 pA |
+| pfet_01v8_lvt, W = 1 um, L = 0.35 um | 124 nA | 1050 pA | 87 nA |
+| pfet_01v8_lvt, W = 1 um, L = 0.6 um | 17 nA | 59 pA | 7.1 nA |
+| pfet_01v8_lvt, W = 1 um, L = 1 um | 5.7 nA | 14 pA | 1.8 nA |
+
+## Dead time
+
+The dead time is the time both plates spend below mid-swing at each transition. It is set by the path from one phase's final-stage gate through the other NAND's series NMOS, its predrivers and its final PMOS, less the falling plate's own half edge. From ss_0 to ff_70 the PMOS drive rises about 90 times and the NMOS drive about 16 to 20 times. A dead time made of PMOS-limited stages therefore collapses at ff_70. We measured this with a plain two-inverter delay chain on the NAND outputs, which overlapped the plates by 19 ns at ff_70. The PMOS-limited stages in the dead-time path are made fast and the NMOS-limited ones set the length, with the series NMOS width of the NANDs (6 um) as the trim. The dead time then stays positive at every corner while remaining under 1% of the period at ss_0.
+
+## Results
+
+Testbench: benches/blocks/clockgen_tran.sp. CLK comes from a 5 kHz pulse with 2 us edges through 10 kohm, and VIN through 10 ohm. Each plate carries a 40 pF cap_mim_m3_1 whose top plate returns to 0.4 V through 1 Mohm, and 1.2 pF of parasitic on both the bottom and the top plate. Figures are taken at 0.40 V in the second and third periods of a 600 us transient that starts from the CLK-low state. Delay runs from CLK at mid-swing to the plate at mid-swing, first for the plate that falls and then for the plate that rises after the dead time. A negative delay means the plate moved before CLK reached mid-swing, because the input trip point is far from mid-swing at ff_70.
+
+| Corner | Delay, falling plate (us) | Delay, rising plate (us) | Rise 10-90% (us) | Fall 10-90% (us) | Dead time (us) | Dead time (% of 200 us) | Overlap (us) |
+|---|---|---|---|---|---|---|---|
+| ss_0 | 3.34 to 3.37 | 4.96 to 4.99 | 1.64 | 0.94 | 1.61 | 0.81 | 0 |
+| tt_27 | 0.60 to 1.18 | 0.85 to 1.43 | 0.095 | 0.16 | 0.25 | 0.13 | 0 |
+| ff_70 | -0.31 to 0.76 | -0.24 to 0.82 | 0.022 | 0.036 | 0.056 to 0.067 | 0.03 | 0 |
+| ss_70 | 0.55 to 1.04 | 0.76 to 1.25 | 0.10 | 0.12 | 0.21 | 0.11 | 0 |
+| ff_0 | 0.41 to 1.16 | 0.63 to 1.37 | 0.063 | 0.16 | 0.22 | 0.11 | 0 |
+
+Ten mismatch samples (seeds 1 to 10) were run at ss_0 and ff_70:
+
+| Corner | Dead time, least to most (us) | Largest delay (us) | Slowest edge (us) | Overlap (us) |
+|---|---|---|---|---|
+| ss_0 | 1.47 to 1.77 | 5.26 | 2.02 | 0 |
+| ff_70 | 0.052 to 0.070 | 0.84 | 0.037 | 0 |
+
+The spread of the dead time over the samples (0.30 us at ss_0, 0.018 us at ff_70) is smaller than its least value at both corners. At ss_0 with a 5 us CLK edge, the delays grow to 4.6 us and 6.2 us and the dead time does not change.
+
+## Input current
+
+At tt_27 the average VIN current over two whole periods is 148.6 nA. Of this, 134.8 nA is the charge the pull-ups deliver into the plate loads, which the doubler needs anyway. The remaining 13.8 nA is the clock generator's own overhead. With CLK held, the static current at tt_27 is 6.0 nA, most of it leakage of the idle final and predriver PMOS. The rest is gate charge of the final stages, crowbar current in the final inverters and drain-junction charge. The logic ahead of the predrivers draws about 0.3 nA.
+
+This overhead is above the share that the input-current budget gives the drivers. The candidates for reducing it are a break-before-make final stage with separate PMOS and NMOS gate drives, which removes the crowbar current, and a smaller final NMOS, which costs fall time and some dead time at ff_70. At ff_70 the overhead is about 540 nA of PMOS leakage. It is drawn from VIN only, so it does not load the output.
+
+## Running the testbench
+
+The deck includes header.spice from the folder it runs in and the circuit from circuits/, two levels up:
+
+```
+cd benches/blocks
+python3 ../kit.py ss_0 > header.spice
+python3 -c "import sys; sys.path.insert(0, '..'); import kit; kit.prepare('.')"
+ngspice -b clockgen_tran.sp
+```
+
+The second line writes the .spiceinit that keeps ngspice on one thread.
+
+It prints the four delays, the four edges, the dead time of each transition, the averaged dead time and overlap, the VIN current and the overhead. A measure that finds no event prints "failed" and leaves its variable undefined. Check that no line reads "failed" before using the figures.
+
+## Limits of these results
+
+- The load is an estimate of the doubler and the plate parasitics, not the doubler itself.
+- The wire capacitances in the circuit are estimates, and no layout exists yet.
+- Only 0.40 V was run. The 0.60 V end of the input range was not simulated.

@@ -1,0 +1,102 @@
+# Doubler and capacitor array
+
+The doubler is a cross-coupled pair of flying capacitors. While PH1 is low, FLYA is charged to VIN through the NMOS whose gate sits on FLYB. Meanwhile PH2 lifts FLYB to about twice VIN, and FLYB passes its charge to VOUT through the PMOS whose gate sits on FLYA. The next half period swaps the roles. The switches are driven by the flying nodes themselves, so the block needs no clock of its own.
+
+Every switch sees about 0.4 V of drive and runs in weak inversion, and each pair is biased to suit that:
+
+- The input pair (nfet_01v8_lvt, W/L = 8/0.5) sits in one isolated p-well in deep n-well. The p-well and the deep n-well are both tied to VIN, so the source-side junction is never forward biased and the vertical NPN formed with the deep n-well stays off. With its body on the grounded substrate the same device conducts 8 times less at ss_0 (7.3 nA against 62 nA with 50 mV across). We chose L = 0.5 um because this kit's lvt NMOS shows a reverse short-channel effect, and shorter channels conduct less at ss_0.
+- The output pair (pfet_01v8_lvt, W/L = 3/2) is dynamic-threshold, with each n-well tied to its own gate. The well of the conducting device is then forward biased by about 0.35 V against its source, which lowers the threshold. The well of the off device sits at its source.
+
+The capacitor array has two groups of 32 cap_mim_m3_1 units of 25 x 25 um, each unit its own instance so that the mismatch draws are independent. The top plate (capm, model terminal c0) is on FLYA or FLYB and the metal3 bottom plate (c1) on PH1 or PH2. caparray.spice is written by caparray.py.
+
+## Ports
+
+| Subcircuit | Port | Function |
+|---|---|---|
+| doubler | VIN | input, p-well and deep n-well |
+| | VOUT | output |
+| | FLYA, FLYB | flying capacitor top plates |
+| | VSS | substrate |
+| caparray | FLYA, FLYB | top plates |
+| | PH1, PH2 | bottom plates, driven by the clock generator |
+| | VSS | substrate, for the estimated parasitics only |
+
+## Parasitics
+
+The schematic carries these estimates until the layout exists:
+
+| Item | Value | Basis |
+|---|---|---|
+| Bottom plate to substrate, each array | 0.5 pF | metal3 area and fringe of 32 plates plus straps |
+| Top-plate wiring to substrate, each array | 60 fF | about 400 um of metal4 strap |
+| N-well of each PMOS to substrate | 8 fF | 5 x 6 um well |
+| Deep n-well to substrate | kit ps2dn diode, 280 um2, 68 um | 20 x 14 um deep n-well |
+
+The p-well to deep n-well junction is shorted by the common tie to VIN and is left out. Kit junction diodes must keep their anode on VSS. Their series resistance scales down to picoohms at these areas, and with the anode at 0.4 V ngspice resolves that conductance only to microamps, which showed up as a false input current of 5.5 uA.
+
+## Results
+
+The testbenches are in benches/blocks and run from a folder that holds header.spice (from kit.py) and copies of the two circuit files. The plates are driven through 3 kohm by complementary 0 to VIN PWL squares with 3 us edges and 1 us in which both plates are below mid-swing. VIN is fed through 10 ohm, and VOUT drives 470 pF and, when loaded, 10 nA. Every steady-state run starts from the final output of an identical pre-run and lasts 8 ms. All runs are at 0.40 V unless noted. The model section comes from kit.py at each corner.
+
+Steady state, doubler_tran.sp:
+
+| Corner | Clock (kHz) | Loaded VOUT, least (V) | Drift over 2 ms (mV) | Ripple (mV) | Unloaded ratio | No-load current from VIN (nA) | No-load plate drive current (nA) |
+|---|---|---|---|---|---|---|---|
+| ss_0 | 3.75 | 0.763 | -0.01 | 1.0 | 1.995 | 0.00 | 2.2 |
+| ss_0 | 5 | 0.770 | 0.00 | 0.7 | 1.995 | 0.00 | 2.9 |
+| tt_27 | 3.75 | 0.760 | -0.02 | 2.7 | 1.978 | 0.00 | 5.3 |
+| tt_27 | 5 | 0.768 | -0.01 | 2.2 | 1.978 | 0.00 | 7.0 |
+| ff_70 | 3.75 | 0.735 | -0.02 | 5.2 | 1.916 | 0.01 | 14.1 |
+| ff_70 | 5 | 0.743 | 0.00 | 4.7 | 1.919 | 0.01 | 18.4 |
+| ss_70 | 3.75 | 0.763 | -0.01 | 2.7 | 1.973 | 0.01 | 6.1 |
+| ff_0 | 3.75 | 0.753 | -0.02 | 3.2 | 1.967 | 0.00 | 6.6 |
+| ss_0, 0.60 V | 3.75 | 1.147 | 0.00 | 5.6 | 1.955 | 0.00 | 15.7 |
+| ff_70, 0.60 V | 3.75 | 1.057 | 0.00 | 11.8 | 1.801 | 0.01 | 42.6 |
+
+The plate drive current is the charge that the two plate sources deliver, averaged over whole periods. On the chip the clock generator draws it from VIN.
+
+Switches, doubler_switch.sp. On-resistance is taken with 50 mV across the conducting device and its gate at the opposite flying level. Leakage and junction currents are taken in the hold state, with FLYA at VIN and FLYB and VOUT at 0.74 V, the loaded output at ff_70.
+
+| Figure | ss_0 | tt_27 | ff_70 |
+|---|---|---|---|
+| NMOS on-resistance | 0.81 Mohm | 0.20 Mohm | 51 kohm |
+| PMOS on-resistance | 1.45 Mohm | 0.26 Mohm | 0.10 Mohm |
+| Off PMOS leakage, VOUT to FLYA | 0.05 pA | 6.4 pA | 0.79 nA |
+| On PMOS drain junction, VOUT to well | 0.36 pA | 5.7 pA | 0.20 nA |
+| On PMOS source junction, FLYB to well | 0.36 pA | 5.7 pA | 0.20 nA |
+| Off NMOS leakage, FLYB to VIN | 0.33 pA | 4.8 pA | 0.10 nA |
+| Total loss from VOUT and the high flying node | 1.1 pA | 22 pA | 1.29 nA |
+| On PMOS junctions while conducting (0.8 V source) | 2.9 pA | 39 pA | 1.15 nA |
+
+Capacitor array, doubler_caparray.sp: one array is 45.5 pF at ss_0, 40.5 pF at tt_27 and 35.8 pF at ff_70.
+
+Start-up, doubler_startup.sp, from rest with a 10 us input ramp, 470 pF and no load, the clock running from the start:
+
+| Corner | Input (V) | Output reaches 0.60 V (ms) | Output reaches 1.5 VIN (ms) | Output at 20 ms (V) |
+|---|---|---|---|---|
+| ss_0 | 0.40 | 12.1 | 12.1 | 0.795 |
+| tt_27 | 0.40 | 5.7 | 5.7 | 0.791 |
+| ff_70 | 0.40 | 3.9 | 3.9 | 0.766 |
+| tt_27 | 0.30 | not reached | 9.1 | 0.597 |
+
+The longest single run (start-up at ss_0) took 3.1 CPU seconds.
+
+## Sizing the output pair
+
+The output pair sets the worst loaded output, at ff_70, through the dead time. While both plates are low, both flying nodes sit at VIN, so both PMOS devices conduct from VOUT back into them. At ff_70 a 2/1 device pair costs the output 19 mV for each microsecond of dead time. Settling matters much less at 10 nA. Going from 2/1 to 2/2 lowers the ss_0 output by only 7 mV, although the time constant approaches a half period. The limit on the other side is start-up at ss_0, where the PMOS is current-limited while VOUT is below VIN.
+
+| PMOS W/L | Loaded VOUT at ff_70 (V) | Loaded VOUT at ss_0 (V) | Start-up to 0.60 V at ss_0 (ms) |
+|---|---|---|---|
+| 2/1 | 0.724 | 0.765 | 9.7 |
+| 2.5/1.5 | 0.732 | 0.764 | 11.6 |
+| 3/2 (chosen) | 0.735 | 0.763 | 12.1 |
+| 2/2 | 0.741 | 0.758 | 14.9 |
+
+At ff_70 with 3/2, the loaded output is 0.742 V with a dead time of 0.5 us, 0.735 V at 1 us and 0.720 V at 2 us. The clock generator's dead time at ff_70 is therefore worth about 15 mV per microsecond here.
+
+## Limitations and open points
+
+- The start-up times assume a running clock. The ring's own start-up at ss_0 comes on top and must fit in the remaining 8 ms.
+- At start-up the flying nodes begin below VIN, so the n+ drains of the input pair are forward biased against the p-well until the nodes charge. The vertical NPN this forms is not in the kit's models. It conducts from the deep n-well (at VIN) into the flying nodes, in the direction that helps start-up.
+- The n-well to substrate junctions are plain capacitors, because the kit has no diode for them.
+- Mismatch, the extracted layout and the clock generator's real edges were not run. The plates were driven by ideal PWL sources through 3 kohm.
