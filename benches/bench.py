@@ -26,8 +26,11 @@ SOURCE_OHM = 10
 TRIM_OHM = 10e3
 PROBE_S = 1.5e-3
 # a window that holds PROBE_PERIODS whole periods after the first one settles its code
-PROBE_WINDOWS_S = (0.25e-3, PROBE_S)
+PROBE_WINDOWS_S = (20e-6, 0.25e-3, PROBE_S)
 PROBE_PERIODS = 5
+PLATE_START_S = 60e-6
+PLATE_PERIODS = 2.2
+PLATE_STEP_S = 10e-9
 STEADY_S = 8e-3
 STARTUP_S = 22e-3
 DRIFT_S = 2e-3
@@ -133,9 +136,9 @@ class Bench:
             self.session.command(f"alter vtrim{i} dc={level}")
         self.code = code
 
-    def tran(self, stop, step):
+    def tran(self, stop, step, limit=None):
         start = time.process_time()
-        self.session.tran(step, stop)
+        self.session.tran(step, stop, limit=limit)
         self.cpu.append(time.process_time() - start)
 
     def clock(self, skip=1):
@@ -179,25 +182,29 @@ def run(context, bench):
         b.set_code(result.code)
         b.tran(PROBE_S, 1e-6)
         t = b.session.vector("time")
-        clk = b.session.vector("xdut.clk")
-        final = measure.clock(t, clk, context.vdd / 2)
-        ph1 = b.session.vector("xdut.xcore.ph1")
-        ph2 = b.session.vector("xdut.xcore.ph2")
-        settled = t > t[-1] / 3
-        plates = measure.phases(t[settled], ph1[settled], ph2[settled], context.vdd / 2)
-        # ring edge, either way, to the next plate that rises
-        half = context.vdd / 2
-        clk_edges = [measure.crossings(t[settled], clk[settled], half, rising) for rising in (True, False)]
-        plate_rises = [measure.crossings(t, plate, half, True) for plate in (ph1, ph2)]
-        lag = measure.lag(np.concatenate(clk_edges), np.concatenate(plate_rises))
+        final = measure.clock(t, b.session.vector("xdut.clk"), context.vdd / 2)
         emit("f_khz", final.f_hz / 1e3)
         emit("duty", final.duty)
+
+        # plate edges at ff_70 last tens of ns, so the phases come from a short run with a bounded step
+        b.tran(PLATE_START_S + PLATE_PERIODS / final.f_hz, 1e-6, limit=PLATE_STEP_S)
+        t = b.session.vector("time")
+        clk = b.session.vector("xdut.clk")
+        ph1 = b.session.vector("xdut.xcore.ph1")
+        ph2 = b.session.vector("xdut.xcore.ph2")
+        settled = t > PLATE_START_S
+        half = context.vdd / 2
+        plates = measure.phases(t[settled], ph1[settled], ph2[settled], half)
+        clk_edges = np.concatenate([measure.crossings(t[settled], clk[settled], half, rising) for rising in (True, False)])
+        plate_rises = np.concatenate([measure.crossings(t, plate, half, True) for plate in (ph1, ph2)])
+        lag = measure.nearest_lag(clk_edges, plate_rises)
         emit("overlap_us", plates.overlap_s * 1e6)
         emit("dead_us", plates.dead_min_s * 1e6)
         emit("dead_pct", 100 * plates.dead_s * final.f_hz)
         emit("delay_pct", 100 * lag * 2 * final.f_hz)
-        fastest = b.probe(trim.fastest_code(FIELDS))
-        slowest = b.probe(trim.slowest_code(FIELDS))
+        probed = dict(result.probes)
+        fastest = probed.get(trim.fastest_code(FIELDS)) or b.probe(trim.fastest_code(FIELDS))
+        slowest = probed.get(trim.slowest_code(FIELDS)) or b.probe(trim.slowest_code(FIELDS))
         emit("f_fastest_khz", fastest.f_hz / 1e3)
         emit("f_slowest_khz", slowest.f_hz / 1e3)
         emit("f_slowest_bounded", int(slowest.bounded))

@@ -71,16 +71,28 @@ def clock(time, signal, level, skip=1):
     return Clock(f_hz=1.0 / period, duty=high / (rises[-1] - rises[0]), periods=periods, bounded=False)
 
 
-def _intervals(mask, time):
-    """Start and stop times of runs where mask is true, cut at the window's ends."""
-    edges = np.diff(mask.astype(int))
-    starts = list(time[1:][edges == 1])
-    stops = list(time[1:][edges == -1])
-    if mask[0]:
-        starts.insert(0, time[0])
-    if mask[-1]:
-        stops.append(time[-1])
-    return np.array(starts), np.array(stops)
+def high_intervals(time, signal, level):
+    """Start and stop instants of every stretch above level, from interpolated crossings."""
+    time, (signal,) = _check(time, signal)
+    rises = list(crossings(time, signal, level, True))
+    falls = list(crossings(time, signal, level, False))
+    if signal[0] > level:
+        rises.insert(0, time[0])
+    if signal[-1] > level:
+        falls.append(time[-1])
+    if len(rises) != len(falls):
+        raise MeasureError("edges of a plate do not pair up")
+    return np.array(rises), np.array(falls)
+
+
+def _intersect(first, second):
+    out = []
+    for a0, a1 in zip(*first):
+        for b0, b1 in zip(*second):
+            start, stop = max(a0, b0), min(a1, b1)
+            if stop > start:
+                out.append((start, stop))
+    return out
 
 
 @dataclass
@@ -92,21 +104,23 @@ class Phases:
 
 
 def phases(time, first, second, level):
-    """Overlap above level and both-low dead time of two plate waveforms, on a fine uniform grid."""
-    time, (first, second) = _check(time, first, second)
-    grid = np.linspace(time[0], time[-1], max(20001, 20 * time.size))
-    a = np.interp(grid, time, first)
-    b = np.interp(grid, time, second)
-    high_start, high_stop = _intervals((a > level) & (b > level), grid)
-    overlap = float(np.max(high_stop - high_start)) if high_start.size else 0.0
-    low_start, low_stop = _intervals((a < level) & (b < level), grid)
-    # drop intervals cut by the window's ends, which are not whole dead times
-    whole = (low_start > grid[0]) & (low_stop < grid[-1])
-    durations = (low_stop - low_start)[whole]
-    if durations.size == 0:
+    """Overlap above level and both-low dead time of two plate waveforms."""
+    a = high_intervals(time, first, level)
+    b = high_intervals(time, second, level)
+    both_high = _intersect(a, b)
+    overlap = max((stop - start for start, stop in both_high), default=0.0)
+    # both low: the gaps of the union of the two plates' high stretches, inside the window
+    stretches = sorted(list(zip(*a)) + list(zip(*b)))
+    gaps = []
+    reach = stretches[0][1] if stretches else None
+    for start, stop in stretches[1:]:
+        if start > reach:
+            gaps.append(start - reach)
+        reach = max(reach, stop)
+    if not gaps:
         raise MeasureError("no both-low interval inside the window")
-    return Phases(overlap_s=overlap, dead_s=float(durations.max()), dead_min_s=float(durations.min()),
-                  events=int(durations.size))
+    return Phases(overlap_s=float(overlap), dead_s=float(max(gaps)), dead_min_s=float(min(gaps)),
+                  events=len(gaps))
 
 
 def lag(causes, effects):
@@ -121,6 +135,16 @@ def lag(causes, effects):
     if not delays:
         raise MeasureError("no edge of the effect follows an edge of the cause")
     return float(max(delays))
+
+
+def nearest_lag(causes, effects):
+    """Largest signed time from each cause to its nearest effect; negative when every effect leads."""
+    causes = np.asarray(causes, dtype=float)
+    effects = np.asarray(effects, dtype=float)
+    if causes.size == 0 or effects.size == 0:
+        raise MeasureError("no edges to pair")
+    lags = [effects[np.argmin(np.abs(effects - moment))] - moment for moment in causes]
+    return float(max(lags))
 
 
 def delay(time, cause, effect, level_cause, level_effect, rising_cause=True, rising_effect=True):

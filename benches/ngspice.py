@@ -110,8 +110,9 @@ class Session:
             raise SimulationError(f"vector {name!r} holds no real data")
         return np.ctypeslib.as_array(vec.realdata, shape=(vec.length,)).copy()
 
-    def tran(self, step, stop, start=0.0, uic=True):
-        self.command(f"tran {step:g} {stop:g} {start:g}" + (" uic" if uic else ""))
+    def tran(self, step, stop, start=0.0, uic=True, limit=None):
+        bound = f" {limit:g}" if limit else ""
+        self.command(f"tran {step:g} {stop:g} {start:g}{bound}" + (" uic" if uic else ""))
         time = self.vector("time")
         if time[-1] < stop * (1 - 1e-6):
             raise SimulationError(f"transient stopped at {time[-1]:g} s of {stop:g} s")

@@ -13,8 +13,8 @@ X3 N3 N4 VIN VSS TRIM0 TRIM1 TRIM2 TRIM3 dls_inv
 X4 N4 N0 VIN VSS TRIM0 TRIM1 TRIM2 TRIM3 dls_inv
 
 * LOAD FIELD
-* MIM units of 16 fF, binary. The switch sits on the bottom plate, where an lvt NMOS is
-* strong in both directions; a disabled plate floats and clamps a little below VSS.
+* MIM units of 16 fF, binary. The switch sits on the bottom plate, where an lvt NMOS has full
+* gate drive in both directions. A disabled plate floats and clamps a little below VSS.
 * node N0
 XC00 N0 B00 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 XS00 B00 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,9 +89,10 @@ XS44 B44 TRIM8 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.
 XC45 N4 B45 sky130_fd_pr__cap_mim_m3_1 w=22.65 l=11.25
 XS45 B45 TRIM9 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 CW4 N4 VSS 1f ; wire estimate
+
 * OUTPUT INTERFACE
-* two static inverters; the first is kept narrow so its crowbar on the slow ring edge stays small.
-* PMOS at l = 0.8 so that an lvt PMOS at zero gate drive cannot hold CLK up at ff_70
+* The first inverter is kept narrow so that its crowbar current on the slow ring edge stays small.
+* Both PMOS devices are at l = 0.8 because an lvt PMOS at l = 0.35 leaks enough at ff_70 to hold CLK up.
 XI1P S1 N0 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1N S1 N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2P CLK S1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -47,8 +47,10 @@ def deck(corner, vdd, drive, load, tstop, name, seed=1, mismatch=False, floors=N
     pins = " ".join(f"t{bit}" for bit in range(WIDTH))
     lines += ["", "* RING AND LOAD", f"X1 vin 0 {pins} clk badstep_ring",
               f"Cclk clk 0 {CLK_LOAD}", f"Cwire clk 0 {CLK_WIRE}", ""]
-    # alternate start so the ring needs no noise to begin
+    # Alternate start so the ring needs no noise to begin. Load plates start at their node's
+    # level, which is where a disabled plate settles; otherwise it takes many periods to clamp.
     start = " ".join(f"v(x1.n{k})={vdd if k % 2 else 0}" for k in range(5))
+    start += " " + " ".join(f"v(x1.b{k}{bit})={vdd if k % 2 else 0}" for k in range(5) for bit in range(LOAD_BITS))
     lines += [f".ic {start} v(vin)={vdd} v(clk)=0 v(x1.s1)={vdd}",
               f".save v(clk) v(x1.n0) i(Vsrc) {INTERFACE}",
               f".tran {tstop / 4000:.4g} {tstop:.4g} uic",
@@ -64,25 +66,41 @@ def crossings(t, v, level, rising):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
+def period_of(t, v, level):
+    up = crossings(t, v, level, True)
+    if len(up) < 3:
+        return None, len(up) - 1 if len(up) else 0
+    return (up[-2], up[-1]), len(up) - 1
+
+
 def measure(path, vdd):
-    """Frequency, duty and input current over the last whole period of CLK."""
+    """Frequency, duty and currents over the last whole period.
+
+    The period is taken on CLK. Where CLK does not toggle, the ring node N0 gives the frequency
+    at the middle of its own swing, and clk_ok is False.
+    """
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] < 10:
         raise ValueError(f"{path}: bad waveform file")
-    t, clk, current = data[:, 0], data[:, 1], data[:, 5]
+    t, clk, node, current = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
     interface = data[:, 7] + data[:, 9]
-    up = crossings(t, clk, vdd / 2, True)
-    down = crossings(t, clk, vdd / 2, False)
-    if len(up) < 3:
-        return {"periods": max(len(up) - 1, 0)}
-    start, stop = up[-2], up[-1]
+    window, periods = period_of(t, clk, vdd / 2)
+    clk_ok = window is not None
+    if not clk_ok:
+        late = t >= t[-1] / 2
+        level = (node[late].max() + node[late].min()) / 2
+        window, periods = period_of(t, node, level)
+        if window is None or node[late].max() - node[late].min() < 0.05:
+            return {"periods": 0, "clk_ok": False}
+    start, stop = window
     period = stop - start
-    high = [x for x in down if start < x < stop]
-    window = (t >= start) & (t <= stop)
-    iavg = -np.trapezoid(current[window], t[window]) / period
-    icross = np.trapezoid(interface[window], t[window]) / period
-    return {"periods": len(up) - 1, "f": 1 / period, "duty": (high[0] - start) / period if high else None,
-            "iin": iavg, "iinterface": icross}
+    down = crossings(t, clk, vdd / 2, False)
+    high = [x for x in down if start < x < stop] if clk_ok else []
+    span = (t >= start) & (t <= stop)
+    iavg = -np.trapezoid(current[span], t[span]) / period
+    icross = np.trapezoid(interface[span], t[span]) / period
+    return {"periods": periods, "f": 1 / period, "duty": (high[0] - start) / period if high else None,
+            "iin": iavg, "iinterface": icross, "clk_ok": clk_ok}
 
 
 def simulate(folder, corner, vdd, drive, load, seed=1, mismatch=False, floors=None, guess=None):
@@ -95,10 +113,10 @@ def simulate(folder, corner, vdd, drive, load, seed=1, mismatch=False, floors=No
     if floors:
         tag += "_floors"
     (folder / f"{tag}.header.spice").write_text(kit.header(corner, vdd, mismatch=mismatch, seed=seed, floors=floors))
-    tstop = 10.0 / guess if guess else 1e-3
+    tstop = 2.0 / guess if guess else 2e-4
     result = {"periods": 0}
     cpu = 0.0
-    for _ in range(5):
+    for _ in range(6):
         (folder / f"{tag}.cir").write_text(deck(corner, vdd, drive, load, tstop, tag, seed, mismatch, floors))
         wave = folder / f"{tag}.txt"
         wave.unlink(missing_ok=True)
@@ -161,8 +179,54 @@ def spread_table(folder, jobs=2):
     return dict(zip(cases, runs))
 
 
+def trim_table(folder, jobs=2, seeds=10, search=False):
+    """Trimmed code at every corner and supply, mismatch samples, and the floor check.
+
+    Mismatch samples run the nominal code of their corner unless search is set, in which case
+    each sample gets its own search (about twelve probes a sample).
+    """
+    nominal = [(c, v) for v in SUPPLIES for c in CORNERS]
+    samples = [(c, seed) for c in CORNERS for seed in range(1, seeds + 1)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        trims = list(pool.map(lambda case: trim(folder, case[0], case[1]), nominal))
+        codes = {c: t for (c, v), t in zip(nominal, trims) if v == 0.40}
+
+        def sample(case):
+            corner, seed = case
+            if search:
+                return trim(folder, corner, 0.40, seed=seed, mismatch=True)
+            code = codes[corner]
+            run = simulate(folder, corner, 0.40, code["drive"], code["load"], seed, True, guess=TARGET)
+            return {"f": run.get("f", 0.0), "in_range": True}
+
+        spreads = list(pool.map(sample, samples))
+    rows = ["| Supply | Corner | Code (drive, load) | f (kHz) | Ring current (nA) | Interface current (nA) | Duty | Deck |",
+            "|---|---|---|---|---|---|---|---|"]
+    for (corner, vdd), found in zip(nominal, trims):
+        run = simulate(folder, corner, vdd, found["drive"], found["load"], guess=TARGET)
+        rows.append(f"| {vdd:.2f} V | {corner} | {word(found['drive'], found['load']):#05x} ({found['drive']}, {found['load']}) "
+                    f"| {khz(run)} | {run['iin'] * 1e9:.2f} | {run['iinterface'] * 1e9:.3f} "
+                    f"| {run['duty'] if run['duty'] is None else round(run['duty'], 2)} | {Path(run['deck']).name} |")
+    rows += ["", f"| Corner | Samples | Code | Least f (kHz) | Greatest f (kHz) |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = [r for (c, _), r in zip(samples, spreads) if c == corner]
+        freqs = [r["f"] for r in found]
+        label = "own search" if search else f"{word(codes[corner]['drive'], codes[corner]['load']):#05x}"
+        rows.append(f"| {corner} | {len(found)} | {label} | {min(freqs) / 1e3:.2f} | {max(freqs) / 1e3:.2f} |")
+    ss = trims[CORNERS.index("ss_0")]
+    rows += ["", "| Floors (gmin, abstol, chgtol) | ss_0 fastest code (kHz) | ss_0 trimmed code (kHz) |", "|---|---|---|"]
+    tight = {"gmin": 1e-16, "abstol": 1e-16, "chgtol": 1e-18}
+    for label, floors in (("1e-15, 1e-15, 1e-17", None), ("1e-16, 1e-16, 1e-18", tight)):
+        fast = simulate(folder, "ss_0", 0.40, *FASTEST, floors=floors, guess=TARGET)
+        code = simulate(folder, "ss_0", 0.40, ss["drive"], ss["load"], floors=floors, guess=TARGET)
+        rows.append(f"| {label} | {fast['f'] / 1e3:.3f} | {code['f'] / 1e3:.3f} |")
+    return "\n".join(rows) + "\n"
+
+
 def khz(result):
-    return f"{result['f'] / 1e3:.2f}" if "f" in result else "no oscillation"
+    if "f" not in result:
+        return "no oscillation"
+    return f"{result['f'] / 1e3:.2f}" + ("" if result["clk_ok"] else " (ring only, CLK stuck)")
 
 
 def format_spread(table):
@@ -195,13 +259,19 @@ def main():
     parser.add_argument("folder", nargs="?", help="run folder (default: a new folder under /tmp)")
     parser.add_argument("--write", action="store_true", help="write the table into doc/ring.md")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--trim", action="store_true", help="trimmed code, mismatch and floors instead")
+    parser.add_argument("--seeds", type=int, default=10, help="mismatch samples a corner with --trim")
+    parser.add_argument("--search", action="store_true", help="search every mismatch sample on its own")
     args = parser.parse_args()
     folder = Path(args.folder) if args.folder else Path(tempfile.mkdtemp(prefix="ring_spread_"))
-    text = format_spread(spread_table(folder, args.jobs))
+    if args.trim:
+        text, marker = trim_table(folder, args.jobs, args.seeds, args.search), "trim"
+    else:
+        text, marker = format_spread(spread_table(folder, args.jobs)), "spread"
     print(f"run folder {folder}\n")
     print(text)
     if args.write:
-        write_doc(text, "spread")
+        write_doc(text, marker)
 
 
 if __name__ == "__main__":

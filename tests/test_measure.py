@@ -122,3 +122,33 @@ def test_first_crossing():
     t = np.linspace(0, 1, 1001)
     assert measure.first_crossing(t, t, 0.6) == pytest.approx(0.6, abs=1e-6)
     assert measure.first_crossing(t, 0.5 * t, 0.6) is None
+
+
+def test_phases_resolves_a_short_dead_time_on_sparse_points():
+    # 56 ns both-low with 20 ns edges, as at ff_70, sampled only around the edges
+    period, dead, edge = 200e-6, 56e-9, 20e-9
+    t, a, b = [], [], []
+    for k in range(4):
+        base = k * period
+        for moment, first, second in (
+            (base, 0.0, 0.4), (base + edge, 0.0, 0.0),                     # second plate falls
+            (base + edge + dead, 0.0, 0.0), (base + 2 * edge + dead, 0.4, 0.0),   # first rises
+            (base + period / 2, 0.4, 0.0), (base + period / 2 + edge, 0.0, 0.0),
+            (base + period / 2 + edge + dead, 0.0, 0.0), (base + period / 2 + 2 * edge + dead, 0.0, 0.4),
+        ):
+            t.append(moment)
+            a.append(first)
+            b.append(second)
+    result = measure.phases(np.array(t), np.array(a), np.array(b), 0.2)
+    # mid-swing to mid-swing: the dead time plus one edge
+    assert result.dead_min_s == pytest.approx(dead + edge, rel=0.01)
+    assert result.overlap_s == 0
+
+
+def test_nearest_lag_keeps_its_sign():
+    causes = np.array([10e-6, 110e-6])
+    assert measure.nearest_lag(causes, np.array([11e-6, 111.5e-6])) == pytest.approx(1.5e-6)
+    # the plate leads the clock edge by 0.4 us: a negative delay, not most of a period
+    assert measure.nearest_lag(causes, np.array([9.6e-6, 109.6e-6])) == pytest.approx(-0.4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.nearest_lag(causes, np.array([]))

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by reading and hand calculation against the
+requirements. R1 and R3 were confirmed then by a device run with the simulator floors lowered. A second
+reading of the plan added C1 and C2, which were checked against the built circuit. The table keeps each
+finding with its failing case, its severity, the fix and the run that now covers it. Figures are from the
+schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Trim range against spread. With each stage's own load counted, a legs-over-load word reaches far
+       less than its ideal range, while the zero-bias current of an lvt header moves 2300x from ss_0 to
+       ff_70. A ring set to 4.5 kHz at ss_0 would run far above 6.25 kHz at ff_70 on its slowest code.
+     - blocks the clock rows
+     - Native nfet_05v0_nvt devices at long L set the stage current (51x spread at L = 20 um). The word
+       has a 4-bit drive field and a 6-bit MIM load field, whose range at one corner is 332x to 773x
+       against a ring spread of at most 206x.
+     - clock bench prints f_fastest_khz and f_slowest_khz at every corner; ``make spread`` records both
+       ends at 0.40 and 0.60 V in the ring note
+   * - R2
+     - Disabled trim leg. A leg switched off by a device at zero gate drive conducts as much as an enabled
+       DLS leg, so the range collapses.
+     - blocks the clock rows
+     - A footer leg is enabled by an lvt NMOS, whose zero-bias current is three to four decades under a
+       native unit, so a disabled leg adds under 0.1% of a unit. Load units are switched on their bottom
+       plates, where a disabled plate floats and carries no charge.
+     - same as R1, and the drive-field step table in the ring note
+   * - R3
+     - Simulator floors. The default gmin and abstol sit at or above a DLS stage's drive at ss_0, so the
+       ss_0 frequency would be set by the simulator. A failed operating point silently becomes a transient.
+     - blocks the clock row at ss_0
+     - gmin and abstol at 1e-15 and chgtol at 1e-17 in the sign-off configuration and the project header.
+       Every bench starts with ``uic`` from stated node voltages and never from an operating point.
+     - recorded ring run at ss_0 with the floors one decade tighter (ring note)
+   * - R4
+     - DLS clock generator. A DLS gate's self-loaded delay does not shrink with width, so a DLS latch takes
+       much of a half period at ss_0 and can stop one phase.
+     - blocks the output and start-up rows at ss_0
+     - The clock generator is static CMOS on VIN. The ring ends in two static inverters that turn its slow
+       edge into CLK.
+     - clock bench delay_pct (ring edge to the next rising plate, in % of a half period) at every corner
+   * - R5
+     - Plate overlap. Both plates high makes the NMOS pair return flying charge to VIN at microamps.
+     - blocks the no-load row and the loaded row at ff_70
+     - Three inversions from each NAND to its plate, so the dead time is both-low. The latch feedback is
+       taken from the other phase's final-stage gate.
+     - clock bench overlap_us (zero) and dead_pct at every corner and mismatch sample; noload bench
+   * - R6
+     - Settling against leakage. A fast switch leaks too much at ff_70, and the nominal MIM was used where
+       the cap-low one applies.
+     - erodes margin
+     - NMOS input pair 8/0.5 in an isolated p-well at VIN, PMOS pair 3/2 with its wells on its gates. The
+       loss from VOUT at ff_70 is 1.3 nA against a 6 nA line, with junction currents from drawn areas.
+     - loaded bench at ff_70; the doubler's switch bench (on-resistance at ss_0, leakage and junctions
+       at ff_70)
+   * - R7
+     - Model with constant currents. Leakage and junction currents grow e-fold every 38 mV at 70 C, so
+       currents taken at one bias put the model far off at ff_70.
+     - blocks the model row at ff_70
+     - The model will fit its currents at two or three biases per corner and solve by fixed point.
+     - not built yet: the model and its bench are on the pending list
+   * - R8
+     - CPU budget. Trim searches and long runs at every corner and sample exceed the run-time aim.
+     - blocks the run-time aim
+     - Binary legs are wider devices, probes adapt their window to the code (20 us, then 0.25 ms, then
+       1.5 ms), steady-state benches start near their final output, only start-up runs from zero, and
+       mismatch runs on the clock bench alone.
+     - every bench prints cpu_s of its longest ngspice run; the whole sign-off time is in the README
+   * - R9
+     - Bench results at range ends. A slow code shows no full period, the raw word is not monotonic, a
+       target outside the range has no defined result, and separate decks draw separate mismatch.
+     - blocks verification at ss_0
+     - Field-by-field search from the fastest code. A probe with fewer than two periods bounds the
+       frequency. A target outside the range returns the end code and a flag. Search and main run share
+       one ngspice process and one netlist.
+     - tests of the search and the measures (both orders, out of range, bounded probes, garbled input);
+       the stretch row at 0.30 V runs
+   * - R10
+     - Vertical NPN. An n+ source over a forward-biased p-well in deep n-well is a bipolar emitter that the
+       kit's models leave out.
+     - erodes margin in silicon
+     - The p-well sits at VIN with the deep n-well, so the NMOS bodies are never forward biased.
+     - not simulated, since the kit has no model; to be stated as a limitation in the datasheet
+   * - C1
+     - Trim range sized at 0.40 V alone. At 0.60 V the swing is 1.5 times larger, so a ring that just meets
+       the plan can run out of range at either end.
+     - blocks the clock at 0.60 V
+     - The range was measured at 0.40 and 0.60 V at every corner. At 0.60 V the fastest code at ss_0 runs
+       at 24 kHz and the slowest at ff_70 at 3.9 kHz, so 5 kHz stays inside the range.
+     - ``make spread``; project rows clock_0v60 at ss_0 and ff_70
+   * - C2
+     - Each reset in a trim search redraws the kit's mismatch, so the probes and the reported figure would
+       come from different samples.
+     - blocks the mismatch clock row
+     - The benches set trim pins with ``alter`` on their sources and never reset or reload the circuit.
+     - every bench reads one device's mismatch offset before the search and after the main run, and fails
+       when it has moved

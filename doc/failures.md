@@ -1,0 +1,23 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Attempts at a missed limit are recorded here too, numbered per row.
+
+## Doubler and capacitor array
+
+- **False 5.5 uA input current from VIN.** The kit's junction diodes (pw2dn, ps2dn) carry a series resistance that scales down to picoohms at these areas, about 1e11 S, which ngspice resolves only to microamps when the anode sits at 0.4 V. The deep n-well is now tied to VIN together with the p-well, the shorted pw2dn junction is left out, and the kit diode that stays (ps2dn) has its anode on VSS, where it was checked clean.
+- **Loaded output only 0.724 V at ff_70 with the PMOS pair at W/L = 2/1.** While both plates are low, both dynamic-threshold PMOS devices conduct from VOUT back into the flying nodes, about 19 mV of output per microsecond of dead time at ff_70. The pair went to W/L = 3/2 (0.735 V), which moved the ss_0 start-up of the block from 9.7 ms to 12.1 ms.
+- **PMOS on-resistance read as 3.8 Mohm.** One operating point set the PMOS gate 50 mV above VIN for the NMOS test. Each device now has its own operating point.
+- **Slow start-up with the load already attached.** From rest at ss_0 with 10 nA connected, the block bench reaches only 0.574 V at 20 ms, because the PMOS is current-limited in weak inversion while VOUT is below VIN. Not fixed. The start-up row is taken into 470 pF alone.
+
+## Clock generator
+
+- **Driver first sized to slew the full 40 pF.** The top plate is held only through a switch of about 1 Mohm and follows the bottom plate, so the edge load is the parasitics plus the switch current. The final stage is sized for on-resistance and leakage instead (50 um of PMOS rather than about 200 um).
+- **Plates overlapped by 19 ns above mid-swing at ff_70** with a two-inverter delay chain on the NAND outputs. PMOS drive rises about 90x from ss_0 to ff_70 against 16 to 20x for NMOS, so the rising plate overtook the falling one. The latch feedback is now taken from the other phase's final-stage gate, the PMOS stages on the dead-time path are fast, and the NAND NMOS width sets the dead time.
+- **Dead time of 2.3 to 3.6 us (over 1% of the period) at ss_0** in intermediate sizings, from weak predrivers in the rising-plate path. The second predriver PMOS and the first predriver NMOS were made stronger and the NAND NMOS set to 6 um.
+- **Edges and dead time under-resolved at ff_70** with a 0.2 us maximum step, because events there last 20 to 60 ns. The block testbench uses a 5 ns maximum step.
+- **Block measures failed on comparisons.** In an ngspice control block `<` and `>` are output redirections. The testbench uses `lt`, `gt` and `le`.
+
+## Benches
+
+- **Model parameter check stopped the first whole-circuit run.** The shared ngspice library reads .spiceinit from the process's working folder, not from the run folder, so `ng_nomodcheck` and the HSPICE compatibility mode were missing and a clock-generator PMOS bin failed its check. The bench session now issues those settings itself before the deck is loaded.
+- **A probe at the fastest trim code cost 54 CPU seconds.** A 1.5 ms probe at 155 kHz holds hundreds of plate edges. Probes now run a 0.25 ms window first and keep it when it already holds five whole periods.

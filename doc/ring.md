@@ -1,0 +1,106 @@
+# Ring oscillator (badstep_ring)
+
+The ring is five `dls_inv` stages in a loop, each node loaded by a binary field of switched MIM capacitors, followed by two static inverters that turn the slow ring edge into the full-swing clock CLK. Every stage draws its drive from native transistors held at zero gate bias, so the frequency follows their zero-bias current, which moves about 50x from ss_0 to ff_70 at the widths and lengths used. A 10-bit static trim word sets the footer drive and the node load.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VIN | supply | 0.40 to 0.60 V input |
+| VSS | supply | ground |
+| TRIM0..TRIM3 | static input | drive field, binary, set = more footer drive (faster) |
+| TRIM4..TRIM9 | static input | load field, binary, set = more node load (slower) |
+| CLK | output | static clock, full swing, about 5 kHz after trim |
+
+`dls_inv` has the ports `A Y VIN VSS D0 D1 D2 D3`, where D0..D3 are the drive enables of its footer legs. The ring ties them to TRIM0..TRIM3 in all five stages.
+
+## Stage
+
+From VIN to VSS a stage contains:
+
+- an lvt PMOS (w = 0.42, l = 0.8) gated by the input,
+- a native nfet_05v0_nvt header (w = 2, l = 0.9) whose gate and source are the stage output, so it passes its zero-bias current and limits the rising edge,
+- an lvt NMOS (w = 2, l = 0.15) gated by the input,
+- a footer of native nfet_05v0_nvt devices with their gates at VSS: a base of 5 units that is always on, and legs of 1, 2, 4 and 8 units behind lvt NMOS enables.
+
+A footer unit is a stack of two native fingers (w = 1.05, l = 25). Legs are built from whole fingers (nf = 1, 2, 4, 8) because the native's current per um rises with finger width: a w = 0.42 finger carries 7.7 pA/um at ss_0, a w = 3.36 finger 49 pA/um. Narrow legs broke the binary weights in the first cut (the 1-unit leg added 4% instead of 20%).
+
+The falling edge is set by the footer current, which the PMOS must not out-leak at ff_70. An lvt PMOS at l = 0.8 leaks 1.2 nA there at zero gate drive, against 3.2 nA for the 5-unit base, so the base is the weakest code. The rising edge is set by the PMOS and the header and is several times faster than the fastest falling edge at ss_0.
+
+A disabled footer leg has its lvt enable at zero gate drive with the native stack below it. The lvt device leaks 12.6 fA/um at ss_0 and 31 pA/um at ff_70, three to four decades under a unit leg, so no further cut-off is needed on the footer side.
+
+## Device choice
+
+Zero-gate-bias currents per um of width at 0.4 V drain bias, from operating-point runs with the simulator floors of the project header:
+
+| Device | ss_0 | tt_27 | ff_70 | ff_70 / ss_0 |
+|---|---|---|---|---|
+| nfet_05v0_nvt, w = 1, l = 0.9 | 1.85 nA | 14.6 nA | 119 nA | 64x |
+| nfet_05v0_nvt, w = 1, l = 20 | 29.5 pA | 200 pA | 1.50 nA | 51x |
+| nfet_05v0_nvt, w = 0.42, l = 20 | 7.7 pA | | 0.89 nA | 115x |
+| nfet_05v0_nvt, w = 3.36, l = 20 | 49 pA | | 1.90 nA | 39x |
+| nfet_03v3_nvt, w = 1, l = 0.9 | 76 nA | 348 nA | 1.33 uA | 17x |
+| nfet_03v3_nvt, w = 0.42, l = 0.9 | 9.9 nA | 150 nA | 1.10 uA | 110x |
+| nfet_01v8_lvt, w = 1, l = 0.15 | 12.6 fA | 0.52 pA | 31 pA | 2500x |
+| pfet_01v8_lvt, w = 1, l = 0.35 | 4.4 pA | 1.05 nA | 87 nA | 20000x |
+| pfet_01v8, w = 1, l = 0.15 | 62 fA | 7.3 pA | 0.91 nA | 15000x |
+
+- The nfet_03v3_nvt has the smallest spread at w = 1, but only because it sits near moderate inversion at 76 nA/um. A 5 kHz ring needs tens of pA per stage, and stacking or narrowing the 3.3 V native to get there brings its spread back above 100x.
+- The nfet_05v0_nvt at long l and wide fingers gives 39x to 51x. At -0.4 V gate bias it still conducts only 4 fA/um (ss_0) to 6 pA/um (ff_70).
+- No 1.8 V PMOS has a zero-bias spread under 10000x, so the footer uses natives with their gates at VSS rather than the PMOS footer of the original DLS gate.
+
+The gate capacitance of the candidates was not measured separately. The stage was compared by its delay in five-stage rings instead (testbenches under the ring run folder, not kept in the repository):
+
+- With the native header above the PMOS, as in the original DLS gate, the PMOS and the header starve each other at the start of the rising edge. The ring ran at 97 Hz at ss_0 against 1.76 kHz with the PMOS first, at the same footer.
+- With the lvt PMOS at l = 0.35 the PMOS out-leaks any footer that can still reach 5 kHz at ss_0, and the ring stalls at tt_27.
+- The on(ss_0) to off(ff_70) ratio of the 1.8 V PMOS devices at 0.4 V is 1.0 (pfet_01v8, l = 0.15) to 2.9 (pfet_01v8_lvt, l = 0.8). This ratio, not the native, limits how weak the slowest code can be.
+
+## Trim word
+
+| Field | Bits | Realisation | Effect |
+|---|---|---|---|
+| drive | TRIM0..TRIM3 | footer legs of 1, 2, 4, 8 units on a 5-unit base | footer current 5 to 20 units, steps under 1.2x |
+| load | TRIM4..TRIM9 | MIM units of 16 fF, binary, one group per ring node | 0 to 1008 fF per node |
+
+The load switch is an lvt NMOS on the bottom plate of each capacitor, where it sees full gate drive in both directions. A disabled plate floats and is clamped a little below VSS by the switch, so it adds no charge after the first periods.
+
+Both fields are monotonic. The fastest code is 0x00f and the slowest is 0x3f0. The search used here starts from the least drive: it finds the largest load that still reaches 5 kHz at drive 0, steps the load once more, and then finds the least drive that reaches 5 kHz at that load. This gives the lowest ring current for the target. Where drive 0 at load 0 is already below 5 kHz (ss_0), it searches the drive field alone.
+
+## Results
+
+### Range against corner and supply
+
+Fastest and slowest codes of the ring alone, CLK loaded with 5 fF and a 2 fF wire estimate, VIN through 10 ohm, trim pins through 10 kohm. Reproduced by `make spread` (`tables/spread.py`).
+
+<!-- spread begin -->
+| Supply | Corner | Fastest code (kHz) | Slowest code (kHz) | Range |
+|---|---|---|---|---|
+| 0.40 V | ss_0 | 11.14 | 0.03 | 332x |
+| 0.40 V | tt_27 | 193.79 | 0.36 | 545x |
+| 0.40 V | ff_70 | 2296.72 | 4.02 | 571x |
+| 0.60 V | ss_0 | 24.01 | 0.03 | 713x |
+| 0.60 V | tt_27 | 251.73 | 0.33 | 773x |
+| 0.60 V | ff_70 | 2383.63 | 3.91 | 610x |
+
+At 0.40 V the fastest code at ss_0 runs at 11.14 kHz (at least 4.5 needed) and the slowest code at ff_70 at 4.02 kHz (at most 5.5 allowed).
+At 0.60 V the fastest code at ss_0 runs at 24.01 kHz (at least 4.5 needed) and the slowest code at ff_70 at 3.91 kHz (at most 5.5 allowed).
+<!-- spread end -->
+
+At one code the frequency moves 206x from ss_0 to ff_70 at the fastest code and 134x at the slowest code (0.40 V), and 99x and 130x at 0.60 V. The range at one corner is 332x to 773x, so it exceeds 1.3 times the largest spread (268x) at every corner and supply. Note that the frequency at ss_0 rises with supply, because the switching point of each stage moves with VIN while the native currents barely do.
+
+Along the drive field at ss_0, 0.40 V and load 0 the frequency steps by 1.10x to 1.18x from one code to the next. The first load unit is the coarsest step of the word: at ss_0 and 0.60 V it slows the ring from 7.8 kHz to 1.6 kHz, because the fixed load of a node is only a few fF, and the drive field then bridges the gap. A full sweep of the word was not run, so steps were checked only along the drive field and at the probes of the searches below.
+
+### Trimmed clock, mismatch and simulator floors
+
+Reproduced by `tables/spread.py --trim`. The mismatch rows use `kit.header(corner, mismatch=True, seed=N)` for seeds 1 to 10, each with its own search. The ring current includes the output interface, whose own share is taken from the drain currents of its two PMOS devices.
+
+<!-- trim begin -->
+<!-- trim end -->
+
+## Limits and open points
+
+- The switching point of a stage is where the PMOS current meets the footer current. At ff_70 the lvt PMOS is strong, the point moves close to VIN, and the ring nodes swing about 0.1 to 0.4 V at the slow codes. The output interface resolves this, but the ring alone is faster at ff_70 than its footer current suggests.
+- The range is set by node load as much as by drive. The load field holds about 5 pF of MIM over the five nodes.
+- At ff_70 and 0.60 V with drive 0 and no load (code 0x000) the ring runs at about 700 kHz with its nodes swinging only between 0.43 and 0.59 V, and CLK stays high. The search at ff_70 never ends there, but a probe of that code sees no clock.
+- CLK duty stays within 0.45 to 0.55 at the codes checked.
+- No run at ss_70 or ff_0 has been made on the ring.
