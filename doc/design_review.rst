@@ -40,20 +40,23 @@ schematic with estimated wire loads.
      - blocks the clock row at ss_0
      - gmin and abstol at 1e-15 and chgtol at 1e-17 in the sign-off configuration and the project header.
        Every bench starts with ``uic`` from stated node voltages and never from an operating point.
-     - recorded ring run at ss_0 with the floors one decade tighter (ring note)
+     - ring at ss_0 with the floors one decade tighter, at the fastest code and the trimmed code
+       (``tables/spread.py --floors 0x001``): the frequency moved by 0.01%, recorded in the ring note
    * - R4
      - DLS clock generator. A DLS gate's self-loaded delay does not shrink with width, so a DLS latch takes
        much of a half period at ss_0 and can stop one phase.
      - blocks the output and start-up rows at ss_0
      - The clock generator is static CMOS on VIN. The ring ends in two static inverters that turn its slow
        edge into CLK.
-     - clock bench delay_pct (ring edge to the next rising plate, in % of a half period) at every corner
+     - clock bench delay_pct (ring edge to the next rising plate, in % of a half period) at every corner;
+       8.4% at ss_0 in the clock bench run at that corner
    * - R5
      - Plate overlap. Both plates high makes the NMOS pair return flying charge to VIN at microamps.
      - blocks the no-load row and the loaded row at ff_70
      - Three inversions from each NAND to its plate, so the dead time is both-low. The latch feedback is
        taken from the other phase's final-stage gate.
-     - clock bench overlap_us (zero) and dead_pct at every corner and mismatch sample; noload bench
+     - clock bench overlap_us and dead_pct at every corner and mismatch sample (no overlap, dead time
+       0.78% at ss_0 and 63 ns at ff_70 in the clock bench runs at those corners); noload bench
    * - R6
      - Settling against leakage. A fast switch leaks too much at ff_70, and the nominal MIM was used where
        the cap-low one applies.
@@ -95,7 +98,8 @@ schematic with estimated wire loads.
        the plan can run out of range at either end.
      - blocks the clock at 0.60 V
      - The range was measured at 0.40 and 0.60 V at every corner. At 0.60 V the fastest code at ss_0 runs
-       at 24 kHz and the slowest at ff_70 at 3.9 kHz, so 5 kHz stays inside the range.
+       at 24 kHz and the slowest at ff_70 at 3.9 kHz, so 5 kHz stays inside the range. The whole-circuit
+       clock bench at ff_70 and 0.60 V trims to 4.85 kHz.
      - ``make spread``; project rows clock_0v60 at ss_0 and ff_70
    * - C2
      - Each reset in a trim search redraws the kit's mismatch, so the probes and the reported figure would

@@ -214,12 +214,26 @@ def trim_table(folder, jobs=2, seeds=10, search=False):
         label = "own search" if search else f"{word(codes[corner]['drive'], codes[corner]['load']):#05x}"
         rows.append(f"| {corner} | {len(found)} | {label} | {min(freqs) / 1e3:.2f} | {max(freqs) / 1e3:.2f} |")
     ss = trims[CORNERS.index("ss_0")]
-    rows += ["", "| Floors (gmin, abstol, chgtol) | ss_0 fastest code (kHz) | ss_0 trimmed code (kHz) |", "|---|---|---|"]
-    tight = {"gmin": 1e-16, "abstol": 1e-16, "chgtol": 1e-18}
-    for label, floors in (("1e-15, 1e-15, 1e-17", None), ("1e-16, 1e-16, 1e-18", tight)):
-        fast = simulate(folder, "ss_0", 0.40, *FASTEST, floors=floors, guess=TARGET)
-        code = simulate(folder, "ss_0", 0.40, ss["drive"], ss["load"], floors=floors, guess=TARGET)
-        rows.append(f"| {label} | {fast['f'] / 1e3:.3f} | {code['f'] / 1e3:.3f} |")
+    return "\n".join(rows) + "\n\n" + floors_table(folder, word(ss["drive"], ss["load"]), jobs)
+
+
+TIGHT = {"gmin": 1e-16, "abstol": 1e-16, "chgtol": 1e-18}
+
+
+def floors_table(folder, code, jobs=2):
+    """ss_0 frequency at the fastest code and at one trimmed code, with the project floors and one decade under."""
+    drive, load = code & (2**DRIVE_BITS - 1), code >> DRIVE_BITS
+    cases = [(floors, pair) for floors in (None, TIGHT) for pair in (FASTEST, (drive, load))]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = list(pool.map(lambda case: simulate(folder, "ss_0", 0.40, *case[1], floors=case[0], guess=TARGET), cases))
+    freq = {(case[0] is None, case[1]): run["f"] for case, run in zip(cases, runs)}
+    rows = [f"| Floors (gmin, abstol, chgtol) | ss_0 fastest code {word(*FASTEST):#05x} (kHz) "
+            f"| ss_0 trimmed code {code:#05x} (kHz) |", "|---|---|---|"]
+    for label, project in (("1e-15, 1e-15, 1e-17 (project)", True), ("1e-16, 1e-16, 1e-18", False)):
+        rows.append(f"| {label} | {freq[(project, FASTEST)] / 1e3:.3f} | {freq[(project, (drive, load))] / 1e3:.3f} |")
+    moves = [abs(freq[(False, pair)] / freq[(True, pair)] - 1) * 100 for pair in (FASTEST, (drive, load))]
+    rows += ["", f"One decade tighter floors move the frequency by {moves[0]:.2f}% at the fastest code "
+             f"and {moves[1]:.2f}% at the trimmed code."]
     return "\n".join(rows) + "\n"
 
 
@@ -261,10 +275,14 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--trim", action="store_true", help="trimmed code, mismatch and floors instead")
     parser.add_argument("--seeds", type=int, default=10, help="mismatch samples a corner with --trim")
+    parser.add_argument("--floors", type=lambda text: int(text, 0), metavar="CODE",
+                        help="only the floor check at ss_0, at the fastest code and at CODE")
     parser.add_argument("--search", action="store_true", help="search every mismatch sample on its own")
     args = parser.parse_args()
     folder = Path(args.folder) if args.folder else Path(tempfile.mkdtemp(prefix="ring_spread_"))
-    if args.trim:
+    if args.floors is not None:
+        text, marker = floors_table(folder, args.floors, args.jobs), "floors"
+    elif args.trim:
         text, marker = trim_table(folder, args.jobs, args.seeds, args.search), "trim"
     else:
         text, marker = format_spread(spread_table(folder, args.jobs)), "spread"

@@ -17,7 +17,16 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Edges and dead time under-resolved at ff_70** with a 0.2 us maximum step, because events there last 20 to 60 ns. The block testbench uses a 5 ns maximum step.
 - **Block measures failed on comparisons.** In an ngspice control block `<` and `>` are output redirections. The testbench uses `lt`, `gt` and `le`.
 
+## Ring
+
+- **Ring at 97 Hz at ss_0 with the native header above the PMOS**, as in the original DLS gate. The PMOS and the header starve each other at the start of the rising edge. With the PMOS placed first and the header below it the same footer gave 1.76 kHz.
+- **Ring stalled at tt_27 with an lvt PMOS at l = 0.35.** The PMOS at zero gate drive out-leaks every footer that can still reach 5 kHz at ss_0. The stage PMOS and both interface PMOS devices went to l = 0.8.
+- **Binary drive legs off by a factor of five.** Legs of narrow native fingers (w = 0.42) carry 7.7 pA/um at ss_0 against 49 pA/um for w = 3.36, so the 1-unit leg added 4% instead of 20%. Legs are now whole fingers of one width (nf = 1, 2, 4, 8).
+- **Ring spread of 2300x with lvt footers.** The zero-bias current of nfet_01v8_lvt moves 2300x from ss_0 to ff_70, beyond any trim word. The footer is built from native nfet_05v0_nvt stacks at l = 25 (about 50x).
+- **Disabled load plates took many periods to settle** when the ring started from an alternate pattern with the plates at 0 V, so short probes read a slow code as slower than it is. The ring testbench starts each plate at its node's level, and the whole-circuit benches run each probe long enough to skip the first period.
+
 ## Benches
 
 - **Model parameter check stopped the first whole-circuit run.** The shared ngspice library reads .spiceinit from the process's working folder, not from the run folder, so `ng_nomodcheck` and the HSPICE compatibility mode were missing and a clock-generator PMOS bin failed its check. The bench session now issues those settings itself before the deck is loaded.
 - **A probe at the fastest trim code cost 54 CPU seconds.** A 1.5 ms probe at 155 kHz holds hundreds of plate edges. Probes now run a 0.25 ms window first and keep it when it already holds five whole periods.
+- **Plates seemed to overlap by 0.4 ns at ff_70 in the clock bench.** The main run used the default time step, so the plate edges of 20 to 60 ns were under-resolved and the both-low gap was read from interpolated points. Overlap and dead time now come from a separate short run with a 10 ns maximum step, measured from interpolated crossings of each plate. At ff_70 this gives no overlap and a least dead time of 63 ns (run: `python3 benches/bench.py clock --corner ff_70`).

@@ -90,9 +90,32 @@ At one code the frequency moves 206x from ss_0 to ff_70 at the fastest code and 
 
 Along the drive field at ss_0, 0.40 V and load 0 the frequency steps by 1.10x to 1.18x from one code to the next. The first load unit is the coarsest step of the word: at ss_0 and 0.60 V it slows the ring from 7.8 kHz to 1.6 kHz, because the fixed load of a node is only a few fF, and the drive field then bridges the gap. A full sweep of the word was not run, so steps were checked only along the drive field and at the probes of the searches below.
 
-### Trimmed clock, mismatch and simulator floors
+### Simulator floors
 
-Reproduced by `tables/spread.py --trim`. The mismatch rows use `kit.header(corner, mismatch=True, seed=N)` for seeds 1 to 10, each with its own search. The ring current includes the output interface, whose own share is taken from the drain currents of its two PMOS devices.
+The ring alone at ss_0 and 0.40 V, at the fastest code and at the code that the whole-circuit clock bench chose at ss_0, with the project floors and with all three one decade lower. Reproduced by `python3 tables/spread.py --floors 0x001`.
+
+<!-- floors begin -->
+| Floors (gmin, abstol, chgtol) | ss_0 fastest code 0x00f (kHz) | ss_0 trimmed code 0x001 (kHz) |
+|---|---|---|
+| 1e-15, 1e-15, 1e-17 (project) | 12.570 | 5.018 |
+| 1e-16, 1e-16, 1e-18 | 12.568 | 5.018 |
+
+One decade tighter floors move the frequency by 0.01% at the fastest code and 0.01% at the trimmed code.
+<!-- floors end -->
+
+### Trimmed clock and mismatch
+
+The trimmed clock of the whole circuit comes from the clock bench (`python3 benches/bench.py clock --corner C`), which searches the word in the same ngspice process as its main run. The bench sets the trim pins with `alter` and never resets the circuit, so a mismatch sample keeps its devices through the whole search. It reads one device's mismatch offset before the search and after the main run, and fails when the two differ. Mismatch samples are the sign-off runs of the clock_trimmed_mismatch row, 10 samples at each corner.
+
+| Corner | Code | f (kHz) | Fastest code (kHz) | Slowest code (kHz) | Run |
+|---|---|---|---|---|---|
+| ss_0 | 0x001 | 5.02 | 12.57 | under 1.33 (no whole period in 1.5 ms) | clock bench, ss_0, schematic |
+| tt_27 | 0x0dd | 5.01 | | | clock bench, tt_27, schematic |
+| ff_70 | 0x3f2 | 5.24 | 2402 | 4.04 | clock bench, ff_70, schematic |
+
+At ss_0 the first load unit already takes the ring below 3.75 kHz, so the search settles in the drive field alone, whose codes 0 to 3 give 4.25, 5.02 and 6.26 kHz (codes 0, 1 and 3). The largest step met along the drive field at ss_0 is 1.18x per code.
+
+`tables/spread.py --trim` holds a longer sweep of the ring alone (trimmed code at both supplies, and mismatch samples with their own searches). Its table goes between the markers below. It was not run for this note.
 
 <!-- trim begin -->
 <!-- trim end -->
@@ -104,3 +127,4 @@ Reproduced by `tables/spread.py --trim`. The mismatch rows use `kit.header(corne
 - At ff_70 and 0.60 V with drive 0 and no load (code 0x000) the ring runs at about 700 kHz with its nodes swinging only between 0.43 and 0.59 V, and CLK stays high. The search at ff_70 never ends there, but a probe of that code sees no clock.
 - CLK duty stays within 0.45 to 0.55 at the codes checked.
 - No run at ss_70 or ff_0 has been made on the ring.
+- At ff_70 and 0.60 V the whole-circuit clock bench trims to 4.85 kHz with a CLK duty of 0.67, against 0.52 at 0.40 V. The doubler's half periods are then unequal, which no row bounds yet.
