@@ -30,10 +30,12 @@ schematic with estimated wire loads.
      - Disabled trim leg. A leg switched off by a device at zero gate drive conducts as much as an enabled
        DLS leg, so the range collapses.
      - blocks the clock rows
-     - A footer leg is enabled by an lvt NMOS, whose zero-bias current is three to four decades under a
-       native unit, so a disabled leg adds under 0.1% of a unit. Load units are switched on their bottom
-       plates, where a disabled plate floats and carries no charge.
-     - same as R1, and the drive-field step table in the ring note
+     - Each footer leg is enabled by an lvt NMOS above its natives. A disabled leg sits at zero gate
+       drive, not in super cut-off, but the lvt device conducts 0.02% (ss_0) to 2.6% (ff_70) of an
+       enabled leg. Super cut-off was tried twice and dropped (failure notes), and stays on the pending
+       list. Load units are switched on their bottom plates, where a disabled plate floats and carries
+       no charge.
+     - same as R1, and the leg testbench (benches/blocks/ring_leg.sp) at ss_0 and ff_70 in the ring note
    * - R3
      - Simulator floors. The default gmin and abstol sit at or above a DLS stage's drive at ss_0, so the
        ss_0 frequency would be set by the simulator. A failed operating point silently becomes a transient.
@@ -48,15 +50,19 @@ schematic with estimated wire loads.
      - blocks the output and start-up rows at ss_0
      - The clock generator is static CMOS on VIN. The ring ends in two static inverters that turn its slow
        edge into CLK.
-     - clock bench delay_pct (ring edge to the next rising plate, in % of a half period) at every corner;
-       8.4% at ss_0 in the clock bench run at that corner
+     - clock bench delay_pct (ring edge to the next rising plate, in % of a half period) at every corner
+       and sample. The sign-off run gives 8.4% at ss_0 and up to 11.6% in one ss_0 mismatch sample
+       (sample 4), over the 10% that the clock budget allows. The output rows at ss_0 are met, and no
+       row bounds the delay yet.
    * - R5
      - Plate overlap. Both plates high makes the NMOS pair return flying charge to VIN at microamps.
      - blocks the no-load row and the loaded row at ff_70
      - Three inversions from each NAND to its plate, so the dead time is both-low. The latch feedback is
        taken from the other phase's final-stage gate.
-     - clock bench overlap_us and dead_pct at every corner and mismatch sample (no overlap, dead time
-       0.78% at ss_0 and 63 ns at ff_70 in the clock bench runs at those corners); noload bench
+     - clock bench overlap_us and dead_pct at every corner and mismatch sample. The sign-off run shows no
+       overlap in any of its 35 clock runs, and a both-low dead time of 8 ns (ff_70 at 0.60 V) to 0.86%
+       of the period (an ss_0 sample). The dead time was not compared with the mismatch skew of the two
+       phases, which no bench measures yet.
    * - R6
      - Settling against leakage. A fast switch leaks too much at ff_70, and the nominal MIM was used where
        the cap-low one applies.

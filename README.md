@@ -17,21 +17,23 @@ A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, 
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, at 0.40 V input after trim, from the command benches named in the last column. No layout exists yet, so no figure is extracted.
+Every figure below was printed by `signoff run signoff/badstep.toml` in a CI run of 2026-12-24, on the schematic with estimated wire loads, at 0.40 V input after trim unless noted. No layout exists yet, so no figure is extracted.
 
-| Figure | Limit | ss_0 | tt_27 | ff_70 | Run |
+| Figure | Limit | ss_0 | tt_27 | ff_70 | Bench |
 |---|---|---|---|---|---|
-| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | RESULT | 0.773 | 0.767 | loaded bench |
-| Unloaded output over VIN | at least 1.75 | RESULT | RESULT | RESULT | unloaded bench |
-| Start-up to 0.60 V (ms) | at most 20 | RESULT | RESULT | RESULT | startup bench |
-| Trimmed clock (kHz) | 3.75 to 6.25 | 5.02 | 5.01 | 5.24 | clock bench |
-| Trimmed clock at 0.60 V input (kHz) | 3.75 to 6.25 | RESULT | | RESULT | clock bench, project row |
-| No-load input current (nA) | at most 40 | | 14.7 | | noload bench |
-| Plate overlap above mid-swing (us) | none | 0 | 0 | 0 | clock bench |
-| Both-low dead time (% of period) | at most 1 | 0.78 | RESULT | 0.04 | clock bench |
+| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | 0.768 | 0.773 | 0.767 | loaded |
+| Unloaded output over VIN | at least 1.75 | 1.991 | 1.995 | 1.979 | unloaded |
+| Start-up to 0.60 V (ms) | at most 20 | 10.54 | 4.52 | 2.87 | startup |
+| Trimmed clock (kHz) | 3.75 to 6.25 | 5.02 | 5.01 | 5.24 | clock |
+| Trimmed clock, 10 mismatch samples a corner (kHz) | 3.75 to 6.25 | 4.75 to 5.38 | 4.92 to 5.09 | 4.77 to 5.24 | clock |
+| Trimmed clock at 0.60 V input (kHz) | 3.75 to 6.25 | 5.08 | | 4.85 | clock |
+| No-load input current (nA) | at most 40 | | 14.7 | | noload |
+| Plate overlap above mid-swing | none | none | none | none | clock |
+| Both-low dead time (% of period) | at most 1 | 0.78 | 0.14 | 0.04 | clock |
+| Start-up from 0.30 V to 0.45 V (ms, stretch) | at most 20 | | 13.2 | | startup |
 | Model against transistors (mV) | within 15 | | | | not built |
 
-The trimmed clock under mismatch (10 samples a corner) and the start-up from 0.30 V are run by `make test` and printed in its sign-off table. Each figure above was printed by `python3 benches/bench.py BENCH --corner CORNER` on this schematic. The per-block notes in doc/ give the block testbenches and the ring's spread over corners and supply.
+The block notes in doc/ hold the block testbenches, the device tables and the ring's range over corners and supply. `python3 benches/bench.py BENCH --corner CORNER` prints the same figures for one bench at one corner.
 
 ## Set-up
 
@@ -58,6 +60,13 @@ Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 ## Pending
 
-signoff/pending lists each row not yet met and each part not yet built: the model and its agreement row, the core's layout (so every row is still held to the schematic), the planted faults, the crossings of the input ranges, and the datasheet.
+signoff/pending lists what is not met or not built yet, and CI prints it after every run:
 
-A whole CI run took CITIME on this machine's 8 cores.
+- the model and its agreement row, and the datasheet,
+- the core's layout, so every row is still held to the schematic,
+- the planted faults, two in the circuits and one in the layout,
+- the crossings of the input and temperature ranges on the ring and the clock generator,
+- disabled drive legs of the ring, which sit at zero gate drive rather than in super cut-off,
+- the clock generator's delay in one ss_0 mismatch sample, and the dead time against phase skew.
+
+A whole CI run (`.ci/run` on a clean clone, 2026-12-24, with the circuits and benches of this commit) took 876 s on this machine's 8 cores, of which the sign-off run took 874 s. Its longest single ngspice run was the plate run of the tt_27 clock bench, at 106 CPU seconds.

@@ -23,6 +23,9 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Ring stalled at tt_27 with an lvt PMOS at l = 0.35.** The PMOS at zero gate drive out-leaks every footer that can still reach 5 kHz at ss_0. The stage PMOS and both interface PMOS devices went to l = 0.8.
 - **Binary drive legs off by a factor of five.** Legs of narrow native fingers (w = 0.42) carry 7.7 pA/um at ss_0 against 49 pA/um for w = 3.36, so the 1-unit leg added 4% instead of 20%. Legs are now whole fingers of one width (nf = 1, 2, 4, 8).
 - **Ring spread of 2300x with lvt footers.** The zero-bias current of nfet_01v8_lvt moves 2300x from ss_0 to ff_70, beyond any trim word. The footer is built from native nfet_05v0_nvt stacks at l = 25 (about 50x).
+- **Disabled drive legs at zero gate drive, not in super cut-off.** Each leg's lvt enable sits above its natives, which hold its source at VSS, so a disabled leg conducts 17.9 pA at ff_70 (2.6% of an enabled unit) and 2.7 fA at ss_0. Not fixed. The leg stays on the pending list with these figures. Two attempts:
+  1. Enable moved below the natives. A disabled leg's natives then see -0.15 V and the leg conducts 13.6 pA at ff_70, but its native channel capacitance stays on F and shares charge with Y on every falling edge. The slowest code at ff_70 rose from 4.04 to 5.20 kHz, above the 5 kHz target, so the clock bench ran out of range there. Reverted.
+  2. Enables above and below the natives. The upper enable then sees -32 mV and the leg conducts 7.9 pA at ff_70, with the range kept (slowest code 4.01 kHz at ff_70, fastest 12.53 kHz at ss_0). The nodes between the two off enables float at femtoampere currents at ss_0, and the ring alone at code 0x001 took 66 CPU seconds against 11 s, the clock bench 190 s against 46 s. That would take the sign-off run past its time aim, so it was reverted.
 - **Disabled load plates took many periods to settle** when the ring started from an alternate pattern with the plates at 0 V, so short probes read a slow code as slower than it is. The ring testbench starts each plate at its node's level, and the whole-circuit benches run each probe long enough to skip the first period.
 
 ## Benches

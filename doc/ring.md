@@ -21,13 +21,20 @@ From VIN to VSS a stage contains:
 - an lvt PMOS (w = 0.42, l = 0.8) gated by the input,
 - a native nfet_05v0_nvt header (w = 2, l = 0.9) whose gate and source are the stage output, so it passes its zero-bias current and limits the rising edge,
 - an lvt NMOS (w = 2, l = 0.15) gated by the input,
-- a footer of native nfet_05v0_nvt devices with their gates at VSS: a base of 5 units that is always on, and legs of 1, 2, 4 and 8 units behind lvt NMOS enables.
+- a footer of native nfet_05v0_nvt devices with their gates at VSS: a base of 5 units that is always on, and legs of 1, 2, 4 and 8 units, each below its own lvt NMOS enable.
 
 A footer unit is a stack of two native fingers (w = 1.05, l = 25). Legs are built from whole fingers (nf = 1, 2, 4, 8) because the native's current per um rises with finger width: a w = 0.42 finger carries 7.7 pA/um at ss_0, a w = 3.36 finger 49 pA/um. Narrow legs broke the binary weights in the first cut (the 1-unit leg added 4% instead of 20%).
 
 The falling edge is set by the footer current, which the PMOS must not out-leak at ff_70. An lvt PMOS at l = 0.8 leaks 1.2 nA there at zero gate drive, against 3.2 nA for the 5-unit base, so the base is the weakest code. The rising edge is set by the PMOS and the header and is several times faster than the fastest falling edge at ss_0.
 
-A disabled footer leg has its lvt enable at zero gate drive with the native stack below it. The lvt device leaks 12.6 fA/um at ss_0 and 31 pA/um at ff_70, three to four decades under a unit leg, so no further cut-off is needed on the footer side.
+Each leg's lvt enable sits above its native stack. A disabled leg has its enable at zero gate drive, with the natives holding its source within a millivolt of VSS. The leg is therefore not in super cut-off, and relies on the lvt enable's low zero-bias current. With 0.4 V across a 1-unit leg (benches/blocks/ring_leg.sp, run with `ngspice -b` from a folder that holds its header.spice from `python3 benches/kit.py CORNER > header.spice`):
+
+| Corner | Enabled (pA) | Disabled (pA) | Disabled share | Enable gate-source, disabled (mV) |
+|---|---|---|---|---|
+| ss_0 | 13.4 | 0.0027 | 0.02% | 0.0 |
+| ff_70 | 685 | 17.9 | 2.6% | -0.9 |
+
+Two ways to put a disabled leg into super cut-off were tried and dropped (see the failure notes). An enable below the natives leaves their capacitance on F, and an enable on both sides leaves floating nodes that cost six times the CPU time at ss_0.
 
 ## Device choice
 
@@ -107,13 +114,17 @@ One decade tighter floors move the frequency by 0.01% at the fastest code and 0.
 
 The trimmed clock of the whole circuit comes from the clock bench (`python3 benches/bench.py clock --corner C`), which searches the word in the same ngspice process as its main run. The bench sets the trim pins with `alter` and never resets the circuit, so a mismatch sample keeps its devices through the whole search. It reads one device's mismatch offset before the search and after the main run, and fails when the two differ. Mismatch samples are the sign-off runs of the clock_trimmed_mismatch row, 10 samples at each corner.
 
-| Corner | Code | f (kHz) | Fastest code (kHz) | Slowest code (kHz) | Run |
-|---|---|---|---|---|---|
-| ss_0 | 0x001 | 5.02 | 12.57 | under 1.33 (no whole period in 1.5 ms) | clock bench, ss_0, schematic |
-| tt_27 | 0x0dd | 5.01 | | | clock bench, tt_27, schematic |
-| ff_70 | 0x3f2 | 5.24 | 2402 | 4.04 | clock bench, ff_70, schematic |
+| Supply | Corner | Code | f (kHz) | Fastest code (kHz) | Slowest code (kHz) | Mismatch samples (kHz) |
+|---|---|---|---|---|---|---|
+| 0.40 V | ss_0 | 0x001 | 5.02 | 12.57 | under 1.33 | 4.75 to 5.38 |
+| 0.40 V | tt_27 | 0x0dd | 5.01 | 198.4 | under 1.33 | 4.92 to 5.09 |
+| 0.40 V | ff_70 | 0x3f2 | 5.24 | 2402 | 4.04 | 4.77 to 5.24 |
+| 0.60 V | ss_0 | 0x01b | 5.08 | 23.13 | under 1.33 | |
+| 0.60 V | ff_70 | 0x3f2 | 4.85 | 2485 | 3.91 | |
 
-At ss_0 the first load unit already takes the ring below 3.75 kHz, so the search settles in the drive field alone, whose codes 0 to 3 give 4.25, 5.02 and 6.26 kHz (codes 0, 1 and 3). The largest step met along the drive field at ss_0 is 1.18x per code.
+All figures are from the clock bench in the CI sign-off run of 2026-12-24, on the schematic. "Under 1.33" means that a 1.5 ms probe held no whole period. Mismatch samples are 10 a corner, each with its own search.
+
+At ss_0 the first load unit already takes the ring below 3.75 kHz, so the search settles in the drive field alone. Its probes at ss_0 give 4.25, 5.02 and 6.26 kHz at codes 0, 1 and 3, a step of 1.18x from code 0 to code 1.
 
 `tables/spread.py --trim` holds a longer sweep of the ring alone (trimmed code at both supplies, and mismatch samples with their own searches). Its table goes between the markers below. It was not run for this note.
 
