@@ -44,7 +44,7 @@ make sim     # the whole circuit at tt_27: trim search, clock, then the loaded o
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-`make sim CORNER=ss_0` runs another corner. `make tables` writes the device tables (doc/tables.md), and `make spread` the ring's range over corners and supply (doc/ring.md). CI runs `.ci/run`, which builds a virtual environment from requirements.txt with an empty HOME and then calls `make test`.
+`make sim CORNER=ss_0` runs another corner. `make tables` writes the device tables (doc/tables.md), and `make spread` the ring's range over corners and supply (doc/ring.md). Each target first builds a virtual environment in build/venv from requirements.txt. CI runs `.ci/run`, which calls `make test` with an empty HOME.
 
 ## Tools
 
