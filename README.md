@@ -69,4 +69,4 @@ signoff/pending lists what is not met or not built yet, and CI prints it after e
 - disabled drive legs of the ring, which sit at zero gate drive rather than in super cut-off,
 - the clock generator's delay in one ss_0 mismatch sample, and the dead time against phase skew.
 
-A whole CI run (`.ci/run` on a clean clone, 2026-12-24, with the circuits and benches of this commit) took 876 s on this machine's 8 cores, of which the sign-off run took 874 s. Its longest single ngspice run was the plate run of the tt_27 clock bench, at 106 CPU seconds.
+A whole CI run (`.ci/run` on a clean clone of the commit that added the virtual environment to the Makefile, 2026-12-24) took 1062 s on this machine's 8 cores, of which the sign-off run took 1049 s. An earlier run of the same circuits and benches took 876 s. The longest single ngspice run in the later one took 137 CPU seconds, in a tt_27 mismatch sample of the clock bench, while eight benches shared the cores.
