@@ -15,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
+from measure import crossings  # noqa: E402
 
 RING = ROOT / "circuits" / "ring.spice"
 DOC = ROOT / "doc" / "ring.md"
@@ -56,14 +57,6 @@ def deck(corner, vdd, drive, load, tstop, name, seed=1, mismatch=False, floors=N
               f".tran {tstop / 4000:.4g} {tstop:.4g} uic",
               ".control", "run", f"wrdata {name}.txt v(clk) v(x1.n0) i(Vsrc) {INTERFACE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def crossings(t, v, level, rising):
-    if rising:
-        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        idx = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
 def period_of(t, v, level):
