@@ -132,11 +132,12 @@ def simulate(folder, corner, vdd, drive, load, seed=1, mismatch=False, floors=No
 def trim(folder, corner, vdd=0.40, seed=1, mismatch=False, floors=None):
     """Least drive that reaches the target, then most load, then drive again one load step up."""
     probes = {}
+    runs = {}
 
     def probe(drive, load):
         if (drive, load) not in probes:
-            result = simulate(folder, corner, vdd, drive, load, seed, mismatch, floors, guess=TARGET)
-            probes[(drive, load)] = result.get("f", 0.0)
+            runs[(drive, load)] = simulate(folder, corner, vdd, drive, load, seed, mismatch, floors, guess=TARGET)
+            probes[(drive, load)] = runs[(drive, load)].get("f", 0.0)
         return probes[(drive, load)]
 
     def least_drive(load):
@@ -162,7 +163,8 @@ def trim(folder, corner, vdd=0.40, seed=1, mismatch=False, floors=None):
         candidates.append((0, load - 1))
     code = min(candidates, key=lambda item: abs(probe(*item) - TARGET))
     in_range = any(f >= TARGET for f in probes.values()) and any(0 < f < TARGET for f in probes.values())
-    return {"drive": code[0], "load": code[1], "f": probe(*code), "probes": probes, "in_range": in_range}
+    return {"drive": code[0], "load": code[1], "f": probe(*code), "probes": probes, "in_range": in_range,
+            "run": runs[code]}
 
 
 def spread_table(folder, jobs=2):
@@ -196,7 +198,7 @@ def trim_table(folder, jobs=2, seeds=10, search=False):
     rows = ["| Supply | Corner | Code (drive, load) | f (kHz) | Ring current (nA) | Interface current (nA) | Duty | Deck |",
             "|---|---|---|---|---|---|---|---|"]
     for (corner, vdd), found in zip(nominal, trims):
-        run = simulate(folder, corner, vdd, found["drive"], found["load"], guess=TARGET)
+        run = found["run"]
         rows.append(f"| {vdd:.2f} V | {corner} | {word(found['drive'], found['load']):#05x} ({found['drive']}, {found['load']}) "
                     f"| {khz(run)} | {run['iin'] * 1e9:.2f} | {run['iinterface'] * 1e9:.3f} "
                     f"| {run['duty'] if run['duty'] is None else round(run['duty'], 2)} | {Path(run['deck']).name} |")
