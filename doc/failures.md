@@ -28,6 +28,8 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
   2. Enables above and below the natives. The upper enable then sees -32 mV and the leg conducts 7.9 pA at ff_70, with the range kept (slowest code 4.01 kHz at ff_70, fastest 12.53 kHz at ss_0). The nodes between the two off enables float at femtoampere currents at ss_0, and the ring alone at code 0x001 took 66 CPU seconds against 11 s, the clock bench 190 s against 46 s. That would take the sign-off run past its time aim, so it was reverted.
 - **Disabled load plates took many periods to settle** when the ring started from an alternate pattern with the plates at 0 V, so short probes read a slow code as slower than it is. The ring testbench starts each plate at its node's level, and the whole-circuit benches run each probe long enough to skip the first period.
 
+- **Clock generator delay of 11.6% of a half period in one ss_0 mismatch sample** (sample 4 of the sign-off run), against the 10% of the clock budget. The nominal ss_0 run gives 8.4%. The cause has not been analysed yet and nothing was changed, so no attempt is recorded. The item stays on the pending list.
+
 ## Benches
 
 - **Model parameter check stopped the first whole-circuit run.** The shared ngspice library reads .spiceinit from the process's working folder, not from the run folder, so `ng_nomodcheck` and the HSPICE compatibility mode were missing and a clock-generator PMOS bin failed its check. The bench session now issues those settings itself before the deck is loaded.
