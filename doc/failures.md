@@ -16,6 +16,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Dead time of 2.3 to 3.6 us (over 1% of the period) at ss_0** in intermediate sizings, from weak predrivers in the rising-plate path. The second predriver PMOS and the first predriver NMOS were made stronger and the NAND NMOS set to 6 um.
 - **Edges and dead time under-resolved at ff_70** with a 0.2 us maximum step, because events there last 20 to 60 ns. The block testbench uses a 5 ns maximum step.
 - **Block measures failed on comparisons.** In an ngspice control block `<` and `>` are output redirections. The testbench uses `lt`, `gt` and `le`.
+- **Clock generator delay of 11.6% of a half period in one ss_0 mismatch sample** (sample 4 of the sign-off run), against the 10% of the clock budget. The nominal ss_0 run gives 8.4%. The cause has not been analysed yet and nothing was changed, so no attempt is recorded. The item stays on the pending list.
 
 ## Ring
 
@@ -27,8 +28,6 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
   1. Enable moved below the natives. A disabled leg's natives then see -0.15 V and the leg conducts 13.6 pA at ff_70, but its native channel capacitance stays on F and shares charge with Y on every falling edge. The slowest code at ff_70 rose from 4.04 to 5.20 kHz, above the 5 kHz target, so the clock bench ran out of range there. Reverted.
   2. Enables above and below the natives. The upper enable then sees -32 mV and the leg conducts 7.9 pA at ff_70, with the range kept (slowest code 4.01 kHz at ff_70, fastest 12.53 kHz at ss_0). The nodes between the two off enables float at femtoampere currents at ss_0, and the ring alone at code 0x001 took 66 CPU seconds against 11 s, the clock bench 190 s against 46 s. That would take the sign-off run past its time aim, so it was reverted.
 - **Disabled load plates took many periods to settle** when the ring started from an alternate pattern with the plates at 0 V, so short probes read a slow code as slower than it is. The ring testbench starts each plate at its node's level, and the whole-circuit benches run each probe long enough to skip the first period.
-
-- **Clock generator delay of 11.6% of a half period in one ss_0 mismatch sample** (sample 4 of the sign-off run), against the 10% of the clock budget. The nominal ss_0 run gives 8.4%. The cause has not been analysed yet and nothing was changed, so no attempt is recorded. The item stays on the pending list.
 
 ## Benches
 
