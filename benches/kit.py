@@ -15,6 +15,9 @@ CORNERS = {
     # crossings of the specification's ranges, for the block runs only
     "ss_70": {"process": "ss", "temp": 70, "res": "high", "cap": "high"},
     "ff_0": {"process": "ff", "temp": 0, "res": "low", "cap": "low"},
+    # passives against transistors
+    "ss_0_rclow": {"process": "ss", "temp": 0, "res": "low", "cap": "low"},
+    "ff_70_rchigh": {"process": "ff", "temp": 70, "res": "high", "cap": "high"},
 }
 
 # Simulator floors: DLS drive at ss_0 is tens of fA, so gmin and abstol sit well below it.

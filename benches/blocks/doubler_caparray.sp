@@ -6,7 +6,7 @@ VFA flya 0 dc 0 ac 1
 VFB flyb 0 dc 0
 VP1 ph1 0 dc 0
 VP2 ph2 0 dc 0
-XCAP flya flyb ph1 ph2 0 caparray
+XCAP flya flyb ph1 ph2 caparray
 
 .control
 ac lin 1 1k 1k

@@ -19,8 +19,18 @@ RPH1 drive1 ph1 {rdrive}
 RPH2 drive2 ph2 {rdrive}
 
 * DEVICE UNDER TEST
-XDBL vin vout flya flyb 0 doubler
-XCAP flya flyb ph1 ph2 0 caparray
+XDBL vin vout flya flyb doubler
+XCAP flya flyb ph1 ph2 caparray
+
+* WIRE AND WELL ESTIMATES
+* The drawn core carries these in its extraction; a block run adds them here.
+CBA ph1 0 0.5p
+CBB ph2 0 0.5p
+CTA flya 0 60f
+CTB flyb 0 60f
+CNWA flyb 0 8f
+CNWB flya 0 8f
+XDDN 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=118 perim=45
 
 * LOAD
 CLOAD vout 0 470p

@@ -6,7 +6,13 @@ VIN vin 0 {vdd}
 VFA flya 0 {vdd+0.05}
 VFB flyb 0 {2*vdd}
 VO vout 0 {2*vdd-0.05}
-XDBL vin vout flya flyb 0 doubler
+XDBL vin vout flya flyb doubler
+
+* WELL ESTIMATES
+* The drawn core carries these in its extraction; a block run adds them here.
+CNWA flyb 0 8f
+CNWB flya 0 8f
+XDDN 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=118 perim=45
 
 .control
 * NMOS ON
