@@ -31,6 +31,7 @@ PROBE_PERIODS = 5
 PLATE_START_S = 60e-6
 PLATE_PERIODS = 2.2
 PLATE_STEP_S = 10e-9
+HALF_START_PERIODS = 2
 STEADY_S = 8e-3
 STARTUP_S = 22e-3
 DRIFT_S = 2e-3
@@ -42,8 +43,9 @@ FIELDS = (
     trim.Field("drive", (3, 2, 1, 0), speeds=True),
 )
 
-# one mismatch-carrying device, read before the search and after the main run
-WITNESS = "@m.xdut.xcore.xdoubler.xmna.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+# one mismatch-carrying device, read before the search and after the main run; it sits in the
+# ring, which stays a schematic, because the extracted core's devices are renumbered
+WITNESS = "@m.xdut.xring.x0.xpd.msky130_fd_pr__nfet_01v8_lvt[delvto]"
 
 
 @dataclass
@@ -64,11 +66,14 @@ def context_from_signoff():
                    seed=env.get("SIGNOFF_SEED", ""))
 
 
-def context_standalone(corner, vdd, folder, seed=None):
+def context_standalone(corner, vdd, folder, seed=None, core=None):
     folder = kit.prepare(folder)
     header = folder / "header.spice"
     header.write_text(kit.header(corner, vdd, mismatch=seed is not None, seed=seed or 1))
-    netlist = [ROOT / "circuits" / "ring.spice", ROOT / "circuits" / "core.spice"]
+    core = Path(core).resolve() if core else ROOT / "circuits" / "core.spice"
+    if not core.is_file():
+        raise FileNotFoundError(f"no core netlist {core}")
+    netlist = [ROOT / "circuits" / "ring.spice", core]
     return Context(corner, vdd, folder, header, netlist, "" if seed is None else str(seed))
 
 
@@ -186,6 +191,12 @@ def run(context, bench):
         emit("f_khz", final.f_hz / 1e3)
         emit("duty", final.duty)
 
+        # plate half periods from the settled main run; the plate run below restarts the ring
+        late = t > HALF_START_PERIODS / final.f_hz
+        for plate in ("ph1", "ph2"):
+            wave = b.session.vector(f"xdut.xcore.{plate}")
+            emit(f"{plate}_high_pct", 100 * measure.high_time(t[late], wave[late], context.vdd / 2) * final.f_hz)
+
         # plate edges at ff_70 last tens of ns, so the phases come from a short run with a bounded step
         b.tran(PLATE_START_S + PLATE_PERIODS / final.f_hz, 1e-6, limit=PLATE_STEP_S)
         t = b.session.vector("time")
@@ -250,9 +261,11 @@ def main():
     parser.add_argument("--vdd", type=float, default=0.40)
     parser.add_argument("--seed", type=int, default=None, help="mismatch sample (outside signoff)")
     parser.add_argument("--work", default="build/sim")
+    parser.add_argument("--core", help="netlist of badstep_core (default: the schematic)")
     args = parser.parse_args()
     if args.corner:
-        context = context_standalone(args.corner, args.vdd, Path(args.work) / f"{args.bench}_{args.corner}", args.seed)
+        context = context_standalone(args.corner, args.vdd, Path(args.work) / f"{args.bench}_{args.corner}", args.seed,
+                                     args.core)
     else:
         context = context_from_signoff()
     try:

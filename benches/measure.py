@@ -85,6 +85,16 @@ def high_intervals(time, signal, level):
     return np.array(rises), np.array(falls)
 
 
+def high_time(time, signal, level):
+    """Mean length of the stretches above level that start and end inside the waveform."""
+    rises, falls = high_intervals(time, signal, level)
+    time = np.asarray(time, dtype=float)
+    whole = (rises > time[0]) & (falls < time[-1])
+    if not np.any(whole):
+        raise MeasureError("no whole high stretch inside the window")
+    return float(np.mean(falls[whole] - rises[whole]))
+
+
 def _intersect(first, second):
     out = []
     for a0, a1 in zip(*first):

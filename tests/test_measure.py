@@ -152,3 +152,24 @@ def test_nearest_lag_keeps_its_sign():
     assert measure.nearest_lag(causes, np.array([9.6e-6, 109.6e-6])) == pytest.approx(-0.4e-6)
     with pytest.raises(measure.MeasureError):
         measure.nearest_lag(causes, np.array([]))
+
+
+def test_high_time_of_unequal_plates_in_both_orders():
+    t, first, second = plates(dead=2e-6)
+    # first is high from dead to half a period, second from half a period plus dead to the end
+    assert measure.high_time(t, first, 0.2) == pytest.approx(100e-6 - 2e-6, rel=0.01)
+    t, v = square(5e3, 0.3, 6, points=2000)
+    short = measure.high_time(t, v, 0.2)
+    t, w = square(5e3, 0.7, 6, points=2000)
+    long = measure.high_time(t, w, 0.2)
+    assert short == pytest.approx(0.3 / 5e3, rel=0.02)
+    assert long == pytest.approx(0.7 / 5e3, rel=0.02)
+    assert long / short == pytest.approx(7 / 3, rel=0.03)
+
+
+def test_high_time_needs_a_whole_stretch():
+    t = np.linspace(0, 1e-3, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.high_time(t, np.where(t > 0.5e-3, 0.4, 0.0), 0.2)
+    with pytest.raises(measure.MeasureError):
+        measure.high_time(t[:-1], np.zeros_like(t), 0.2)
