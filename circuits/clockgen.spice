@@ -41,14 +41,5 @@ XNR1B g1b g2b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=8 ad=8.12 as=10
 XPFB PH2 g1b VIN VIN sky130_fd_pr__pfet_01v8_lvt w=50 l=0.6 nf=50 ad=7.25 as=7.54 pd=64.5 ps=67.08
 XNFB PH2 g1b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=168 l=0.35 nf=24 ad=24.36 as=26.39 pd=174.96 ps=189.54
 
-* WIRE ESTIMATES
-Cwclkb clkb VSS 2f
-Cwclkt clkt VSS 2f
-Cwqa qa VSS 3f
-Cwqb qb VSS 3f
-Cwg2a g2a VSS 5f
-Cwg2b g2b VSS 5f
-Cwg1a g1a VSS 20f
-Cwg1b g1b VSS 20f
 
 .ends clockgen

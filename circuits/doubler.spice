@@ -1,6 +1,6 @@
 * Cross-coupled voltage doubler switches
 
-.subckt doubler VIN VOUT FLYA FLYB VSS
+.subckt doubler VIN VOUT FLYA FLYB
 
 * INPUT PAIR
 * Isolated p-well held at VIN, so no n+ junction is forward biased in steady state
@@ -9,13 +9,6 @@
 XMNA FLYA FLYB VIN VIN sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; tau 37 us at ss_0
 XMNB FLYB FLYA VIN VIN sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Isolation junction, deep n-well 20 x 14 um around a p-well of 12 x 8 um
-* The deep n-well is tied to VIN with the p-well, so the p-well junction is shorted
-* and left out. Keep kit junction diodes with their anode on VSS. Their series
-* resistance divides down to picoohms at these areas, and with the anode at any
-* other voltage ngspice resolves the 1e11 S stamp only to microamps.
-XDDN VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=280 perim=68
-
 * OUTPUT PAIR
 * Dynamic threshold: each n-well is tied to its gate. While both plates are low
 * both devices conduct from VOUT back into the flying nodes, which at ff_70 costs
@@ -23,9 +16,5 @@ XDDN VSS VIN sky130_fd_pr__model__parasitic__diode_ps2dn area=280 perim=68
 * Start-up at ss_0 limits how weak they can be made.
 XMPA VOUT FLYB FLYA FLYB sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPB VOUT FLYA FLYB FLYA sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
-
-* N-well to substrate, 5 x 6 um each (estimate, no kit diode)
-CNWA FLYB VSS 8f
-CNWB FLYA VSS 8f
 
 .ends doubler
