@@ -22,8 +22,8 @@ schematic with estimated wire loads.
        ff_70. A ring set to 4.5 kHz at ss_0 would run far above 6.25 kHz at ff_70 on its slowest code.
      - blocks the clock rows
      - Native nfet_05v0_nvt devices at long L set the stage current (51x spread at L = 20 um). The word
-       has a 4-bit drive field and a 6-bit MIM load field, whose range at one corner is 332x to 773x
-       against a ring spread of at most 206x.
+       has a 4-bit drive field and a 6-bit MIM load field, whose range at one corner is 373x to 778x
+       against a ring spread of at most 186x (``make spread``, re-run with the crossings).
      - clock bench prints f_fastest_khz and f_slowest_khz at every corner; ``make spread`` records both
        ends at 0.40 and 0.60 V in the ring note
    * - R2
@@ -32,10 +32,12 @@ schematic with estimated wire loads.
      - blocks the clock rows
      - Each footer leg is enabled by an lvt NMOS above its natives. A disabled leg sits at zero gate
        drive, not in super cut-off, but the lvt device conducts 0.02% (ss_0) to 2.6% (ff_70) of an
-       enabled leg. Super cut-off was tried twice and dropped (failure notes), and stays on the pending
-       list. Load units are switched on their bottom plates, where a disabled plate floats and carries
-       no charge.
-     - same as R1, and the leg testbench (benches/blocks/ring_leg.sp) at ss_0 and ff_70 in the ring note
+       enabled leg. Super cut-off was tried twice and dropped (failure notes). Against an ideal open
+       bound the leg current raises the slowest code at ff_70 by 2.4% (0.40 V) and 3.0% (0.60 V) and moves
+       no step by more than 0.84%, so the legs stay as they are. Load units are switched on their bottom
+       plates, where a disabled plate floats and carries no charge.
+     - same as R1, the leg testbench (benches/blocks/ring_leg.sp) at ss_0 and ff_70, and the drive-field
+       sweep at the top load code (``tables/spread.py --legs``), both in the ring note
    * - R3
      - Simulator floors. The default gmin and abstol sit at or above a DLS stage's drive at ss_0, so the
        ss_0 frequency would be set by the simulator. A failed operating point silently becomes a transient.
@@ -104,7 +106,7 @@ schematic with estimated wire loads.
        the plan can run out of range at either end.
      - blocks the clock at 0.60 V
      - The range was measured at 0.40 and 0.60 V at every corner. At 0.60 V the fastest code at ss_0 runs
-       at 24 kHz and the slowest at ff_70 at 3.9 kHz, so 5 kHz stays inside the range. The whole-circuit
+       at 23.1 kHz and the slowest at ff_70 at 3.9 kHz, so 5 kHz stays inside the range. The whole-circuit
        clock bench at ff_70 and 0.60 V trims to 4.85 kHz.
      - ``make spread``; project rows clock_0v60 at ss_0 and ff_70
    * - C2
@@ -114,3 +116,40 @@ schematic with estimated wire loads.
      - The benches set trim pins with ``alter`` on their sources and never reset or reload the circuit.
      - every bench reads one device's mismatch offset before the search and after the main run, and fails
        when it has moved
+   * - R11
+     - Vertical PNP of the output pair. A conducting dynamic-threshold PMOS has its p+ source and drain
+       about VIN above its n-well, and p+ in n-well over the substrate is the kit's vertical PNP
+       (sky130_fd_pr__pnp_05v5), which the MOS model does not carry. It pulls the high flying node and
+       VOUT into the substrate.
+     - erodes margin, most at ff_70 and 0.60 V
+     - None. At ff_70 and 0.40 V the PNPs cost 0.5 mV of loaded output (0.735 to 0.734 V) and 0.002 of
+       unloaded ratio. At 0.60 V they cost 9.9 mV and 0.021 of ratio (1.801 to 1.781) and add 7.9 nA of
+       no-load input current. Scaled by junction perimeter rather than area the 0.60 V ratio is 1.776.
+     - ``benches/blocks/doubler_pnp.sp`` against ``doubler_tran.sp`` at ff_70, 0.40 and 0.60 V, 3.75 kHz,
+       recorded in the doubler note. The PNPs are not in the circuit, so the sign-off rows do not see them.
+   * - X1
+     - Crossings of the ranges. The corners pair slow with cold and fast with hot, so a block could fail
+       at ss_70, ff_0, or where the passives go against the transistors (ss devices with res and cap low,
+       ff devices with res and cap high), at either end of the input range.
+     - would block the clock and output rows at the range ends
+     - None needed. The ring's trim range covers 5 kHz at every crossing and both supplies (fastest code
+       12.58 kHz at ss_0_rclow, slowest 3.01 kHz at ff_70_rchigh and 0.60 V). The clock generator shows no
+       overlap, with a both-low dead time from 9.0 ns to 0.77% of the period. The doubler meets its loaded,
+       unloaded and start-up limits at ss_0_rclow and ff_70_rchigh, 0.40 and 0.60 V, the slowest start-up
+       being 13.9 ms at ss_0_rclow with the clock running from rest.
+     - ``tables/spread.py --corners ss_70 ff_0 ss_0_rclow ff_70_rchigh``, ``clockgen_tran.sp`` and the
+       doubler testbenches over ``kit.py CORNER VDD``, recorded in the block notes. No trim search or
+       whole-circuit run was made at the crossings.
+   * - R13
+     - Clock budget proxies. The 10% ring-to-plate delay was a proxy. The doubler sees the balance of the
+       two plate half periods and the both-low dead time, and the CLK duty reaches 0.67 at ff_70 and 0.60 V.
+     - open items with no figure behind them
+     - The clock bench prints each plate's high time as a share of the period (ph1_high_pct, ph2_high_pct)
+       from the settled main run at every corner, sample and at 0.60 V. The overlap that every clock run
+       measures is held by the project rows plate_overlap (every mismatch sample at every corner, on the
+       runs of clock_trimmed_mismatch) and plate_overlap_0v60 (on the runs of clock_0v60), so they add no
+       simulation. Zero overlap in every mismatch sample means the dead time exceeds the phase skew there,
+       which closes the dead-time-against-skew item. The output rows are met with the plates as they are,
+       unequal halves included, so the ring-to-plate delay needs no bound of its own and that item is closed
+       too.
+     - clock bench figures and the two project rows in the sign-off run

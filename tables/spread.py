@@ -18,6 +18,7 @@ import kit  # noqa: E402
 from measure import crossings  # noqa: E402
 
 RING = ROOT / "circuits" / "ring.spice"
+STAGE = ROOT / "circuits" / "dls_inv.spice"
 DOC = ROOT / "doc" / "ring.md"
 
 DRIVE_BITS = 4  # TRIM0..TRIM3, set = more footer drive (faster)
@@ -38,10 +39,10 @@ def word(drive, load):
     return drive | (load << DRIVE_BITS)
 
 
-def deck(corner, vdd, drive, load, tstop, name, seed=1, mismatch=False, floors=None):
+def deck(corner, vdd, drive, load, tstop, name, seed=1, mismatch=False, floors=None, ring=RING):
     code = word(drive, load)
     lines = [f"* ring {corner} {vdd:.2f} V code {code:#05x}", f".include {name}.header.spice",
-             f".include {RING}", "", "* SUPPLY", f"Vsrc src 0 {vdd}", "Rsrc src vin 10", "", "* TRIM"]
+             f".include {ring}", "", "* SUPPLY", f"Vsrc src 0 {vdd}", "Rsrc src vin 10", "", "* TRIM"]
     for bit in range(WIDTH):
         level = vdd if (code >> bit) & 1 else 0
         lines += [f"Vt{bit} t{bit}s 0 {level}", f"Rt{bit} t{bit}s t{bit} 10k"]
@@ -96,7 +97,7 @@ def measure(path, vdd):
             "iin": iavg, "iinterface": icross, "clk_ok": clk_ok}
 
 
-def simulate(folder, corner, vdd, drive, load, seed=1, mismatch=False, floors=None, guess=None):
+def simulate(folder, corner, vdd, drive, load, seed=1, mismatch=False, floors=None, guess=None, ring=RING):
     """One transient, lengthened up to twice when it holds fewer than two periods."""
     folder = Path(folder)
     kit.prepare(folder)
@@ -105,12 +106,14 @@ def simulate(folder, corner, vdd, drive, load, seed=1, mismatch=False, floors=No
         tag += f"_mc{seed}"
     if floors:
         tag += "_floors"
+    if ring != RING:
+        tag += f"_{Path(ring).stem}"
     (folder / f"{tag}.header.spice").write_text(kit.header(corner, vdd, mismatch=mismatch, seed=seed, floors=floors))
     tstop = 2.0 / guess if guess else 2e-4
     result = {"periods": 0}
     cpu = 0.0
     for _ in range(6):
-        (folder / f"{tag}.cir").write_text(deck(corner, vdd, drive, load, tstop, tag, seed, mismatch, floors))
+        (folder / f"{tag}.cir").write_text(deck(corner, vdd, drive, load, tstop, tag, seed, mismatch, floors, ring))
         wave = folder / f"{tag}.txt"
         wave.unlink(missing_ok=True)
         with open(folder / f"{tag}.log", "w") as log:
@@ -167,8 +170,8 @@ def trim(folder, corner, vdd=0.40, seed=1, mismatch=False, floors=None):
             "run": runs[code]}
 
 
-def spread_table(folder, jobs=2):
-    cases = [(c, v, code) for v in SUPPLIES for c in CORNERS for code in (FASTEST, SLOWEST)]
+def spread_table(folder, jobs=2, corners=CORNERS):
+    cases = [(c, v, code) for v in SUPPLIES for c in corners for code in (FASTEST, SLOWEST)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = list(pool.map(lambda case: simulate(folder, case[0], case[1], *case[2]), cases))
     return dict(zip(cases, runs))
@@ -238,13 +241,15 @@ def khz(result):
     return f"{result['f'] / 1e3:.2f}" + ("" if result["clk_ok"] else " (ring only, CLK stuck)")
 
 
-def format_spread(table):
+def format_spread(table, corners=CORNERS):
     rows = ["| Supply | Corner | Fastest code (kHz) | Slowest code (kHz) | Range |", "|---|---|---|---|---|"]
     for vdd in SUPPLIES:
-        for corner in CORNERS:
+        for corner in corners:
             fast, slow = table[(corner, vdd, FASTEST)], table[(corner, vdd, SLOWEST)]
             ratio = f"{fast['f'] / slow['f']:.0f}x" if "f" in fast and "f" in slow else "n/a"
             rows.append(f"| {vdd:.2f} V | {corner} | {khz(fast)} | {khz(slow)} | {ratio} |")
+    if tuple(corners) != CORNERS:
+        return "\n".join(rows) + "\n\n" + cover_checks(table, corners) + "\n"
     checks = []
     for vdd in SUPPLIES:
         fast_ss = table[("ss_0", vdd, FASTEST)].get("f", 0)
@@ -252,6 +257,79 @@ def format_spread(table):
         checks.append(f"At {vdd:.2f} V the fastest code at ss_0 runs at {fast_ss / 1e3:.2f} kHz (at least 4.5 needed) "
                       f"and the slowest code at ff_70 at {slow_ff / 1e3:.2f} kHz (at most 5.5 allowed).")
     return "\n".join(rows) + "\n\n" + "\n".join(checks) + "\n"
+
+
+def cover_checks(table, corners):
+    """Whether the range covers the target at every corner: slowest fastest code, fastest slowest code."""
+    checks = []
+    for vdd in SUPPLIES:
+        fast = min(corners, key=lambda c: table[(c, vdd, FASTEST)].get("f", 0))
+        slow = max(corners, key=lambda c: table[(c, vdd, SLOWEST)].get("f", float("inf")))
+        f_fast = table[(fast, vdd, FASTEST)].get("f", 0)
+        f_slow = table[(slow, vdd, SLOWEST)].get("f", float("inf"))
+        verdict = "covered" if f_fast >= 4.5e3 and f_slow <= 5.5e3 else "NOT covered"
+        checks.append(f"At {vdd:.2f} V the slowest fastest code is {f_fast / 1e3:.2f} kHz at {fast} (at least 4.5 needed) "
+                      f"and the fastest slowest code {f_slow / 1e3:.2f} kHz at {slow} (at most 5.5 allowed): 5 kHz is {verdict}.")
+    return "\n".join(checks)
+
+
+# DISABLED DRIVE LEGS
+
+def open_ring(folder, drive):
+    """Ring whose disabled drive legs have their lvt enables removed, the bound of an ideal super cut-off."""
+    stage = []
+    for line in STAGE.read_text().splitlines():
+        enable = re.match(r"XE(\d) ", line)
+        if enable and not (drive >> int(enable.group(1))) & 1:
+            continue
+        stage.append(line)
+    name = f"open{drive:x}"
+    (folder / f"dls_inv_{name}.spice").write_text("\n".join(stage) + "\n")
+    ring = RING.read_text().replace(".include dls_inv.spice", f".include dls_inv_{name}.spice")
+    if ring == RING.read_text():
+        raise SystemExit(f"{RING}: stage include not found")
+    path = folder / f"ring_{name}.spice"
+    path.write_text(ring)
+    return path
+
+
+def legs_table(folder, corners, jobs=2, vdd=0.40):
+    """Drive field at the top load code, with the legs as drawn and with every disabled enable open."""
+    folder = Path(folder).resolve()
+    load = 2**LOAD_BITS - 1
+    kit.prepare(folder)
+    rings = {drive: open_ring(folder, drive) for drive in range(2**DRIVE_BITS)}
+
+    def sweep(case):
+        corner, opened = case
+        freqs, guess = [], TARGET
+        for drive in range(2**DRIVE_BITS):
+            run = simulate(folder, corner, vdd, drive, load, guess=guess, ring=rings[drive] if opened else RING)
+            freqs.append(run.get("f", 0.0))
+            guess = freqs[-1] or guess
+        return freqs
+
+    cases = [(corner, opened) for corner in corners for opened in (False, True)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        sweeps = dict(zip(cases, pool.map(sweep, cases)))
+    text = []
+    for corner in corners:
+        drawn, opened = sweeps[(corner, False)], sweeps[(corner, True)]
+        rows = [f"| Drive code at {corner} | f as drawn (kHz) | Step | f, disabled enables open (kHz) | Step | Drawn / open |",
+                "|---|---|---|---|---|---|"]
+        for drive in range(2**DRIVE_BITS):
+            step = lambda freqs: f"{freqs[drive] / freqs[drive - 1]:.3f}" if drive else ""
+            rows.append(f"| {drive} | {drawn[drive] / 1e3:.4g} | {step(drawn)} | {opened[drive] / 1e3:.4g} | {step(opened)} "
+                        f"| {drawn[drive] / opened[drive]:.4f} |")
+        steps = [abs((drawn[d] / drawn[d - 1]) / (opened[d] / opened[d - 1]) - 1) * 100 for d in range(1, 2**DRIVE_BITS)]
+        worst = 1 + steps.index(max(steps))
+        span = (drawn[-1] / drawn[0]) / (opened[-1] / opened[0])
+        rows += ["", f"At {corner}, {vdd:.2f} V and load {load} the drive field spans {drawn[-1] / drawn[0]:.3f}x as drawn "
+                 f"and {opened[-1] / opened[0]:.3f}x with the disabled enables open ({(span - 1) * 100:+.2f}%). "
+                 f"Drive 0 runs {(drawn[0] / opened[0] - 1) * 100:+.2f}% against the open bound, and the largest change "
+                 f"of one step is {max(steps):.2f}% (code {worst - 1} to {worst})."]
+        text.append("\n".join(rows) + "\n")
+    return "\n".join(text)
 
 
 def write_doc(text, marker):
@@ -273,14 +351,24 @@ def main():
     parser.add_argument("--floors", type=lambda text: int(text, 0), metavar="CODE",
                         help="only the floor check at ss_0, at the fastest code and at CODE")
     parser.add_argument("--search", action="store_true", help="search every mismatch sample on its own")
+    parser.add_argument("--corners", nargs="+", choices=sorted(kit.CORNERS), default=list(CORNERS),
+                        help="corners of the range table; any other set than ss_0 tt_27 ff_70 goes to the crossings markers")
+    parser.add_argument("--legs", action="store_true",
+                        help="drive field at load 63 at each of --corners, as drawn and with the disabled enables open")
+    parser.add_argument("--supply", type=float, default=0.40, help="input voltage of the --legs sweep")
     args = parser.parse_args()
     folder = Path(args.folder) if args.folder else Path(tempfile.mkdtemp(prefix="ring_spread_"))
-    if args.floors is not None:
+    corners = tuple(args.corners)
+    if args.legs:
+        text = legs_table(folder, corners, args.jobs, args.supply)
+        marker = "legs" if args.supply == 0.40 else f"legs_{round(args.supply * 100):03d}"
+    elif args.floors is not None:
         text, marker = floors_table(folder, args.floors, args.jobs), "floors"
     elif args.trim:
         text, marker = trim_table(folder, args.jobs, args.seeds, args.search), "trim"
     else:
-        text, marker = format_spread(spread_table(folder, args.jobs)), "spread"
+        text = format_spread(spread_table(folder, args.jobs, corners), corners)
+        marker = "spread" if corners == CORNERS else "crossings"
     print(f"run folder {folder}\n")
     print(text)
     if args.write:

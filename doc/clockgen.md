@@ -54,6 +54,35 @@ Ten mismatch samples (seeds 1 to 10) were run at ss_0 and ff_70:
 
 The spread of the dead time over the samples (0.30 us at ss_0, 0.018 us at ff_70) is smaller than its least value at both corners. At ss_0 with a 5 us CLK edge, the delays grow to 4.6 us and 6.2 us and the dead time does not change.
 
+### Crossings and the 0.60 V input
+
+The same testbench was run at the crossing corners of the kit script (ss_70, ff_0, ss_0_rclow, ff_70_rchigh) at 0.40 and 0.60 V, and at ss_0, tt_27 and ff_70 at both supplies for reference. Each row is one run of `ngspice -b clockgen_tran.sp` with its header from `python3 ../kit.py CORNER VDD > header.spice`, as under Running the testbench. At 0.60 V the supply, the CLK high level and the top-plate rail are 0.60 V, and the edges and delays are taken at 10, 50 and 90% of it. Rise and fall are the slower of the two plates.
+
+These runs are on the schematic as it is now, which lost its wire estimates when the clock generator was drawn. The rows above still carry them. Without the estimates the delays and the dead time are up to 5% shorter (dead time at ss_0 and 0.40 V 1.55 against 1.61 us), and the edges move by under 5%. An earlier run of this section on the schematic with the estimates repeated the ss_70 and ff_0 rows above to within rounding.
+
+| Supply | Corner | Delay, falling plate (us) | Delay, rising plate (us) | Rise 10-90% (us) | Fall 10-90% (us) | Dead time (us) | Dead time (% of 200 us) | Overlap (us) |
+|---|---|---|---|---|---|---|---|---|
+| 0.40 V | ss_0 | 3.24 to 3.26 | 4.79 to 4.80 | 1.64 | 0.94 | 1.55 | 0.77 | 0 |
+| 0.40 V | ff_70 | -0.31 to 0.76 | -0.25 to 0.81 | 0.021 | 0.036 | 0.054 to 0.065 | 0.030 | 0 |
+| 0.40 V | ss_70 | 0.52 to 1.02 | 0.73 to 1.22 | 0.10 | 0.12 | 0.20 to 0.21 | 0.10 | 0 |
+| 0.40 V | ff_0 | 0.38 to 1.14 | 0.59 to 1.34 | 0.062 | 0.16 | 0.20 to 0.21 | 0.10 | 0 |
+| 0.40 V | ss_0_rclow | 3.26 to 3.27 | 4.80 to 4.82 | 1.68 | 0.94 | 1.54 to 1.55 | 0.77 | 0 |
+| 0.40 V | ff_70_rchigh | -0.31 to 0.76 | -0.25 to 0.81 | 0.021 | 0.036 | 0.054 to 0.065 | 0.030 | 0 |
+| 0.60 V | ss_0 | 0.47 to 0.60 | 0.53 to 0.65 | 0.051 | 0.016 | 0.050 to 0.054 | 0.027 | 0 |
+| 0.60 V | tt_27 | 0.0066 to 0.42 | 0.033 to 0.43 | 0.015 | 0.0063 | 0.017 to 0.027 | 0.011 | 0 |
+| 0.60 V | ff_70 | -0.26 to 0.40 | -0.25 to 0.41 | 0.0073 | 0.0034 | 0.0090 to 0.015 | 0.0053 | 0 |
+| 0.60 V | ss_70 | 0.036 to 0.38 | 0.064 to 0.40 | 0.018 | 0.0072 | 0.020 to 0.028 | 0.012 | 0 |
+| 0.60 V | ff_0 | -0.082 to 0.42 | -0.060 to 0.44 | 0.011 | 0.0050 | 0.013 to 0.022 | 0.0085 | 0 |
+| 0.60 V | ss_0_rclow | 0.47 to 0.60 | 0.53 to 0.65 | 0.051 | 0.016 | 0.050 to 0.054 | 0.027 | 0 |
+| 0.60 V | ff_70_rchigh | -0.26 to 0.40 | -0.25 to 0.41 | 0.0073 | 0.0034 | 0.0090 to 0.015 | 0.0053 | 0 |
+
+The plates never overlap above mid-swing, and the dead time stays positive and under 1% of the period in every run. We note:
+
+- The passives corners move none of the timing figures by more than 3% against ss_0 and ff_70. The driver sees the flying capacitor only through the 1 Mohm switch, and the clock generator holds no resistor or MIM of its own. The largest dead time is therefore still at ss_0 and ss_0_rclow (0.77% at 0.40 V). The VIN current moves by up to 12%, because the plate charge follows the MIM value.
+- At 0.60 V every stage has 0.2 V more gate drive, so delays, edges and dead time shrink by 5 times (ff_70) to 30 times (ss_0). The least dead time of one transition is 9.0 ns, at ff_70 and ff_70_rchigh, close to the 8 ns of the whole-circuit clock bench at ff_70 and 0.60 V.
+- At ff_0 and 0.60 V the input trip point lies above mid-swing as it does at ff_70, so on the falling CLK edge the plates move before CLK reaches mid-swing.
+- At 0.60 V the VIN current is 201 to 241 nA at the ss, tt and ff_0 corners, and 839 nA (ff_70) and 865 nA (ff_70_rchigh), of which about 645 nA is overhead.
+
 ## Input current
 
 At tt_27 the average VIN current over two whole periods is 148.6 nA. Of this, 134.8 nA is the charge the pull-ups deliver into the plate loads, which the doubler needs anyway. The remaining 13.8 nA is the clock generator's own overhead. With CLK held, the static current at tt_27 is 6.0 nA, most of it leakage of the idle final and predriver PMOS. The rest is gate charge of the final stages, crowbar current in the final inverters and drain-junction charge. The logic ahead of the predrivers draws about 0.3 nA.
@@ -71,12 +100,12 @@ python3 -c "import sys; sys.path.insert(0, '..'); import kit; kit.prepare('.')"
 ngspice -b clockgen_tran.sp
 ```
 
-The second line writes the .spiceinit that keeps ngspice on one thread.
+The second line writes the .spiceinit that keeps ngspice on one thread. The deck takes its supply from vdd in the header, so `python3 ../kit.py ss_0 0.6 > header.spice` runs it at 0.60 V with a CLK of the same swing and the top plates returned to 0.60 V.
 
 It prints the four delays, the four edges, the dead time of each transition, the averaged dead time and overlap, the VIN current and the overhead. A measure that finds no event prints "failed" and leaves its variable undefined. Check that no line reads "failed" before using the figures.
 
 ## Limits of these results
 
 - The load is an estimate of the doubler and the plate parasitics, not the doubler itself.
-- The wire capacitances in the circuit are estimates, and no layout exists yet.
-- Only 0.40 V was run. The 0.60 V end of the input range was not simulated.
+- Since the core was drawn, the schematic carries no wire estimates, and the block testbench runs without them. The whole-circuit benches simulate the extracted core, whose wiring is in the layout note.
+- At 0.60 V only this testbench was run, with its 5 kHz pulse clock and 2 us edges, not the ring's own clock.

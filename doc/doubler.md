@@ -23,16 +23,16 @@ The capacitor array has two groups of 32 cap_mim_m3_1 units of 25 x 25 um, each 
 
 ## Parasitics
 
-The schematic carries these estimates until the layout exists:
+The drawn core carries its wiring and well capacitance in its extraction (see the layout note), so the doubler and the array have no estimates of their own. The block testbenches add the estimates below themselves, and the results in this note were made with them:
 
 | Item | Value | Basis |
 |---|---|---|
 | Bottom plate to substrate, each array | 0.5 pF | metal3 area and fringe of 32 plates plus straps |
 | Top-plate wiring to substrate, each array | 60 fF | about 400 um of metal4 strap |
 | N-well of each PMOS to substrate | 8 fF | 5 x 6 um well |
-| Deep n-well to substrate | kit ps2dn diode, 280 um2, 68 um | 20 x 14 um deep n-well |
+| Deep n-well to substrate | kit ps2dn diode, 118 um2, 45 um | the drawn deep n-well, 8.4 x 14.2 um |
 
-The p-well to deep n-well junction is shorted by the common tie to VIN and is left out. Kit junction diodes must keep their anode on VSS. Their series resistance scales down to picoohms at these areas, and with the anode at 0.4 V ngspice resolves that conductance only to microamps, which showed up as a false input current of 5.5 uA.
+The extraction gives 0.53 pF on each bottom plate and 0.16 pF on each top plate, with 0.30 pF between the two top plates. The p-well to deep n-well junction is shorted by the common tie to VIN and is left out. Magic extracts no diode for the deep n-well, so its leakage is a kit diode at the top level (circuits/badstep.spice). Kit junction diodes must keep their anode on VSS. Their series resistance scales down to picoohms at these areas, and with the anode at 0.4 V ngspice resolves that conductance only to microamps, which showed up as a false input current of 5.5 uA. The results below were run before the layout existed, with a 280 um2 deep n-well diode in the doubler, and were not run again with the drawn area.
 
 ## Results
 
@@ -50,10 +50,22 @@ Steady state, doubler_tran.sp:
 | ff_70 | 5 | 0.743 | 0.00 | 4.7 | 1.919 | 0.01 | 18.4 |
 | ss_70 | 3.75 | 0.763 | -0.01 | 2.7 | 1.973 | 0.01 | 6.1 |
 | ff_0 | 3.75 | 0.753 | -0.02 | 3.2 | 1.967 | 0.00 | 6.6 |
+| ss_0_rclow | 3.75 | 0.755 | 0.01 | 1.1 | 1.994 | 0.00 | 2.2 |
+| ff_70_rchigh | 3.75 | 0.745 | 0.00 | 5.5 | 1.930 | 0.02 | 15.2 |
 | ss_0, 0.60 V | 3.75 | 1.147 | 0.00 | 5.6 | 1.955 | 0.00 | 15.7 |
 | ff_70, 0.60 V | 3.75 | 1.057 | 0.00 | 11.8 | 1.801 | 0.01 | 42.6 |
+| ss_0_rclow, 0.60 V | 3.75 | 1.137 | 0.03 | 5.3 | 1.946 | 0.00 | 14.9 |
+| ff_70_rchigh, 0.60 V | 3.75 | 1.069 | -0.01 | 13.4 | 1.818 | 0.01 | 49.9 |
 
 The plate drive current is the charge that the two plate sources deliver, averaged over whole periods. On the chip the clock generator draws it from VIN.
+
+The ss_0_rclow and ff_70_rchigh rows cross the devices with the passives. ss_0_rclow puts ss devices at 0 C with res and cap low, so one array is 35.8 pF, and ff_70_rchigh puts ff devices at 70 C with res and cap high, so one array is 45.5 pF (doubler_caparray.sp at each corner). Every row meets its limit. The smaller array costs the loaded output 8 mV at ss_0_rclow against ss_0, and the larger one gains 10 mV at ff_70_rchigh against ff_70. Each row is one pre-run and one 8 ms run of doubler_tran.sp, loaded (iload=10n) and unloaded (iload=0), with vout0 of the second run set to the pre-run's output at 8 ms:
+
+```
+python3 benches/kit.py CORNER VDD > header.spice    # CORNER ss_0_rclow or ff_70_rchigh, VDD 0.40 or 0.60
+ngspice -b doubler_tran.sp                            # pre-run, freq=3.75k, vout0=0.75
+ngspice -b doubler_tran.sp                            # run, vout0 from the pre-run
+```
 
 Switches, doubler_switch.sp. On-resistance is taken with 50 mV across the conducting device and its gate at the opposite flying level. Leakage and junction currents are taken in the hold state, with FLYA at VIN and FLYB and VOUT at 0.74 V, the loaded output at ff_70.
 
@@ -78,6 +90,12 @@ Start-up, doubler_startup.sp, from rest with a 10 us input ramp, 470 pF and no l
 | tt_27 | 0.40 | 5.7 | 5.7 | 0.791 |
 | ff_70 | 0.40 | 3.9 | 3.9 | 0.766 |
 | tt_27 | 0.30 | not reached | 9.1 | 0.597 |
+| ss_0_rclow | 0.40 | 13.9 | 13.9 | 0.778 |
+| ss_0_rclow | 0.60 | 4.2 | 6.3 | 1.168 |
+| ff_70_rchigh | 0.40 | 3.2 | 3.2 | 0.772 |
+| ff_70_rchigh | 0.60 | 1.8 | 2.8 | 1.091 |
+
+The ss_0_rclow and ff_70_rchigh rows were run with `ngspice -b doubler_startup.sp` at 3.75 kHz over a header from `python3 benches/kit.py CORNER VDD`. All of them reach 0.60 V within 20 ms. At ss_0_rclow and 0.40 V the block takes 13.9 ms, 1.8 ms more than at ss_0, because the array is smaller, so the ring's own start-up must fit in the remaining 6.1 ms there.
 
 The longest single run (start-up at ss_0) took 3.1 CPU seconds.
 
@@ -94,9 +112,27 @@ The output pair sets the worst loaded output, at ff_70, through the dead time. W
 
 At ff_70 with 3/2, the loaded output is 0.742 V with a dead time of 0.5 us, 0.735 V at 1 us and 0.720 V at 2 us. The clock generator's dead time at ff_70 is therefore worth about 15 mV per microsecond here.
 
+## Vertical PNP of the output pair
+
+The p+ source and drain of each output PMOS sit in its n-well over the p-substrate, which is the kit's vertical PNP (sky130_fd_pr__pnp_05v5), and the MOS model does not carry it. While a PMOS conducts, its source and drain are about VIN above its well, which sits on the low flying node, so the emitter junction is forward biased by about VIN and the collector current flows into the substrate. The off device's well sits on the high flying node, so its junctions are reverse biased.
+
+doubler_pnp.sp is doubler_tran.sp with one kit PNP at each of the four p+ junctions, emitter on the junction, base on that device's well (its gate net) and collector on VSS through a 0 V source that measures the substrate current. The kit's PNP has a fixed 0.68 x 0.68 um emitter (0.4624 um2) and no area parameter, and its mult parameter scales only the mismatch, so each junction of 0.87 um2 (ad, as) is matched with the instance multiplier, m = 1.88. The emitter-base diode is then counted twice, once in the MOS model, which overstates the base current by about 1/bf.
+
+At ff_70 and 3.75 kHz, over a header from `python3 benches/kit.py ff_70 VDD`, without the PNPs (`ngspice -b doubler_tran.sp`) and with them (`ngspice -b doubler_pnp.sp`), each a pre-run and an 8 ms run as above:
+
+| Input (V) | Loaded VOUT, least (V) | Unloaded ratio | Substrate current, loaded and unloaded (nA) | No-load current from VIN (nA) |
+|---|---|---|---|---|
+| 0.40, without | 0.735 | 1.916 | | 0.01 |
+| 0.40, with | 0.734 | 1.914 | 0.11, 0.24 | 0.25 |
+| 0.60, without | 1.056 | 1.801 | | 0.01 |
+| 0.60, with | 1.047 | 1.781 | 5.5, 7.9 | 7.9 |
+
+At 0.40 V the PNPs cost 0.5 mV of loaded output and 0.002 of ratio, so the pair was not changed. At 0.60 V the forward bias is 0.2 V larger and the loss grows to 9.9 mV and 0.021 of ratio, which leaves the ratio 0.031 above its limit. The saturation currents of the kit's 0.68 um and 3.4 um PNPs differ by 5.1 times, close to their perimeter ratio of 5 rather than their area ratio of 25, and the drawn junction perimeter (6.58 um, pd and ps) is 2.42 times the kit emitter's. With pnpm set to 2.42 in doubler_pnp.sp, the 0.40 V loaded output is 0.734 V and the 0.60 V ratio 1.776. At 0.60 V the substrate current also appears as no-load input current, 7.9 nA at ff_70.
+
 ## Limitations and open points
 
 - The start-up times assume a running clock. The ring's own start-up at ss_0 comes on top and must fit in the remaining 8 ms.
 - At start-up the flying nodes begin below VIN, so the n+ drains of the input pair are forward biased against the p-well until the nodes charge. The vertical NPN this forms is not in the kit's models. It conducts from the deep n-well (at VIN) into the flying nodes, in the direction that helps start-up.
 - The n-well to substrate junctions are plain capacitors, because the kit has no diode for them.
-- Mismatch, the extracted layout and the clock generator's real edges were not run. The plates were driven by ideal PWL sources through 3 kohm.
+- The output pair's vertical PNPs are in doubler_pnp.sp only, not in the circuit, so the sign-off rows do not see them. They were run at ff_70 alone.
+- Mismatch and the clock generator's real edges were not run in these block testbenches. The plates were driven by ideal PWL sources through 3 kohm. The whole-circuit benches run the extracted core with its own clock generator.

@@ -29,6 +29,15 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
   2. Enables above and below the natives. The upper enable then sees -32 mV and the leg conducts 7.9 pA at ff_70, with the range kept (slowest code 4.01 kHz at ff_70, fastest 12.53 kHz at ss_0). The nodes between the two off enables float at femtoampere currents at ss_0, and the ring alone at code 0x001 took 66 CPU seconds against 11 s, the clock bench 190 s against 46 s. That would take the sign-off run past its time aim, so it was reverted.
 - **Disabled load plates took many periods to settle** when the ring started from an alternate pattern with the plates at 0 V, so short probes read a slow code as slower than it is. The ring testbench starts each plate at its node's level, and the whole-circuit benches run each probe long enough to skip the first period.
 
+## Layout
+
+- **PMOS source shorted to its n-tap in the first device cell.** The n-tap strip was placed over the end of the PMOS source bus, so LVS found the ports SP and VIN shorted. The tap now sits 0.4 um above the bus, and every well tap in the core is drawn clear of the device buses.
+- **No room for two stubs on a single-finger device.** The clock generator's met2 stubs were first placed from the middle of each bus outwards. On a 1.08 um bus of a single-finger NMOS (the NAND's series pair) the first stub took the middle and the second found no place 0.6 um away. Stubs are now tried from the end of the bus nearer the axis, which also keeps the two halves mirrored.
+- **Merged via2 cuts (KLayout via2.1a_b).** Two stubs of the same net landed 0.35 um apart on one track, and their via2 cuts overlapped into one oversized cut. Every stub now keeps 0.6 um from every other one, unless both sit at exactly the same x (two gate pads of one net above each other), where the cuts coincide.
+- **Untied substrate in the array's extraction.** The array alone had no substrate contact, so the extraction named the substrate untied_substrate and split the ground parasitics between it and VSS. A p-tap under the array's VSS end, stacked to met3, makes the substrate VSS.
+- **Whole-circuit benches four times slower on the extracted core.** Magic writes each gate of a multi-finger device as a device of its own, 262 MOS devices against the schematic's 28, and the fastest trim probe took 96 CPU seconds against 22 s. At that rate the sign-off run would pass CI's time limit. `layout/fingers.py` merges the parallel fingers of the extraction back into one device each (w, junction areas and perimeters added, nf counted), keeps every extracted capacitor, and the whole-circuit configuration simulates that netlist. The same probe then took 23 s.
+- **Core testbench measures found nothing.** The measures in the deck's control block named .param values (tstop, period), which a control block cannot see. The measure windows are now written out in seconds.
+
 ## Benches
 
 - **Model parameter check stopped the first whole-circuit run.** The shared ngspice library reads .spiceinit from the process's working folder, not from the run folder, so `ng_nomodcheck` and the HSPICE compatibility mode were missing and a clock-generator PMOS bin failed its check. The bench session now issues those settings itself before the deck is loaded.

@@ -34,7 +34,7 @@ Each leg's lvt enable sits above its native stack. A disabled leg has its enable
 | ss_0 | 13.4 | 0.0027 | 0.02% | 0.0 |
 | ff_70 | 685 | 17.9 | 2.6% | -0.9 |
 
-Two ways to put a disabled leg into super cut-off were tried and dropped (see the failure notes). An enable below the natives leaves their capacitance on F, and an enable on both sides leaves floating nodes that cost six times the CPU time at ss_0.
+Two ways to put a disabled leg into super cut-off were tried and dropped (see the failure notes). An enable below the natives leaves their capacitance on F, and an enable on both sides leaves floating nodes that cost six times the CPU time at ss_0. What the leg current costs the trim word is recorded under Disabled drive legs below: at most 3% on the slowest code at ff_70.
 
 ## Device choice
 
@@ -82,20 +82,128 @@ Fastest and slowest codes of the ring alone, CLK loaded with 5 fF and a 2 fF wir
 <!-- spread begin -->
 | Supply | Corner | Fastest code (kHz) | Slowest code (kHz) | Range |
 |---|---|---|---|---|
-| 0.40 V | ss_0 | 11.14 | 0.03 | 332x |
-| 0.40 V | tt_27 | 193.79 | 0.36 | 545x |
-| 0.40 V | ff_70 | 2296.72 | 4.02 | 571x |
-| 0.60 V | ss_0 | 24.01 | 0.03 | 713x |
-| 0.60 V | tt_27 | 251.73 | 0.33 | 773x |
-| 0.60 V | ff_70 | 2383.63 | 3.91 | 610x |
+| 0.40 V | ss_0 | 12.57 | 0.03 | 373x |
+| 0.40 V | tt_27 | 198.71 | 0.36 | 558x |
+| 0.40 V | ff_70 | 2337.03 | 4.02 | 581x |
+| 0.60 V | ss_0 | 23.09 | 0.03 | 685x |
+| 0.60 V | tt_27 | 253.53 | 0.33 | 778x |
+| 0.60 V | ff_70 | 2387.85 | 3.90 | 612x |
 
-At 0.40 V the fastest code at ss_0 runs at 11.14 kHz (at least 4.5 needed) and the slowest code at ff_70 at 4.02 kHz (at most 5.5 allowed).
-At 0.60 V the fastest code at ss_0 runs at 24.01 kHz (at least 4.5 needed) and the slowest code at ff_70 at 3.91 kHz (at most 5.5 allowed).
+At 0.40 V the fastest code at ss_0 runs at 12.57 kHz (at least 4.5 needed) and the slowest code at ff_70 at 4.02 kHz (at most 5.5 allowed).
+At 0.60 V the fastest code at ss_0 runs at 23.09 kHz (at least 4.5 needed) and the slowest code at ff_70 at 3.90 kHz (at most 5.5 allowed).
 <!-- spread end -->
 
-At one code the frequency moves 206x from ss_0 to ff_70 at the fastest code and 134x at the slowest code (0.40 V), and 99x and 130x at 0.60 V. The range at one corner is 332x to 773x, so it exceeds 1.3 times the largest spread (268x) at every corner and supply. Note that the frequency at ss_0 rises with supply, because the switching point of each stage moves with VIN while the native currents barely do.
+At one code the frequency moves 186x from ss_0 to ff_70 at the fastest code and 119x at the slowest code (0.40 V), and 103x and 116x at 0.60 V. The range at one corner is 373x to 778x, so it exceeds 1.3 times the largest spread (242x) at every corner and supply. Note that the frequency at ss_0 rises with supply, because the switching point of each stage moves with VIN while the native currents barely do.
 
 Along the drive field at ss_0, 0.40 V and load 0 the frequency steps by 1.10x to 1.18x from one code to the next. The first load unit is the coarsest step of the word: at ss_0 and 0.60 V it slows the ring from 7.8 kHz to 1.6 kHz, because the fixed load of a node is only a few fF, and the drive field then bridges the gap. A full sweep of the word was not run, so steps were checked only along the drive field and at the probes of the searches below.
+
+The table above is a re-run of `python3 tables/spread.py` on the present circuit. It replaces the table of an earlier run, which gave 11.14 kHz for the fastest code at ss_0 and 0.40 V, and it now agrees with the floor check and the clock bench below (12.57 kHz).
+
+### Crossings of the ranges
+
+The same end codes were run at the crossing corners of the kit script, with the same loads. ss_70 and ff_0 cross process with temperature, and ss_0_rclow and ff_70_rchigh set the resistors and capacitors against the transistors. Reproduced by `python3 tables/spread.py --corners ss_70 ff_0 ss_0_rclow ff_70_rchigh`.
+
+<!-- crossings begin -->
+| Supply | Corner | Fastest code (kHz) | Slowest code (kHz) | Range |
+|---|---|---|---|---|
+| 0.40 V | ss_70 | 275.78 | 0.64 | 428x |
+| 0.40 V | ff_0 | 195.00 | 0.32 | 611x |
+| 0.40 V | ss_0_rclow | 12.58 | 0.04 | 287x |
+| 0.40 V | ff_70_rchigh | 2363.41 | 3.09 | 765x |
+| 0.60 V | ss_70 | 506.98 | 0.62 | 821x |
+| 0.60 V | ff_0 | 218.69 | 0.28 | 770x |
+| 0.60 V | ss_0_rclow | 23.11 | 0.04 | 528x |
+| 0.60 V | ff_70_rchigh | 2510.30 | 3.01 | 834x |
+
+At 0.40 V the slowest fastest code is 12.58 kHz at ss_0_rclow (at least 4.5 needed) and the fastest slowest code 3.09 kHz at ff_70_rchigh (at most 5.5 allowed): 5 kHz is covered.
+At 0.60 V the slowest fastest code is 23.11 kHz at ss_0_rclow (at least 4.5 needed) and the fastest slowest code 3.01 kHz at ff_70_rchigh (at most 5.5 allowed): 5 kHz is covered.
+<!-- crossings end -->
+
+The range covers 5 kHz at every crossing and at both supplies. We note:
+
+- The capacitor corner matters at the slowest code, where the MIM units are most of the node load. There ff_70_rchigh runs 23% slower than ff_70 (3.09 against 4.02 kHz at 0.40 V), and ss_0_rclow 30% faster than ss_0 (43.8 against 33.7 Hz). The fastest code has no load unit on, and at ss_0_rclow it moves by under 0.1% (12.58 against 12.57 kHz).
+- Temperature moves the ring more than process does. ss_70 runs 22 times faster than ss_0 at the fastest code (275.8 against 12.57 kHz at 0.40 V), and ff_0 (195.0 kHz) runs close to tt_27.
+- Over all seven corners the widest spread at one code is 188x (fastest code, ss_0 to ff_70_rchigh, 0.40 V), and the narrowest range at one corner is 287x (ss_0_rclow, 0.40 V).
+- CLK duty at the end codes lies between 0.37 (fastest code at ss_0 and ss_0_rclow, 0.60 V) and 0.75 (slowest code at ff_70 and ff_70_rchigh, 0.60 V). The clock bench trims ff_70 to 0x3f2, two drive codes above the slowest code, and sees a duty of 0.67 there at 0.60 V (see the open points).
+- No trim search and no whole-circuit run was made at the crossings.
+
+### Disabled drive legs
+
+A disabled leg conducts 2.6% of an enabled leg at ff_70 (leg table above). To see what this costs the word, the drive field was swept at the top load code (load 63, TRIM4..TRIM9 set) twice: with the ring as drawn, and with a copy of the stage in which the enable of every disabled leg is removed, which leaves that leg open. The second sweep is the bound that an ideal super cut-off could reach, and its copy of the stage is written into the run folder only. Drive 15 has no disabled leg, so there the two decks are the same circuit. Their difference there (0.04% at ff_70 and 0.40 V) and the scatter of the ss_0 sweep show a resolution of about 0.1%. Reproduced by `python3 tables/spread.py --legs --corners ff_70 ss_0` at 0.40 V, and with `--corners ff_70 --supply 0.6` at 0.60 V.
+
+<!-- legs begin -->
+| Drive code at ff_70 | f as drawn (kHz) | Step | f, disabled enables open (kHz) | Step | Drawn / open |
+|---|---|---|---|---|---|
+| 0 | 4.018 |  | 3.924 |  | 1.0239 |
+| 1 | 4.624 | 1.151 | 4.539 | 1.157 | 1.0187 |
+| 2 | 5.223 | 1.130 | 5.143 | 1.133 | 1.0155 |
+| 3 | 5.848 | 1.120 | 5.785 | 1.125 | 1.0110 |
+| 4 | 6.43 | 1.099 | 6.361 | 1.100 | 1.0109 |
+| 5 | 7.038 | 1.095 | 6.978 | 1.097 | 1.0087 |
+| 6 | 7.625 | 1.083 | 7.567 | 1.085 | 1.0077 |
+| 7 | 8.216 | 1.077 | 8.172 | 1.080 | 1.0054 |
+| 8 | 8.729 | 1.062 | 8.69 | 1.063 | 1.0045 |
+| 9 | 9.308 | 1.066 | 9.28 | 1.068 | 1.0030 |
+| 10 | 9.851 | 1.058 | 9.821 | 1.058 | 1.0030 |
+| 11 | 10.41 | 1.056 | 10.39 | 1.058 | 1.0014 |
+| 12 | 10.91 | 1.049 | 10.89 | 1.048 | 1.0019 |
+| 13 | 11.45 | 1.049 | 11.44 | 1.050 | 1.0009 |
+| 14 | 11.96 | 1.045 | 11.95 | 1.044 | 1.0011 |
+| 15 | 12.48 | 1.043 | 12.48 | 1.045 | 0.9996 |
+
+At ff_70, 0.40 V and load 63 the drive field spans 3.105x as drawn and 3.181x with the disabled enables open (-2.37%). Drive 0 runs +2.39% against the open bound, and the largest change of one step is 0.50% (code 0 to 1).
+
+| Drive code at ss_0 | f as drawn (kHz) | Step | f, disabled enables open (kHz) | Step | Drawn / open |
+|---|---|---|---|---|---|
+| 0 | 0.03366 |  | 0.03366 |  | 1.0001 |
+| 1 | 0.03872 | 1.150 | 0.03872 | 1.150 | 1.0002 |
+| 2 | 0.04286 | 1.107 | 0.04283 | 1.106 | 1.0007 |
+| 3 | 0.04747 | 1.108 | 0.04744 | 1.108 | 1.0006 |
+| 4 | 0.05313 | 1.119 | 0.05308 | 1.119 | 1.0010 |
+| 5 | 0.05725 | 1.077 | 0.05724 | 1.078 | 1.0002 |
+| 6 | 0.06061 | 1.059 | 0.06059 | 1.059 | 1.0004 |
+| 7 | 0.06441 | 1.063 | 0.0644 | 1.063 | 1.0001 |
+| 8 | 0.07052 | 1.095 | 0.07052 | 1.095 | 1.0000 |
+| 9 | 0.07388 | 1.048 | 0.0739 | 1.048 | 0.9998 |
+| 10 | 0.07658 | 1.037 | 0.07655 | 1.036 | 1.0004 |
+| 11 | 0.07965 | 1.040 | 0.07965 | 1.041 | 0.9999 |
+| 12 | 0.08347 | 1.048 | 0.08348 | 1.048 | 0.9999 |
+| 13 | 0.08626 | 1.033 | 0.08623 | 1.033 | 1.0003 |
+| 14 | 0.08846 | 1.025 | 0.08845 | 1.026 | 1.0000 |
+| 15 | 0.09101 | 1.029 | 0.09101 | 1.029 | 1.0000 |
+
+At ss_0, 0.40 V and load 63 the drive field spans 2.703x as drawn and 2.703x with the disabled enables open (-0.01%). Drive 0 runs +0.01% against the open bound, and the largest change of one step is 0.07% (code 4 to 5).
+<!-- legs end -->
+
+<!-- legs_060 begin -->
+| Drive code at ff_70 | f as drawn (kHz) | Step | f, disabled enables open (kHz) | Step | Drawn / open |
+|---|---|---|---|---|---|
+| 0 | 3.91 |  | 3.797 |  | 1.0296 |
+| 1 | 4.394 | 1.124 | 4.304 | 1.133 | 1.0210 |
+| 2 | 4.851 | 1.104 | 4.762 | 1.107 | 1.0186 |
+| 3 | 5.266 | 1.086 | 5.196 | 1.091 | 1.0135 |
+| 4 | 5.601 | 1.064 | 5.538 | 1.066 | 1.0113 |
+| 5 | 5.912 | 1.056 | 5.857 | 1.058 | 1.0095 |
+| 6 | 6.178 | 1.045 | 6.124 | 1.046 | 1.0088 |
+| 7 | 6.428 | 1.040 | 6.397 | 1.045 | 1.0048 |
+| 8 | 6.664 | 1.037 | 6.632 | 1.037 | 1.0049 |
+| 9 | 6.935 | 1.041 | 6.916 | 1.043 | 1.0028 |
+| 10 | 7.223 | 1.042 | 7.202 | 1.041 | 1.0030 |
+| 11 | 7.526 | 1.042 | 7.52 | 1.044 | 1.0008 |
+| 12 | 7.824 | 1.040 | 7.802 | 1.037 | 1.0029 |
+| 13 | 8.141 | 1.041 | 8.116 | 1.040 | 1.0031 |
+| 14 | 8.433 | 1.036 | 8.433 | 1.039 | 1.0000 |
+| 15 | 8.763 | 1.039 | 8.763 | 1.039 | 1.0000 |
+
+At ff_70, 0.60 V and load 63 the drive field spans 2.241x as drawn and 2.308x with the disabled enables open (-2.88%). Drive 0 runs +2.96% against the open bound, and the largest change of one step is 0.84% (code 0 to 1).
+<!-- legs_060 end -->
+
+We conclude:
+
+- At ff_70 the leg current raises the slowest code (drive 0) by 2.4% at 0.40 V and 3.0% at 0.60 V, and narrows the span of the drive field by the same amount. No step moves by more than 0.5% at 0.40 V or 0.8% at 0.60 V. Every step at ff_70 lies between 1.036x and 1.157x in both sweeps, so the field keeps its order and opens no gap.
+- At ss_0 the effect is 0.01% on drive 0 and 0.07% on a step, within the resolution.
+- The fastest code has every leg enabled and is not affected. The slowest code at ff_70 runs at 4.02 kHz as drawn against 3.92 kHz for the bound (0.40 V), and at 3.91 against 3.80 kHz (0.60 V), well under the 5.5 kHz that the coverage of 5 kHz allows.
+- The leg current therefore changes neither the range nor any step by more than a few percent, and the legs stay at zero gate drive of their enables. The crossings of the previous section were not swept, but at ff_70_rchigh the slowest code (3.09 kHz) is lower still.
 
 ### Simulator floors
 
@@ -137,5 +245,5 @@ At ss_0 the first load unit already takes the ring below 3.75 kHz, so the search
 - The range is set by node load as much as by drive. The load field holds about 5 pF of MIM over the five nodes.
 - At ff_70 and 0.60 V with drive 0 and no load (code 0x000) the ring runs at about 700 kHz with its nodes swinging only between 0.43 and 0.59 V, and CLK stays high. The search at ff_70 never ends there, but a probe of that code sees no clock.
 - CLK duty stays within 0.45 to 0.55 at the codes checked.
-- No run at ss_70 or ff_0 has been made on the ring.
+- At the crossings (ss_70, ff_0, ss_0_rclow, ff_70_rchigh) only the end codes of the ring alone were run.
 - At ff_70 and 0.60 V the whole-circuit clock bench trims to 4.85 kHz with a CLK duty of 0.67, against 0.52 at 0.40 V. The doubler's half periods are then unequal, which no row bounds yet.

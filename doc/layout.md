@@ -1,0 +1,52 @@
+# Core layout (badstep_core)
+
+The drawn core holds the capacitor array in the middle, the clock generator below it and the doubler above it, all on one vertical axis. `layout/core.py` draws it with gdstk from chosen coordinates and straight wires, using the device helpers in `layout/parts.py` (a multi-finger lvt MOS, a MIM unit, taps and contact stacks) and the array in `layout/caparray.py`. `make layout` writes build/gds/badstep_core.gds, and `make layout-png` draws the picture below from that file with `layout/plot.py`. The ring stays a schematic.
+
+![Core layout: whole core, clock generator, doubler](layout.png)
+
+## Floorplan
+
+| Block | Place | Contents |
+|---|---|---|
+| Capacitor array | centre, 270 x 287 um | 8 x 8 active units of 25 x 25 um in a checkerboard, a ring of 36 dummies |
+| Clock generator | below the array, 191 x 29 um | NMOS row under the VSS rail, a met3 channel, the PMOS row in one n-well over the VIN rail |
+| Doubler | above the array, 30 x 19 um | NMOS pair in one deep n-well, an output PMOS each side in its own n-well, a met3 channel below |
+| VIN riser | left of the array | met2 from the VIN rail of the clock generator to the doubler's well strap |
+
+The ports are labelled on metal in the top cell: VIN and VSS on the two met1 rails of the clock generator, CLK on its met3 channel track and VOUT on the doubler's channel track.
+
+## Matching
+
+- Arrays A (FLYA, PH1) and B (FLYB, PH2) are interleaved as a checkerboard, so both have their centroid at the centre of the array, and mirroring about the vertical axis turns every A unit into a B unit.
+- Every active unit sees a unit on each side. The ring of dummies has both plates on VSS (a via3 outside each dummy's capm joins its met4 to its met3), so LVS drops them as shorted devices.
+- A units reach their straps below their row and B units above it. Each row channel carries a FLYA and a FLYB strap on met4, 1.2 um apart, and a PH1 or PH2 strap on met2 below the tabs. The A straps run to the collectors on the left edge and the B straps to the right edge, so the two nets never cross. The collectors, the unit geometry and every strap's length are mirror images. The A straps sit one channel lower than the B straps, since a strap that crosses the axis cannot belong to both nets.
+- The clock generator is drawn as two mirror halves about the axis: the PH1 path on the left and the PH2 path on the right, each NAND, predriver and final driver at the same distance from the axis as its twin. The input buffer sits on the axis, its first inverter left and its second right. Nets of the two phases share one channel track, one half each side.
+- The doubler pairs are mirrored too. MNA and MNB share one deep n-well and one p-tap, with their gate pads facing the axis, and MPA and MPB sit 12 um out on either side.
+
+## Wells and junctions
+
+- The NMOS pair sits in one isolated p-well inside a deep n-well. A contacted n-tap in the ring over the deep n-well edge and a p-tap in the p-well both connect to VIN through the met1 strap over the pair's sources, so no junction of the pair is forward biased in steady state.
+- Each output PMOS has its own n-well with a contacted n-tap on its gate net (FLYB for MPA, FLYA for MPB), 4.5 um or more from the deep n-well.
+- Magic extracts the capacitance of these wells to the substrate but no diode. The deep n-well junction's leakage is therefore a kit diode (ps2dn, 118 um2, 45 um) at the top level in `circuits/badstep.spice`, which is never drawn. The n-wells of the PMOS pair have no kit diode, so only their capacitance is simulated. The block testbenches in benches/blocks add the former wire and well estimates themselves, because the doubler and the array lost them.
+
+## Extraction
+
+Magic writes every gate of a multi-finger device as a device of its own, 262 MOS devices for the 28 of the schematic, and ngspice then ran the whole-circuit benches about four times slower (a 96 s probe against 22 s). `make extract` therefore runs `signoff extract` and then `layout/fingers.py`, which merges parallel fingers back into one device with w and the junction areas added and nf set to the finger count. Every capacitor of the extraction is kept. signoff/badstep.toml simulates that netlist (its `extracted` key). signoff checks that it matches the schematic and carries at least half of Magic's capacitance. The core's own configuration, signoff/badstep_core.toml, simulates Magic's netlist unchanged.
+
+Extracted parasitics of note (build/extracted/badstep_core.spice, written by `signoff extract signoff/badstep_core.toml badstep_core`):
+
+| Between | Capacitance | Note |
+|---|---|---|
+| FLYA and PH1, FLYB and PH2 | 1.78 pF each | strap overlap, in parallel with the flying capacitor |
+| PH1 or PH2 and VSS | 0.53 pF each | bottom plates and straps, estimate was 0.5 pF |
+| FLYA or FLYB and VSS | 0.16 pF each | top-plate straps and the PMOS wells, estimate was 68 fF |
+| FLYA and FLYB | 0.30 pF | adjacent met4 straps, counted twice because the nodes swing in opposite directions |
+| PH1 and PH2 | 0.24 pF | |
+
+The top-plate load, FLYA to VSS plus twice FLYA to FLYB, is 0.76 pF or 1.9% of the 40 pF array, inside the 3% of the plan's budget.
+
+## Sign-off figures
+
+From `signoff run signoff/badstep_core.toml --only drawn` on this layout: zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, badstep_core.area_um2 = 94364 and badstep_core.wiring_fF = 6011. The figures of the whole sign-off run are in the README.
+
+The planted layout fault (tests/faults/array_parity.patch) writes the checkerboard's parity with a product for the sum, so the arrays hold 48 and 16 units. The core's configuration expects LVS to refuse it.
