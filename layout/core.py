@@ -101,6 +101,22 @@ def assign_stubs(terminals, track_y):
     return [(x, y, net) for x, _, _, net, y in stubs]
 
 
+def channel(cell, terminals, track_y, widths):
+    """Stubs from the terminals to their met3 tracks, and the tracks between their outermost stubs."""
+    ends = {}
+    for x, y, net in assign_stubs(terminals, track_y):
+        ty = track_y[net]
+        width = widths.get(net, TRACK_WIDTH)
+        wire(cell, "m2", [(x, y), (x, ty)], STUB)
+        via(cell, "m1", "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        via(cell, "m2", "m3", x - STUB / 2, ty - width / 2, x + STUB / 2, ty + width / 2)
+        span = ends.setdefault(net, [x, x])
+        span[0], span[1] = min(span[0], x), max(span[1], x)
+    for net, (x0, x1) in ends.items():
+        wire(cell, "m3", [(x0, track_y[net]), (x1, track_y[net])], widths.get(net, TRACK_WIDTH))
+    return ends
+
+
 def clockgen(cell, rail_top):
     """Clock generator hanging below rail_top, axis at x = 0."""
     vss_rail_bottom = rail_top - RAIL
@@ -141,18 +157,7 @@ def clockgen(cell, rail_top):
         for terminal in ("drain", "gate", "source"):
             if nets[terminal] not in SUPPLIES:
                 terminals.append((nets[terminal], getattr(device, terminal), terminal == "gate"))
-    ends = {}
-    for x, y, net in assign_stubs(terminals, track_y):
-        ty = track_y[net]
-        width = PLATE_WIDTH if net.startswith("PH") else TRACK_WIDTH
-        wire(cell, "m2", [(x, y), (x, ty)], STUB)
-        via(cell, "m1", "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        via(cell, "m2", "m3", x - STUB / 2, ty - width / 2, x + STUB / 2, ty + width / 2)
-        span = ends.setdefault(net, [x, x])
-        span[0], span[1] = min(span[0], x), max(span[1], x)
-    for net, (x0, x1) in ends.items():
-        width = PLATE_WIDTH if net.startswith("PH") else TRACK_WIDTH
-        wire(cell, "m3", [(x0, track_y[net]), (x1, track_y[net])], width)
+    ends = channel(cell, terminals, track_y, {"PH1": PLATE_WIDTH, "PH2": PLATE_WIDTH})
 
     return {"track_y": track_y, "ends": ends, "reach": reach,
             "vss_rail": (-reach, vss_rail_bottom, reach, rail_top),
@@ -169,20 +174,6 @@ SWITCHES = (
 FLY_TWIN = {"FLYA": "FLYB", "FLYB": "FLYA"}
 DOUBLER_TRACKS = ("VOUT", "FLYA", "FLYB")   # bottom to top
 SWITCH_X = {"nfet": 1.2, "pfet": 12.0}     # diff start right of the axis; the PMOS wells keep 4.5 from the deep n-well
-
-
-def channel(cell, terminals, track_y, widths):
-    """Stubs from the terminals to their met3 tracks, and the tracks between their outermost stubs."""
-    ends = {}
-    for x, y, net in assign_stubs(terminals, track_y):
-        ty = track_y[net]
-        width = widths.get(net, TRACK_WIDTH)
-        wire(cell, "m2", [(x, y), (x, ty)], STUB)
-        via(cell, "m1", "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        via(cell, "m2", "m3", x - STUB / 2, ty - width / 2, x + STUB / 2, ty + width / 2)
-        span = ends.setdefault(net, [x, x])
-        span[0], span[1] = min(span[0], x), max(span[1], x)
-    return ends
 
 
 def doubler(cell, base):
@@ -226,8 +217,6 @@ def doubler(cell, base):
     rect(cell, MET1, *vin_strap)
 
     ends = channel(cell, terminals, track_y, {})
-    for net, (x0, x1) in ends.items():
-        wire(cell, "m3", [(x0, track_y[net]), (x1, track_y[net])], TRACK_WIDTH)
     return {"track_y": track_y, "ends": ends, "vin": vin_strap, "top": outer[3], "deep": deep}
 
 
