@@ -161,8 +161,7 @@ def clockgen(cell, rail_top):
 
     return {"track_y": track_y, "ends": ends, "reach": reach,
             "vss_rail": (-reach, vss_rail_bottom, reach, rail_top),
-            "vin_rail": (-reach, vin_rail_top - RAIL, reach, vin_rail_top),
-            "bottom": vin_rail_top - RAIL - 0.3}
+            "vin_rail": (-reach, vin_rail_top - RAIL, reach, vin_rail_top)}
 
 
 # DOUBLER
@@ -237,7 +236,7 @@ def core(cell, units=caparray.UNITS):
 
     # PLATES: channel track out to the collector, met2 up into it
     for net in ("PH1", "PH2"):
-        metal, (bx0, by0, bx1, by1) = array[net]
+        _, (bx0, by0, bx1, by1) = array[net]
         xc, ty = (bx0 + bx1) / 2, below["track_y"][net]
         far = below["ends"][net][0] if net == "PH1" else below["ends"][net][1]
         wire(cell, "m3", [(far, ty), (xc, ty)], PLATE_WIDTH)
@@ -246,7 +245,7 @@ def core(cell, units=caparray.UNITS):
 
     # FLYING NODES: met4 up from the collector onto the doubler's track
     for net in ("FLYA", "FLYB"):
-        metal, (bx0, by0, bx1, by1) = array[net]
+        _, (bx0, by0, bx1, by1) = array[net]
         xc, ty = (bx0 + bx1) / 2, above["track_y"][net]
         far = above["ends"][net][0] if net == "FLYA" else above["ends"][net][1]
         wire(cell, "m3", [(far, ty), (xc, ty)], TRACK_WIDTH)
@@ -254,7 +253,7 @@ def core(cell, units=caparray.UNITS):
         rect(cell, MET4, bx0, by0, bx1, ty + 0.3)
 
     # ARRAY VSS DOWN TO THE RAIL
-    metal, (bx0, by0, bx1, by1) = array["VSS"]
+    _, (bx0, by0, bx1, by1) = array["VSS"]
     rail = below["vss_rail"]
     rect(cell, MET3, bx0, rail[1], bx1, by1)
     via(cell, "m1", "m3", bx0, rail[1], bx1, rail[3])

@@ -1,6 +1,6 @@
 """Drawing helpers for the Badstep core's own devices: MOS fingers, MIM units, contacts and wires."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import gdstk
 
@@ -25,11 +25,9 @@ CAPM = (89, 44)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LVTN = (125, 44)
-BOUNDARY = (235, 4)
 
 METAL = {"li": LI, "m1": MET1, "m2": MET2, "m3": MET3, "m4": MET4}
 LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
-PIN = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
 STACK = ("li", "m1", "m2", "m3", "m4")
 
 GRID = 0.005
@@ -53,12 +51,10 @@ def rect(cell, layer, x0, y0, x1, y1):
     cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
-def label(cell, metal, text, x, y, pin_box=None):
-    """Port label on drawn metal; an optional pin shape for Magic's port list."""
+def label(cell, metal, text, x, y):
+    """Port label on drawn metal."""
     layer, datatype = LABEL[metal]
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer, texttype=datatype))
-    if pin_box:
-        rect(cell, PIN[metal], *pin_box)
 
 
 def cut_array(cell, layer, size, space, x0, y0, x1, y1):
