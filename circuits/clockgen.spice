@@ -13,15 +13,16 @@ XNT clkt clkb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * Each NAND reads the other side's final-stage gate (g1a, g1b), so the two
 * predriver stages are the latch's delay chain. The series NMOS width sets
 * the both-low dead time, which is NMOS-limited and so keeps its sign from
-* ss_0 to ff_70.
+* ss_0 to ff_70. 8 um holds the ss_0 dead time under 1% of the period with
+* the extracted wiring on qa and qb; 6 um did only on the schematic.
 XPAA qa clkt VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XPAB qa g1b VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XNAA qa clkt sa VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNAB sa g1b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNAA qa clkt sa VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNAB sa g1b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPBA qb clkb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XPBB qb g1a VIN VIN sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XNBA qb clkb sb VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNBB sb g1a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNBA qb clkb sb VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNBB sb g1a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PH1 DRIVER
 * three inversions from qa, so the latch's both-high gap is both-low at the plates

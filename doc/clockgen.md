@@ -31,7 +31,7 @@ Our device table, per um at |VGS| = |VDS| = 0.4 V with the simulator floors of t
 
 ## Dead time
 
-The dead time is the time both plates spend below mid-swing at each transition. It is set by the path from one phase's final-stage gate through the other NAND's series NMOS, its predrivers and its final PMOS, less the falling plate's own half edge. From ss_0 to ff_70 the PMOS drive rises about 90 times and the NMOS drive about 16 to 20 times. A dead time made of PMOS-limited stages therefore collapses at ff_70. We measured this with a plain two-inverter delay chain on the NAND outputs, which overlapped the plates by 19 ns at ff_70. The PMOS-limited stages in the dead-time path are made fast and the NMOS-limited ones set the length, with the series NMOS width of the NANDs (6 um) as the trim. The dead time then stays positive at every corner while remaining under 1% of the period at ss_0.
+The dead time is the time both plates spend below mid-swing at each transition. It is set by the path from one phase's final-stage gate through the other NAND's series NMOS, its predrivers and its final PMOS, less the falling plate's own half edge. From ss_0 to ff_70 the PMOS drive rises about 90 times and the NMOS drive about 16 to 20 times. A dead time made of PMOS-limited stages therefore collapses at ff_70. We measured this with a plain two-inverter delay chain on the NAND outputs, which overlapped the plates by 19 ns at ff_70. The PMOS-limited stages in the dead-time path are made fast and the NMOS-limited ones set the length, with the series NMOS width of the NANDs as the trim. The dead time then stays positive at every corner while remaining under 1% of the period at ss_0. The width was 6 um until the core was drawn. On the extracted core the wiring of the NAND outputs (about 22 fF on qa against an estimate of 3 fF) took the ss_0 dead time to 1.01% of the period, and 1.10% in one mismatch sample, so the series NMOS went to 8 um. The block results below were run with 6 um and were not run again. The whole-circuit clock bench on the extracted core gives the figures of the sign-off run in the README.
 
 ## Results
 

@@ -36,6 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Merged via2 cuts (KLayout via2.1a_b).** Two stubs of the same net landed 0.35 um apart on one track, and their via2 cuts overlapped into one oversized cut. Every stub now keeps 0.6 um from every other one, unless both sit at exactly the same x (two gate pads of one net above each other), where the cuts coincide.
 - **Untied substrate in the array's extraction.** The array alone had no substrate contact, so the extraction named the substrate untied_substrate and split the ground parasitics between it and VSS. A p-tap under the array's VSS end, stacked to met3, makes the substrate VSS.
 - **Whole-circuit benches four times slower on the extracted core.** Magic writes each gate of a multi-finger device as a device of its own, 262 MOS devices against the schematic's 28, and the fastest trim probe took 96 CPU seconds against 22 s. At that rate the sign-off run would pass CI's time limit. `layout/fingers.py` merges the parallel fingers of the extraction back into one device each (w, junction areas and perimeters added, nf counted), keeps every extracted capacitor, and the whole-circuit configuration simulates that netlist. The same probe then took 23 s.
+- **Dead time over 1% of the period at ss_0 on the extracted core.** The whole-circuit clock bench gave 1.01% at ss_0 and 1.10% in mismatch sample 4, against 0.78% on the schematic with estimates. A run of the extracted core with a 5 kHz clock, dropping the extracted capacitors net by net, put 0.37 us of the 0.44 us increase on the NAND outputs qa and qb, which carry about 22 fF of wiring against an estimate of 3 fF, partly coupled to nets that swing the other way. The NAND series NMOS went from 6 um to 8 um, which gives 1.68 us (0.84%) at ss_0 in the same run and leaves the least dead time at ff_70 and 0.60 V at 8 ns.
 - **Core testbench measures found nothing.** The measures in the deck's control block named .param values (tstop, period), which a control block cannot see. The measure windows are now written out in seconds.
 
 ## Benches
