@@ -4,6 +4,8 @@ Badstep is the cold-start charge pump of a battery-free radio tag, on SKY130. Fr
 
 A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by a 10-bit static trim word. A clock generator of static gates turns it into two complementary phases with a both-low dead time and drives the bottom plates of two 40 pF MIM flying capacitors. A cross-coupled doubler moves their charge to the output. The doubler's switches run on about 0.4 V of gate drive, so their wells are biased: the PMOS pair is dynamic-threshold, and the NMOS pair sits in an isolated p-well at VIN.
 
+The core (clock generator, doubler and capacitor array) is drawn by a short gdstk script and signed off extracted, with zero DRC errors and an LVS match. The ring stays a schematic with estimated wire loads.
+
 ```
  TEG 0.40 V --10 ohm--+-- VIN ---------------------------------------------+
                       |                                                    |
@@ -17,34 +19,38 @@ A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, 
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/badstep.toml` in a CI run of 2026-12-24, on the schematic with estimated wire loads, at 0.40 V input after trim unless noted. No layout exists yet, so no figure is extracted.
+Every figure below was printed in the CI run of 2026-12-24 on a clean clone of commit ca0d348 (`.ci/run`, which calls `make test`). The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the extracted core with its fingers merged (see the layout note) and the ring as a schematic. The core-alone row comes from `signoff run signoff/badstep_core.toml` on Magic's extracted netlist. All rows are at 0.40 V input after trim unless noted.
 
-| Figure | Limit | ss_0 | tt_27 | ff_70 | Bench |
-|---|---|---|---|---|---|
-| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | 0.768 | 0.773 | 0.767 | loaded |
-| Unloaded output over VIN | at least 1.75 | 1.991 | 1.995 | 1.979 | unloaded |
-| Start-up to 0.60 V (ms) | at most 20 | 10.54 | 4.52 | 2.87 | startup |
-| Trimmed clock (kHz) | 3.75 to 6.25 | 5.02 | 5.01 | 5.24 | clock |
-| Trimmed clock, 10 mismatch samples a corner (kHz) | 3.75 to 6.25 | 4.75 to 5.38 | 4.92 to 5.09 | 4.77 to 5.24 | clock |
-| Trimmed clock at 0.60 V input (kHz) | 3.75 to 6.25 | 5.08 | | 4.85 | clock |
-| No-load input current (nA) | at most 40 | | 14.7 | | noload |
-| Plate overlap above mid-swing | none | none | none | none | clock |
-| Both-low dead time (% of period) | at most 1 | 0.78 | 0.14 | 0.04 | clock |
-| Start-up from 0.30 V to 0.45 V (ms, stretch) | at most 20 | | 13.2 | | startup |
-| Model against transistors (mV) | within 15 | | | | not built |
+| Figure | Limit | ss_0 | tt_27 | ff_70 | Netlist | Bench |
+|---|---|---|---|---|---|---|
+| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | 0.760 | 0.767 | 0.761 | extracted core | loaded |
+| Unloaded output over VIN | at least 1.75 | 1.975 | 1.978 | 1.962 | extracted core | unloaded |
+| Unloaded output over VIN, core alone with a 5 kHz clock | at least 1.75 | 1.975 | 1.972 | 1.958 | extracted core | core |
+| Start-up to 0.60 V (ms) | at most 20 | 11.20 | 4.49 | 2.78 | extracted core | startup |
+| Trimmed clock (kHz) | 3.75 to 6.25 | 5.02 | 5.01 | 5.24 | extracted core | clock |
+| Trimmed clock, 10 mismatch samples a corner (kHz) | 3.75 to 6.25 | 4.75 to 5.38 | 4.92 to 5.09 | 4.77 to 5.24 | extracted core | clock |
+| Trimmed clock at 0.60 V input (kHz) | 3.75 to 6.25 | 5.08 | | 4.85 | extracted core | clock |
+| No-load input current (nA) | at most 40 | | 20.3 | | extracted core | noload |
+| Plate overlap above mid-swing, every sample and at 0.60 V (us) | none (0) | 0 | 0 | 0 | extracted core | clock |
+| Both-low dead time, worst of nominal and samples (% of period) | at most 1 (plan) | 0.97 | 0.16 | 0.04 | extracted core | clock |
+| PH1 and PH2 high time, nominal (% of period) | printed | 54.8, 43.5 | 49.2, 50.6 | 51.7, 48.7 | extracted core | clock |
+| Start-up from 0.30 V to 0.45 V (ms, stretch) | at most 20 | | 13.5 | | extracted core | startup |
+| Model against transistors (mV) | within 15 | | | | not built | model |
+| Core area (um2) | reported | 94861 | | | layout | drc |
+| Core wiring capacitance (fF) | reported | 6016 | | | extracted core | pex |
 
-The block notes in doc/ hold the block testbenches, the device tables and the ring's range over corners and supply. `python3 benches/bench.py BENCH --corner CORNER` prints the same figures for one bench at one corner.
+At 0.60 V and ff_70 the plate high times are 67.2% and 32.8%, following a CLK duty of 0.67. The core's DRC (KLayout and Magic) and LVS are clean, and its planted layout fault is caught by LVS. The block notes in doc/ hold the block testbenches, the device tables, the ring's range over corners, supply and the crossings of the ranges, and the layout. `python3 benches/bench.py BENCH --corner CORNER --core NETLIST` prints the figures of one bench at one corner.
 
 ## Set-up
 
 Two commands set up a fresh machine and run the project:
 
 ```
-make sim     # the whole circuit at tt_27: trim search, clock, then the loaded output
-make test    # pytest, then signoff run on every configuration in signoff/
+make sim     # the whole circuit at tt_27 on the extracted core: trim search, clock, then the loaded output
+make test    # pytest, the layout and its extraction, then signoff run on every configuration in signoff/
 ```
 
-`make sim CORNER=ss_0` runs another corner. `make tables` writes the device tables (doc/tables.md), and `make spread` the ring's range over corners and supply (doc/ring.md). Each target first builds a virtual environment in build/venv from requirements.txt. CI runs `.ci/run`, which calls `make test` with an empty HOME.
+`make sim CORNER=ss_0` runs another corner. `make layout` writes build/gds/badstep_core.gds, `make extract` extracts it and merges its fingers, and `make layout-png` draws doc/layout.png. `make tables` writes the device tables (doc/tables.md), and `make spread` the ring's range over corners and supply (doc/ring.md). Each target first builds a virtual environment in build/venv from requirements.txt. CI runs `.ci/run`, which calls `make test` with an empty HOME.
 
 ## Tools
 
@@ -54,6 +60,8 @@ make test    # pytest, then signoff run on every configuration in signoff/
 | SKY130 under PDK_ROOT (sky130A) | device models, read from libs.tech/combined |
 | signoff | the project's sign-off; it runs every bench at every corner and sample and judges each row |
 | Python 3.11 with numpy and pytest | benches, measurements, tables and tests |
+| gdstk and matplotlib (PyPI) | the core's layout and its picture |
+| Magic, netgen and KLayout | DRC, LVS and extraction, run by signoff |
 | GNU make | the targets above |
 
 Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints after every run.
@@ -62,11 +70,8 @@ Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 signoff/pending lists what is not met or not built yet, and CI prints it after every run:
 
-- the model and its agreement row, and the datasheet,
-- the core's layout, so every row is still held to the schematic,
-- the planted faults, two in the circuits and one in the layout,
-- the crossings of the input and temperature ranges on the ring and the clock generator,
-- disabled drive legs of the ring, which sit at zero gate drive rather than in super cut-off,
-- the clock generator's delay in one ss_0 mismatch sample, and the dead time against phase skew.
+- the model and its agreement row,
+- the two planted circuit faults, one of which must move a figure of the model,
+- the datasheet.
 
-A whole CI run (`.ci/run` on a clean clone of the commit that added the virtual environment to the Makefile, 2026-12-24) took 1062 s on this machine's 8 cores, of which the sign-off run took 1049 s. An earlier run of the same circuits and benches took 876 s. The longest single ngspice run in the later one took 137 CPU seconds, in a tt_27 mismatch sample of the clock bench, while eight benches shared the cores.
+The whole CI run of commit ca0d348 (`.ci/run` on a clean clone beside the shared files, 2026-12-24) took 1158 s on this machine's 8 cores, of which the whole-circuit sign-off took 1084 s and the core's own configuration about a minute. The longest single ngspice run took 149 CPU seconds, in a tt_27 mismatch sample of the clock bench, while eight benches shared the cores.

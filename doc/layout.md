@@ -9,7 +9,7 @@ The drawn core holds the capacitor array in the middle, the clock generator belo
 | Block | Place | Contents |
 |---|---|---|
 | Capacitor array | centre, 270 x 287 um | 8 x 8 active units of 25 x 25 um in a checkerboard, a ring of 36 dummies |
-| Clock generator | below the array, 191 x 29 um | NMOS row under the VSS rail, a met3 channel, the PMOS row in one n-well over the VIN rail |
+| Clock generator | below the array, 191 x 31 um | NMOS row under the VSS rail, a met3 channel, the PMOS row in one n-well over the VIN rail |
 | Doubler | above the array, 30 x 19 um | NMOS pair in one deep n-well, an output PMOS each side in its own n-well, a met3 channel below |
 | VIN riser | left of the array | met2 from the VIN rail of the clock generator to the doubler's well strap |
 
@@ -47,6 +47,6 @@ The top-plate load, FLYA to VSS plus twice FLYA to FLYB, is 0.76 pF or 1.9% of t
 
 ## Sign-off figures
 
-From `signoff run signoff/badstep_core.toml --only drawn` on this layout: zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, badstep_core.area_um2 = 94364 and badstep_core.wiring_fF = 6011. The figures of the whole sign-off run are in the README.
+From `signoff run signoff/badstep_core.toml` in the CI run on a clean clone of commit ca0d348 (2026-12-24): zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, badstep_core.area_um2 = 94861 and badstep_core.wiring_fF = 6016, SIGNOFF PASS. The core alone, with a 5 kHz clock through 10 kohm and 470 pF on VOUT, gives an unloaded output of 1.958 (ff_70) to 1.975 times VIN on Magic's netlist. The extracted parasitics in the table above come from the layout before the NAND series NMOS went from 6 to 8 um, which moved the clock generator's rows by 1 um and the wiring by 5 fF in all.
 
-The planted layout fault (tests/faults/array_parity.patch) writes the checkerboard's parity with a product for the sum, so the arrays hold 48 and 16 units. The core's configuration expects LVS to refuse it.
+The planted layout fault (tests/faults/array_parity.patch) writes the checkerboard's parity with a product for the sum, so the arrays hold 48 and 16 units. In the same run LVS refused it (30000 um2 of MIM against 20000 on FLYA and PH1).
