@@ -19,7 +19,7 @@ class NetlistError(ValueError):
 def parse_device(line):
     """Name, nets, model and parameters of one X line; None for any other line."""
     fields = line.split()
-    if not fields or not fields[0][0] in "Xx":
+    if not fields or fields[0][0] not in "Xx":
         return None
     words = [word for word in fields[1:] if "=" not in word]
     params = {}
@@ -42,7 +42,6 @@ def merge(lines):
     same two nets in either order. Width, junction areas and perimeters add; nf counts fingers.
     """
     groups = {}
-    order = []
     out = []
     for line in lines:
         device = parse_device(line)
@@ -60,7 +59,6 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "nets": nets, "model": model, "params": dict(params),
                            "nf": params.get("nf", 1)}
-            order.append(key)
             out.append(key)
             continue
         group = groups[key]
