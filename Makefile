@@ -3,8 +3,19 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_27
 WORK ?= build/sim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+EXTRACTED := build/extracted/badstep_core_fingers.spice
+RECORDS := build/records
+RECORD_WORK ?= build/sim/records
+RECORD_CORNERS := ss_0 tt_27 ff_70
+TEMPERATURES := 0 27 50 70
+RECORD_FILES := $(RECORD_CORNERS:%=$(RECORDS)/trim_%.csv) \
+	$(foreach corner,$(RECORD_CORNERS),$(foreach case,ramp resistor capacitor,$(RECORDS)/startup_$(corner)_$(case).csv)) \
+	$(TEMPERATURES:%=$(RECORDS)/temperature_%.csv)
+RECORD_INPUTS := $(VENV)/ready $(EXTRACTED) circuits/ring.spice circuits/dls_inv.spice circuits/badstep.spice \
+	benches/records.py benches/bench.py benches/kit.py benches/measure.py benches/trim.py benches/ngspice.py
+RECORD := $(PYTHON) benches/records.py --work $(RECORD_WORK) --out $(RECORDS)
 
-.PHONY: sim test pytest layout extract layout-png signoff tables spread clean
+.PHONY: sim test pytest layout extract layout-png signoff tables spread records model-records curves clean
 
 # signoff runs the benches as python3, so the environment's bin goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -47,6 +58,46 @@ tables: $(VENV)/ready
 
 spread: $(VENV)/ready
 	$(PYTHON) tables/spread.py
+
+# datasheet records, one ngspice process each, so make -j3 runs three at once; the longest go first
+records: $(RECORD_FILES)
+
+$(EXTRACTED):
+	$(MAKE) extract
+
+$(RECORDS)/trim_%.csv: $(RECORD_INPUTS)
+	$(RECORD) trim --corner $*
+
+$(RECORDS)/startup_%_capacitor.csv: $(RECORD_INPUTS)
+	$(RECORD) startup --corner $* --case capacitor
+
+$(RECORDS)/startup_%_resistor.csv: $(RECORD_INPUTS)
+	$(RECORD) startup --corner $* --case resistor
+
+$(RECORDS)/startup_%_ramp.csv: $(RECORD_INPUTS)
+	$(RECORD) startup --corner $* --case ramp
+
+# trimmed once at 27 C; the other temperatures keep its code
+$(RECORDS)/temperature_27.csv: $(RECORD_INPUTS)
+	$(RECORD) temperature --temp 27
+
+$(RECORDS)/temperature_%.csv: $(RECORDS)/temperature_27.csv $(RECORD_INPUTS)
+	$(RECORD) temperature --temp $* --code-from $<
+
+# model records: parameters from the model bench's block runs at each input, the code trimmed at 0.40 V
+MODEL_INPUTS := 0.30,0.35,0.45,0.50,0.55,0.60
+MODEL_PARAMETERS := $(RECORD_CORNERS:%=$(RECORDS)/model_params_%_0.40.json)
+
+model-records: $(MODEL_PARAMETERS)
+	$(PYTHON) model/sweeps.py $(RECORDS)
+
+$(RECORDS)/model_params_%_0.40.json: $(VENV)/ready $(EXTRACTED) benches/model_bench.py model/badstep.py
+	$(PYTHON) benches/model_bench.py --corner $* --work $(RECORD_WORK) --core $(EXTRACTED) \
+		--sweep $(MODEL_INPUTS) --records $(RECORDS) --no-transient
+
+# datasheet figures from whatever records exist
+curves: $(VENV)/ready
+	$(PYTHON) benches/curves.py $(RECORDS) doc
 
 clean:
 	rm -rf build spec

@@ -88,11 +88,32 @@ def trim_width(netlist_files):
     raise RuntimeError("badstep_ring not found in the netlist")
 
 
-def write_deck(context, bench):
+@dataclass(frozen=True)
+class Stimulus:
+    ramp_s: float = 0.0         # TEG rise from 0 V; 0 holds VIN from the start
+    load: str = "none"          # none, current or resistor (the current at LOAD_RESISTOR_V)
+    current: float = LOAD_A     # A
+    hold_vout: float = 0.0      # output held by a source for block runs of the ring and clock generator; 0 leaves it free
+    preset: bool = True         # flying caps and output start near where they settle
+
+
+STIMULI = {
+    "clock": Stimulus(),
+    "unloaded": Stimulus(),
+    "noload": Stimulus(),
+    "loaded": Stimulus(load="current"),
+    "startup": Stimulus(ramp_s=10e-6, preset=False),
+}
+LOAD_RESISTOR_V = 0.66
+
+
+def write_deck(context, bench, stimulus):
     width = trim_width(context.netlist)
     pins = sorted(pin for field in FIELDS for pin in field.pins)
     if pins != list(range(width)):
         raise RuntimeError(f"trim fields name pins {pins}, badstep_ring has {width}")
+    if stimulus.load not in ("none", "current", "resistor"):
+        raise ValueError(f"unknown load {stimulus.load!r}")
     vdd = context.vdd
     trims = " ".join(f"trim{i}" for i in range(width))
     lines = [
@@ -103,20 +124,26 @@ def write_deck(context, bench):
         "",
         "* TEG behind its source resistance",
     ]
-    if bench == "startup":
-        lines.append(f"Vteg teg 0 pwl(0 0 10u {vdd})")
+    if stimulus.ramp_s > 0:
+        lines.append(f"Vteg teg 0 pwl(0 0 {stimulus.ramp_s:g} {vdd})")
     else:
         lines.append(f"Vteg teg 0 {vdd}")
     lines += [f"Rteg teg vin {SOURCE_OHM}", "", "* trim store"]
     for i in range(width):
         lines += [f"Vtrim{i} store{i} 0 0", f"Rtrim{i} store{i} trim{i} {TRIM_OHM:g}"]
-    lines += ["", "* load", f"Cload vout 0 {LOAD_F:g}"]
-    if bench == "loaded":
-        lines.append(f"Iload vout 0 {LOAD_A:g}")
+    lines += ["", "* load"]
+    if stimulus.hold_vout > 0:
+        lines.append(f"Vhold vout 0 {stimulus.hold_vout:g}")
+    else:
+        lines.append(f"Cload vout 0 {LOAD_F:g}")
+        if stimulus.load == "current":
+            lines.append(f"Iload vout 0 {stimulus.current:g}")
+        elif stimulus.load == "resistor":
+            lines.append(f"Rload vout 0 {LOAD_RESISTOR_V / stimulus.current:g}")
     lines += ["", f"Xdut vin vout 0 {trims} badstep", ""]
-    if bench != "startup":
+    if stimulus.preset:
         # flying caps charged to VIN with both plates low, output near where it settles
-        start = 2 * vdd - (0.06 if bench == "loaded" else 0.01)
+        start = stimulus.hold_vout or 2 * vdd - (0.06 if stimulus.load != "none" else 0.01)
         lines.append(f".ic v(vin)={vdd} v(vout)={start:.4f} v(xdut.xcore.flya)={vdd} v(xdut.xcore.flyb)={vdd}")
     lines += [".end", ""]
     deck = context.folder / f"{bench}.sp"
@@ -125,12 +152,15 @@ def write_deck(context, bench):
 
 
 class Bench:
-    def __init__(self, context, bench):
+    def __init__(self, context, bench, stimulus=None, session=None):
+        """A deck of the whole circuit, loaded into a new session or as the next circuit of a given one."""
         self.context = context
         self.bench = bench
-        self.deck, self.width = write_deck(context, bench)
-        init = [line for line in kit.SPICEINIT.splitlines() if line.strip()]
-        self.session = ngspice.Session(context.folder / f"{bench}.ngspice.log", init)
+        self.deck, self.width = write_deck(context, bench, stimulus or STIMULI[bench])
+        if session is None:
+            init = [line for line in kit.SPICEINIT.splitlines() if line.strip()]
+            session = ngspice.Session(context.folder / f"{bench}.ngspice.log", init)
+        self.session = session
         self.session.load(self.deck)
         self.cpu = []
         self.code = None
@@ -161,6 +191,14 @@ class Bench:
         print(f"probe code {code}: {result.f_hz / 1e3:.4g} kHz{' (bound)' if result.bounded else ''}, "
               f"{result.periods} periods, {self.cpu[-1]:.1f} s", file=sys.stderr)
         return trim.Probe(result.f_hz, result.bounded)
+
+    def plate_run(self, f_hz):
+        """Clock and both plates over a few periods, with the points after the ring has settled marked."""
+        # plate edges at ff_70 last tens of ns, so the phases come from a short run with a bounded step
+        self.tran(PLATE_START_S + PLATE_PERIODS / f_hz, 1e-6, limit=PLATE_STEP_S)
+        t = self.session.vector("time")
+        waves = [self.session.vector(name) for name in ("xdut.clk", "xdut.xcore.ph1", "xdut.xcore.ph2")]
+        return (t, *waves, t > PLATE_START_S)
 
     def witness(self):
         lines = self.session.command(f"print {WITNESS}")
@@ -197,13 +235,7 @@ def run(context, bench):
             wave = b.session.vector(f"xdut.xcore.{plate}")
             emit(f"{plate}_high_pct", 100 * measure.high_time(t[late], wave[late], context.vdd / 2) * final.f_hz)
 
-        # plate edges at ff_70 last tens of ns, so the phases come from a short run with a bounded step
-        b.tran(PLATE_START_S + PLATE_PERIODS / final.f_hz, 1e-6, limit=PLATE_STEP_S)
-        t = b.session.vector("time")
-        clk = b.session.vector("xdut.clk")
-        ph1 = b.session.vector("xdut.xcore.ph1")
-        ph2 = b.session.vector("xdut.xcore.ph2")
-        settled = t > PLATE_START_S
+        t, clk, ph1, ph2, settled = b.plate_run(final.f_hz)
         half = context.vdd / 2
         plates = measure.phases(t[settled], ph1[settled], ph2[settled], half)
         clk_edges = np.concatenate([measure.crossings(t[settled], clk[settled], half, rising) for rising in (True, False)])
@@ -243,11 +275,14 @@ def run(context, bench):
             if bench == "unloaded":
                 emit("ratio", settled.least / context.vdd)
             emit("drift_mv", settled.drift * 1e3)
-            if bench == "noload":
+            if bench in ("noload", "loaded"):
                 edges = measure.crossings(t, clk, context.vdd / 2, True)
                 first, last = measure.whole_periods(edges, t[-1] - DRIFT_S)
                 current = -b.session.vector("vteg#branch")
                 emit("iin_na", measure.window_mean(t, current, first, last) * 1e9)
+            if bench == "loaded":
+                ratio = measure.efficiency(t, b.session.vector("vin"), current, vout, LOAD_A, first, last)
+                emit("efficiency_pct", 100 * ratio)
 
     if b.witness() != held:
         raise RuntimeError("mismatch draw changed between the search and the main run")

@@ -36,16 +36,20 @@ def rescap(res, cap):
     return f"res_{name[res]}__cap_{name[cap]}"
 
 
-def header(corner, vdd=0.40, mismatch=False, seed=1, floors=None):
-    """Model section for one corner, written out as signoff writes it (the .lib call costs 12 s)."""
+def header(corner, vdd=0.40, mismatch=False, seed=1, floors=None, temp=None):
+    """Model section for one corner, written out as signoff writes it (the .lib call costs 12 s).
+
+    temp replaces the corner's temperature (C) for runs outside the fixed corners.
+    """
     if corner not in CORNERS:
         raise KeyError(f"unknown corner {corner!r}")
     spec = CORNERS[corner]
     process = spec["process"]
     floors = dict(FLOORS if floors is None else floors)
     option = " ".join(f"{key}={value:g}" for key, value in floors.items())
+    temp = spec["temp"] if temp is None else temp
     lines = [
-        f"* {corner}",
+        f"* {corner}" if temp == spec["temp"] else f"* {corner} at {temp:g} C",
         f".param MC_MM_SWITCH={1 if mismatch else 0}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
@@ -67,7 +71,7 @@ def header(corner, vdd=0.40, mismatch=False, seed=1, floors=None):
         f".include {COMBINED}/rescap/{rc}.spice",
         f".include {COMBINED}/rescap/{rc}__lin.spice",
         f".option seed={seed} {option}",
-        f".temp {spec['temp']}",
+        f".temp {temp:g}",
         f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"

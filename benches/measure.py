@@ -110,6 +110,7 @@ class Phases:
     overlap_s: float   # longest time both plates sit above mid-swing
     dead_s: float      # longest both-low time between phases
     dead_min_s: float  # shortest both-low time between phases
+    dead_mean_s: float # mean both-low time between phases
     events: int        # both-low intervals seen
 
 
@@ -130,7 +131,7 @@ def phases(time, first, second, level):
     if not gaps:
         raise MeasureError("no both-low interval inside the window")
     return Phases(overlap_s=float(overlap), dead_s=float(max(gaps)), dead_min_s=float(min(gaps)),
-                  events=len(gaps))
+                  dead_mean_s=float(np.mean(gaps)), events=len(gaps))
 
 
 def lag(causes, effects):
@@ -171,6 +172,16 @@ def window_mean(time, signal, start, stop):
     t = np.concatenate(([start], time[grid_in], [stop]))
     v = np.interp(t, time, signal)
     return float(np.trapezoid(v, t) / (stop - start))
+
+
+def efficiency(time, vin, iin, vout, iload, start, stop):
+    """Output power into a current load over the power drawn at the input, both averaged over a window."""
+    if iload <= 0:
+        raise MeasureError("load current must be positive")
+    power_in = window_mean(time, np.asarray(vin) * np.asarray(iin), start, stop)
+    if power_in <= 0:
+        raise MeasureError("no power drawn at the input")
+    return window_mean(time, vout, start, stop) * iload / power_in
 
 
 def whole_periods(edges, start, count=None):

@@ -4,7 +4,7 @@ Design review
 The architecture was reviewed before any circuit was drawn, by reading and hand calculation against the
 requirements. R1 and R3 were confirmed then by a device run with the simulator floors lowered. A second
 reading of the plan added C1 and C2, which were checked against the built circuit. The review of the
-first whole circuit added R11 to R13 (R12 belongs to the datasheet, which is not written yet), and the
+first whole circuit added R11 to R13 (R12 was run with the datasheet's records), and the
 runs at the crossings of the specification's ranges are kept as X1. The table keeps each
 finding with its failing case, its severity, the fix and the run that now covers it. Whole-circuit figures
 are from the CI sign-off run of commit ca0d348 on the extracted core, block figures from the block notes.
@@ -79,8 +79,12 @@ are from the CI sign-off run of commit ca0d348 on the extracted core, block figu
      - Model with constant currents. Leakage and junction currents grow e-fold every 38 mV at 70 C, so
        currents taken at one bias put the model far off at ff_70.
      - blocks the model row at ff_70
-     - The model will fit its currents at two or three biases per corner and solve by fixed point.
-     - not built yet: the model and its bench are on the pending list
+     - The model bench fits the leakage and junction currents, the dead-time current and both switch
+       conductances at three output leads (0.30, 0.35 and 0.40 V at 0.40 V input) on the frozen extracted
+       core, interpolates them in log, and solves by fixed point. The switch conductances are taken at
+       the gate drive that the other flying node gives, with drop laws measured from 5 to 80 mV, because
+       conductances at VOUT - VIN alone made the model fall through VIN at ss_0 (failure notes).
+     - model bench at every corner in the sign-off run, held by model_agreement; figures in the README
    * - R8
      - CPU budget. Trim searches and long runs at every corner and sample exceed the run-time aim.
      - blocks the run-time aim
@@ -142,6 +146,15 @@ are from the CI sign-off run of commit ca0d348 on the extracted core, block figu
      - ``tables/spread.py --corners ss_70 ff_0 ss_0_rclow ff_70_rchigh``, ``clockgen_tran.sp`` and the
        doubler testbenches over ``kit.py CORNER VDD``, recorded in the block notes. No trim search or
        whole-circuit run was made at the crossings.
+   * - R12
+     - Trim set once at 27 C. The ring follows its natives' zero-bias current, so at tt the code searched
+       at 27 C (221, 5.01 kHz) runs at 1.40 kHz at 0 C, 12.5 kHz at 50 C and 25.0 kHz at 70 C.
+     - datasheet condition
+     - None in the circuit. At that code the loaded output stays above 0.66 V from 0 to 70 C (0.706 V at
+       0 C to 0.786 V at 70 C), so the datasheet states that the clock limits hold at the trim temperature.
+       The clock rows are taken after trim at each corner, as the specification sets them.
+     - ``make records`` temperature runs (tt, 0 to 70 C, 0.40 V, extracted core) and the datasheet's
+       temperature curve (``make curves``)
    * - R13
      - Clock budget proxies. The 10% ring-to-plate delay was a proxy. The doubler sees the balance of the
        two plate half periods and the both-low dead time, and the CLK duty reaches 0.67 at ff_70 and 0.60 V.

@@ -173,3 +173,40 @@ def test_high_time_needs_a_whole_stretch():
         measure.high_time(t, np.where(t > 0.5e-3, 0.4, 0.0), 0.2)
     with pytest.raises(measure.MeasureError):
         measure.high_time(t[:-1], np.zeros_like(t), 0.2)
+
+
+def test_efficiency_of_a_known_converter():
+    # 0.40 V at 40 nA in, 0.76 V at 10 nA out: 7.6 nW over 16 nW
+    t = np.linspace(0, 1e-3, 1001)
+    vin = np.full_like(t, 0.40)
+    iin = 40e-9 + 20e-9 * np.sign(np.sin(2 * np.pi * t / 1e-4))
+    vout = np.full_like(t, 0.76)
+    assert measure.efficiency(t, vin, iin, vout, 10e-9, 1e-4, 9e-4) == pytest.approx(0.475, rel=0.01)
+    assert measure.efficiency(t, vin, 2 * iin, vout, 10e-9, 1e-4, 9e-4) == pytest.approx(0.2375, rel=0.01)
+
+
+def test_efficiency_rejects_reversed_current_and_missing_load():
+    t = np.linspace(0, 1e-3, 1001)
+    vin = np.full_like(t, 0.40)
+    vout = np.full_like(t, 0.76)
+    with pytest.raises(measure.MeasureError):
+        measure.efficiency(t, vin, np.full_like(t, -40e-9), vout, 10e-9, 1e-4, 9e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.efficiency(t, vin, np.full_like(t, 40e-9), vout, 0.0, 1e-4, 9e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.efficiency(t, vin, np.full_like(t, 40e-9), vout[:10], 10e-9, 1e-4, 9e-4)
+
+
+def test_phases_mean_dead_time_of_unequal_edges_in_both_orders():
+    # 1 us before each rise of the first plate, 3 us before each rise of the second, over 4 periods:
+    # the gaps inside the window are 3, 1, 3, 1, 3, 1, 3 us
+    period = 200e-6
+    t = np.linspace(0, 4 * period, 400001)
+    phase = t % period
+    first = np.where((phase > 1e-6) & (phase < period / 2), 0.4, 0.0)
+    second = np.where(phase > period / 2 + 3e-6, 0.4, 0.0)
+    for a, b in ((first, second), (second, first)):
+        result = measure.phases(t, a, b, 0.2)
+        assert result.dead_s == pytest.approx(3e-6, rel=0.01)
+        assert result.dead_min_s == pytest.approx(1e-6, rel=0.02)
+        assert result.dead_mean_s == pytest.approx((4 * 3e-6 + 3 * 1e-6) / 7, rel=0.01)

@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+"""Badstep records for the datasheet curves: one trim sweep, start-up case or temperature per process."""
+
+import argparse
+import csv
+import os
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bench  # noqa: E402
+import kit  # noqa: E402
+import measure  # noqa: E402
+import ngspice  # noqa: E402
+import trim  # noqa: E402
+
+CORE = ROOT / "build" / "extracted" / "badstep_core_fingers.spice"
+RECORDS = ROOT / "build" / "records"
+CROSS_V = 0.60
+WAVE_POINTS = 400
+SEARCH_RAMP_S = 10e-6
+
+# START-UP CASES
+# stimulus and run length; the slow ramp runs 30 ms past the end of its 50 ms rise
+STARTUP = {
+    "capacitor": (bench.Stimulus(ramp_s=SEARCH_RAMP_S, preset=False), 40e-3),
+    "resistor": (bench.Stimulus(ramp_s=SEARCH_RAMP_S, load="resistor", preset=False), 40e-3),
+    "ramp": (bench.Stimulus(ramp_s=50e-3, load="resistor", preset=False), 80e-3),
+}
+
+TEMPERATURE_CORNER = "tt_27"
+TEMPERATURE_RUNS_S = (bench.STEADY_S, 4 * bench.STEADY_S)
+SETTLED_MV = 1.0
+
+# every load unit where the first units bend the curve, then every fourth, to hold a corner near 15 CPU minutes
+SWEEP_LOADS = (*range(17), *range(20, 64, 4), 63)
+
+
+# CODES AND FIELDS
+
+def field_values(code, fields=bench.FIELDS):
+    """Pin levels of each field as a binary number, most significant pin first."""
+    values = []
+    for field in fields:
+        value = 0
+        for pin in field.pins:
+            value = value << 1 | (code >> pin & 1)
+        values.append(value)
+    return values
+
+
+def code_from_pins(load, drive):
+    return trim.code_of(bench.FIELDS, (load, bench.FIELDS[1].pin_value(drive)))
+
+
+def sweep_codes(searched):
+    """Loads at the fastest and slowest drive, every drive at load 0, the searched load and load 63."""
+    searched_load = field_values(searched)[0]
+    codes = [code_from_pins(load, drive) for drive in (15, 0) for load in SWEEP_LOADS]
+    codes += [code_from_pins(load, drive) for load in sorted({0, searched_load, 63}) for drive in range(16)]
+    return list(dict.fromkeys(codes))
+
+
+# WAVEFORMS
+
+def downsample(time, signals, points=WAVE_POINTS):
+    """Signals interpolated onto an even grid over the whole run."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("time axis is not finite and strictly increasing")
+    if points < 2:
+        raise measure.MeasureError("at least two points are needed")
+    grid = np.linspace(time[0], time[-1], points)
+    out = []
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape or not np.all(np.isfinite(signal)):
+            raise measure.MeasureError("signal does not match the time axis")
+        out.append(np.interp(grid, time, signal))
+    return grid, out
+
+
+# FILES
+
+def write_csv(path, header, rows):
+    """Written under a temporary name first, so a failed run leaves no record for make to trust."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    with open(partial, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(rows)
+    os.replace(partial, path)
+
+
+def read_code(path):
+    """Trim code of a temperature record; every row must carry the same one."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or "code" not in rows[0]:
+        raise ValueError(f"{path}: no code column")
+    codes = set()
+    for row in rows:
+        try:
+            codes.add(int(row["code"]))
+        except (TypeError, ValueError):
+            raise ValueError(f"{path}: code {row['code']!r} is not an integer") from None
+    if len(codes) != 1:
+        raise ValueError(f"{path}: {len(codes)} different codes")
+    return codes.pop()
+
+
+class Figures:
+    """name = value lines, printed and kept beside the record."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.lines = []
+
+    def emit(self, name, value):
+        line = f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+        print(line, flush=True)
+        self.lines.append(line)
+
+    def write(self):
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.path.write_text("\n".join(self.lines) + "\n")
+
+
+# RUNS
+
+def searched(b, figures, probe=None):
+    result = trim.search(bench.FIELDS, probe or b.probe, bench.TARGET_HZ)
+    figures.emit("code", result.code)
+    figures.emit("search_f_khz", result.f_hz / 1e3)
+    if result.flag:
+        figures.emit("search_flag", result.flag)
+    return result
+
+
+def run_trim(context, out, figures):
+    b = bench.Bench(context, "clock", bench.STIMULI["clock"])
+    probes = {}
+    periods = {}
+
+    # the whole periods behind each figure are read back from the probe's last window
+    def probe(code):
+        probes[code] = b.probe(code)
+        periods[code] = b.clock().periods
+        return probes[code]
+
+    result = searched(b, figures, probe)
+    for code in sweep_codes(result.code):
+        if code not in probes:
+            probe(code)
+
+    rows = []
+    for code in sorted(probes):
+        load, drive = field_values(code)
+        rows.append([code, load, drive, f"{probes[code].f_hz / 1e3:.6g}", int(probes[code].bounded), periods[code],
+                     int(code == result.code)])
+    write_csv(out / f"trim_{context.corner}.csv", ["code", "load", "drive", "f_khz", "bounded", "periods", "searched"],
+              rows)
+    figures.emit("codes", len(rows))
+    fastest = probes[trim.fastest_code(bench.FIELDS)]
+    slowest = probes[trim.slowest_code(bench.FIELDS)]
+    figures.emit("f_fastest_khz", fastest.f_hz / 1e3)
+    figures.emit("f_slowest_khz", slowest.f_hz / 1e3)
+    figures.emit("f_slowest_bounded", int(slowest.bounded))
+    return b
+
+
+def set_teg(b, ramp_s):
+    b.session.command(f"alter @vteg[pwl] = [ 0 0 {ramp_s:g} {b.context.vdd:g} ]")
+
+
+def run_startup(context, case, out, figures):
+    stimulus, stop = STARTUP[case]
+    b = bench.Bench(context, f"startup_{case}", stimulus)
+
+    # the search needs VIN up within its short probes, so the slow ramp waits until the main run
+    if stimulus.ramp_s != SEARCH_RAMP_S:
+        set_teg(b, SEARCH_RAMP_S)
+    result = searched(b, figures)
+    if stimulus.ramp_s != SEARCH_RAMP_S:
+        set_teg(b, stimulus.ramp_s)
+
+    b.set_code(result.code)
+    b.tran(stop, 2e-6)
+    t = b.session.vector("time")
+    vin = b.session.vector("vin")
+    vout = b.session.vector("vout")
+    if vin[np.searchsorted(t, min(stimulus.ramp_s, stop) / 2)] > 0.75 * context.vdd:
+        raise RuntimeError("TEG source did not follow the case's ramp")
+    cross = measure.first_crossing(t, vout, CROSS_V)
+
+    # clock of the settled end only, since it runs slower while VIN is still rising
+    late = t >= stop - 2 * bench.DRIFT_S
+    final = measure.clock(t[late], b.session.vector("xdut.clk")[late], context.vdd / 2)
+    settled = measure.output(t, vout, 1 / final.f_hz, bench.DRIFT_S)
+    figures.emit("stop_ms", stop * 1e3)
+    figures.emit("t_cross_ms", cross * 1e3 if cross is not None else "none")
+    figures.emit("vout_final", settled.least)
+    figures.emit("drift_mv", settled.drift * 1e3)
+    figures.emit("f_khz", final.f_hz / 1e3)
+
+    grid, (vin_wave, vout_wave) = downsample(t, (vin, vout))
+    rows = [[f"{a * 1e3:.6g}", f"{v:.6g}", f"{w:.6g}"] for a, v, w in zip(grid, vin_wave, vout_wave)]
+    write_csv(out / f"startup_{context.corner}_{case}.csv", ["t_ms", "vin_v", "vout_v"], rows)
+    return b
+
+
+def run_temperature(context, temp, code, out, figures):
+    b = bench.Bench(context, "loaded", bench.STIMULI["loaded"])
+    if code is None:
+        code = searched(b, figures).code
+    else:
+        figures.emit("code", code)
+    b.set_code(code)
+
+    # at 0 C the clock is slow and the output takes tens of ms to leave its preset, so an
+    # unsettled run is repeated four times longer
+    for stop in TEMPERATURE_RUNS_S:
+        b.tran(stop, 2e-6)
+        t = b.session.vector("time")
+        final = measure.clock(t, b.session.vector("xdut.clk"), context.vdd / 2)
+        settled = measure.output(t, b.session.vector("vout"), 1 / final.f_hz, bench.DRIFT_S)
+        if abs(settled.drift) * 1e3 <= SETTLED_MV:
+            break
+    figures.emit("stop_ms", stop * 1e3)
+    figures.emit("temp_c", temp)
+    figures.emit("f_khz", final.f_hz / 1e3)
+    figures.emit("vout", settled.least)
+    figures.emit("ripple_mv", settled.ripple * 1e3)
+    figures.emit("drift_mv", settled.drift * 1e3)
+    row = [f"{temp:g}", code, f"{final.f_hz / 1e3:.6g}", f"{settled.least:.6g}", f"{settled.ripple * 1e3:.6g}",
+           f"{settled.drift * 1e3:.6g}", f"{stop * 1e3:g}"]
+    write_csv(out / f"temperature_{temp:g}.csv",
+              ["temp_c", "code", "f_khz", "vout_v", "ripple_mv", "drift_mv", "stop_ms"], [row])
+    return b
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", choices=("trim", "startup", "temperature"))
+    parser.add_argument("--corner", default="tt_27", choices=("tt_27", "ss_0", "ff_70"))
+    parser.add_argument("--case", choices=tuple(STARTUP), help="start-up case")
+    parser.add_argument("--temp", type=float, help="temperature run at tt (C)")
+    parser.add_argument("--code-from", help="temperature record whose trim code is kept; without it the run searches")
+    parser.add_argument("--vdd", type=float, default=0.40)
+    parser.add_argument("--work", default="build/sim/records")
+    parser.add_argument("--out", default=str(RECORDS))
+    parser.add_argument("--core", default=str(CORE))
+    args = parser.parse_args()
+
+    if args.run == "startup" and not args.case:
+        parser.error("startup needs --case")
+    if args.run == "temperature" and args.temp is None:
+        parser.error("temperature needs --temp")
+    out = Path(args.out)
+    if args.run == "trim":
+        name = f"trim_{args.corner}"
+    elif args.run == "startup":
+        name = f"startup_{args.corner}_{args.case}"
+    else:
+        name = f"temperature_{args.temp:g}"
+    corner = TEMPERATURE_CORNER if args.run == "temperature" else args.corner
+    context = bench.context_standalone(corner, args.vdd, Path(args.work).resolve() / name, core=args.core)
+    if args.run == "temperature":
+        # same models as tt_27, only the temperature moves
+        context.header.write_text(kit.header(corner, args.vdd, temp=args.temp))
+        context = replace(context, corner=f"tt at {args.temp:g} C")
+
+    figures = Figures(out / f"{name}.txt")
+    figures.emit("run", f"{args.run} {corner} {args.vdd:g} V" + (f" {args.case}" if args.case else "")
+                 + (f" {args.temp:g} C" if args.run == "temperature" else ""))
+    try:
+        if args.run == "trim":
+            b = run_trim(context, out, figures)
+        elif args.run == "startup":
+            b = run_startup(context, args.case, out, figures)
+        else:
+            code = read_code(args.code_from) if args.code_from else None
+            b = run_temperature(context, args.temp, code, out, figures)
+    except (ngspice.SimulationError, measure.MeasureError, RuntimeError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
+    figures.emit("cpu_s", max(b.cpu))
+    figures.emit("cpu_total_s", sum(b.cpu))
+    figures.write()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,60 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure
+
+# model/records.py comes first on the test path, so this one is loaded from its file
+SPEC = importlib.util.spec_from_file_location("bench_records", Path(__file__).resolve().parents[1] / "benches" / "records.py")
+records = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(records)
+
+
+def test_fields_read_pin_levels():
+    assert records.field_values(0x00f) == [0, 15]
+    assert records.field_values(0x3f0) == [63, 0]
+    assert records.field_values(0x0dd) == [13, 13]
+    for load, drive in ((0, 15), (63, 0), (13, 2), (1, 7)):
+        assert records.field_values(records.code_from_pins(load, drive)) == [load, drive]
+
+
+def test_sweep_holds_both_drive_ends_and_the_searched_load():
+    codes = records.sweep_codes(0x0dd)
+    assert len(codes) == len(set(codes))
+    assert {0x00f, 0x000, 0x3ff, 0x3f0} <= set(codes)
+    at_searched_load = [code for code in codes if records.field_values(code)[0] == 13]
+    assert sorted(records.field_values(code)[1] for code in at_searched_load) == list(range(16))
+
+
+def test_downsample_keeps_a_ramp_and_both_ends():
+    t = np.concatenate(([0.0], np.sort(np.random.default_rng(1).uniform(0, 80e-3, 5000)), [80e-3]))
+    grid, (ramp,) = records.downsample(t, (0.4 * t / 80e-3,), points=401)
+    assert grid.size == 401
+    assert grid[0] == 0.0 and grid[-1] == pytest.approx(80e-3)
+    assert ramp == pytest.approx(0.4 * grid / 80e-3, abs=1e-12)
+
+
+def test_downsample_rejects_garbled_waveforms():
+    t = np.linspace(0, 1e-3, 11)
+    with pytest.raises(measure.MeasureError):
+        records.downsample(t[::-1], (t,))
+    with pytest.raises(measure.MeasureError):
+        records.downsample(t, (t[:-1],))
+    with pytest.raises(measure.MeasureError):
+        records.downsample(t, (np.full_like(t, np.nan),))
+
+
+def test_code_is_read_back_from_a_temperature_record(tmp_path):
+    good = tmp_path / "temperature_27.csv"
+    records.write_csv(good, ["temp_c", "code", "f_khz"], [[27, 221, 5.01]])
+    assert records.read_code(good) == 221
+    assert not list(tmp_path.glob("*.partial"))
+
+    for name, text in (("no_code.csv", "temp_c,f_khz\n27,5.01\n"), ("text.csv", "temp_c,code\n27,0xdd\n"),
+                       ("empty.csv", "temp_c,code\n"), ("two.csv", "temp_c,code\n27,221\n50,222\n")):
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            records.read_code(path)

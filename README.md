@@ -66,12 +66,13 @@ make test    # pytest, the layout and its extraction, then signoff run on every 
 
 Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints after every run.
 
+## Verification
+
+- Badstep has no logic block: the trim word is a set of static pins, so there is no RTL, no OpenROAD flow and no logic fault.
+- The model (model/badstep.py) and its bench (benches/model_bench.py) are described in the datasheet. `make model-records` writes the model's records against load, input, clock and flying capacitance into build/records.
+- `make records` runs the datasheet's transistor records (clock against trim code, start-up cases, temperature) and `make curves` draws doc/trim.png, doc/startup.png, doc/temperature.png and doc/output.png from whatever records exist.
+- Three faults are planted by signoff in a copy of the project. tests/faults/footer_leg_bypass.patch wires the 8-unit footer leg of every DLS stage past its enable, and tests/faults/pulldown_width.patch writes the DLS pull-down at 20 um instead of 2 um. Both move the trimmed clock, which is a parameter of the model, and clock_trimmed must fail (at ff_70 and ss_0). tests/faults/array_parity.patch breaks the capacitor array's checkerboard, and LVS must refuse the core.
+
 ## Pending
 
-signoff/pending lists what is not met or not built yet, and CI prints it after every run:
-
-- the model and its agreement row,
-- the two planted circuit faults, one of which must move a figure of the model,
-- the datasheet.
-
-The whole CI run of commit ca0d348 (`.ci/run` on a clean clone beside the shared files, 2026-12-24) took 1158 s on this machine's 8 cores, of which the whole-circuit sign-off took 1084 s and the core's own configuration about a minute. The longest single ngspice run took 149 CPU seconds, in a tt_27 mismatch sample of the clock bench, while eight benches shared the cores.
+signoff/pending is empty: every row of the specification, the model, the planted faults and the datasheet are built.

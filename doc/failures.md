@@ -7,7 +7,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **False 5.5 uA input current from VIN.** The kit's junction diodes (pw2dn, ps2dn) carry a series resistance that scales down to picoohms at these areas, about 1e11 S, which ngspice resolves only to microamps when the anode sits at 0.4 V. The deep n-well is now tied to VIN together with the p-well, the shorted pw2dn junction is left out, and the kit diode that stays (ps2dn) has its anode on VSS, where it was checked clean.
 - **Loaded output only 0.724 V at ff_70 with the PMOS pair at W/L = 2/1.** While both plates are low, both dynamic-threshold PMOS devices conduct from VOUT back into the flying nodes, about 19 mV of output per microsecond of dead time at ff_70. The pair went to W/L = 3/2 (0.735 V), which moved the ss_0 start-up of the block from 9.7 ms to 12.1 ms.
 - **PMOS on-resistance read as 3.8 Mohm.** One operating point set the PMOS gate 50 mV above VIN for the NMOS test. Each device now has its own operating point.
-- **Slow start-up with the load already attached.** From rest at ss_0 with 10 nA connected, the block bench reaches only 0.574 V at 20 ms, because the PMOS is current-limited in weak inversion while VOUT is below VIN. Not fixed. The start-up row is taken into 470 pF alone.
+- **Slow start-up with the load already attached.** From rest at ss_0 with an ideal 10 nA sink, the block bench reaches only 0.574 V at 20 ms, because the PMOS is current-limited in weak inversion while VOUT is below VIN. An ideal sink draws its full 10 nA even at 0 V, which a real load does not. With the load as 66 Mohm (10 nA at 0.66 V), the whole circuit on the extracted core at ss_0 crosses 0.60 V 13.8 ms after a 10 us input step and settles at 0.755 V, and with the TEG rising over 50 ms it crosses at 58.3 ms (`make records`, start-up runs). Not fixed, since a load of that kind starts in time. The start-up row is taken into 470 pF alone, and the resistor cases are in the datasheet's start-up curve.
 
 ## Clock generator
 
@@ -44,3 +44,14 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Model parameter check stopped the first whole-circuit run.** The shared ngspice library reads .spiceinit from the process's working folder, not from the run folder, so `ng_nomodcheck` and the HSPICE compatibility mode were missing and a clock-generator PMOS bin failed its check. The bench session now issues those settings itself before the deck is loaded.
 - **A probe at the fastest trim code cost 54 CPU seconds.** A 1.5 ms probe at 155 kHz holds hundreds of plate edges. Probes now run a 0.25 ms window first and keep it when it already holds five whole periods.
 - **Plates seemed to overlap by 0.4 ns at ff_70 in the clock bench.** The main run used the default time step, so the plate edges of 20 to 60 ns were under-resolved and the both-low gap was read from interpolated points. Overlap and dead time now come from a separate short run with a 10 ns maximum step, measured from interpolated crossings of each plate. At ff_70 this gives no overlap and a least dead time of 63 ns (run: `python3 benches/bench.py clock --corner ff_70`).
+
+- **Slow probes read out of order at ss_0.** A probe accepts a last window with only two to four periods, one of which can still be a start-up period. At ss_0 the code with load 8 and drive 15 read 2.05 kHz while loads 5 to 7 were bounded below 1.33 kHz (trim record at ss_0). Those codes lie far below 5 kHz, so no search was affected. Not fixed, because a longer slow window costs every search at ss_0. The trim curve marks bounded points.
+- **Loaded output unsettled at a slow clock.** At tt and 0 C with the code trimmed at 27 C the clock is 1.40 kHz, and the 8 ms loaded run read 0.711 V while still falling 3.2 mV every 2 ms. The temperature records repeat a run for 32 ms when it drifts more than 1 mV. The loaded bench prints its drift, which stays under 0.3 mV at the three corners.
+- **The trim search needs a measurable fastest code.** With 90 fF more on CLK (a fault candidate, not the design), the output inverter stops swinging CLK at the fastest code (about 200 kHz at tt_27), the search reports trim_above_range, and the bench ends in an error. On the design CLK swings at the fastest code at every corner. Not fixed: a bench that cannot run fails, which is the right outcome there.
+
+## Model
+
+- **Model 18 mV high at tt_27 from the plate swing.** The model bench first took the plate swing as the peak-to-peak of PH1, which includes the overshoot at each edge (0.420 V against 0.400 V). It then took the 25th and 75th percentiles of the settled plate waveform, and the tt_27 error fell to 1.2 mV (model bench outside signoff, extracted core). Those both fall on the high plateau where the plate's duty is 0.67 (ff_70 at 0.60 V, in the model records), which gave a swing of zero. The swing is now the median above mid-swing less the median below it.
+- **Flying capacitance read 20% low at 0.60 V.** The plate-to-node gain was read as the real part of the node's response at 1 MHz, where at 0.60 V the strong switches still carry a fifth of the node current (gain 0.78 at tt_27 against 0.977). It is now read at 100 MHz as the inverse of the real part of 1/v, which drops the conductance term.
+- **Model fell through VIN at ss_0.** The first model used each switch's small-signal conductance at a gate drive of VOUT - VIN with two exponential settlings. At ss_0 that moved only 56% of the settled charge per half period, the output resistance rose as the output fell, and the fixed point ran down to 0.38 V at 10 nA, where the transistors hold 0.760 V. Each switch's gate is the other flying node, which at the start of a half period sits beyond VOUT or VIN by the excess and the deficit, so the drive is VOUT - VIN plus both. The model now steps through the half period with that drive, and gives 0.760 V at ss_0.
+- **Model knee early at ss_0.** With a weak-inversion drop law that saturates at a few thermal voltages, the model found no output above 17 nA at ss_0. The loaded transient at ss_0 is still at 0.705 V after 12 ms at 20 nA (falling 1.2 mV in its last 2 ms) and falls through 0.56 V at 30 nA (12 ms from 2 VIN - 60 mV at code 1, outside signoff). The switches gain current at large drops (drain-induced barrier lowering, and the NMOS body forward biased by the deficit), which that law leaves out. The model bench now measures each switch's drop law at drops of 5 to 80 mV on the frozen core, and the model gives 0.701 V at 20 nA and no output above 21.5 nA at ss_0.

@@ -1,0 +1,162 @@
+# Badstep datasheet
+
+Badstep is the cold-start charge pump of a battery-free radio tag on SKY130. It runs from a thermoelectric generator (TEG) alone and doubles its output. From 0.40 V it holds at least 0.66 V into 470 pF and 10 nA, enough to wake the tag's main boost converter. It needs no bias current, reference, reset or clock from outside.
+
+A ring of five dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by a static 10-bit trim word. A clock generator of static gates (cross-coupled NAND latch and tapered drivers) turns it into two complementary plate phases with a both-low dead time. They drive the bottom plates of two 40 pF MIM flying capacitors, and a cross-coupled doubler moves the charge to VOUT. The doubler's NMOS pair sits in an isolated p-well at VIN, and its PMOS pair has each n-well tied to its gate.
+
+Every figure below names the run that made it and the netlist it ran on. "Extracted core" means the drawn clock generator, doubler and capacitor array from Magic's extraction (capacitance only) with the ring as a schematic. "Model" means model/badstep.py with its parameters from block runs of that netlist.
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| VIN | supply in | TEG output, 0.40 to 0.60 V in operation |
+| VOUT | supply out | pumped output, about 2 x VIN less the load's drop |
+| VSS | ground | substrate and return |
+| TRIM9 to TRIM4 | static input | load field of the trim word (a set bit adds load, slower clock) |
+| TRIM3 to TRIM0 | static input | drive field of the trim word (a set bit adds footer drive, faster clock) |
+
+The clock (CLK) and the plates (PH1, PH2) are internal. CLK is the one net between the ring and the drawn core.
+
+## Trim word
+
+The word is TRIM9 to TRIM0 read as a binary number, with TRIM9 the most significant bit. A 1 is a pin tied to VIN and a 0 a pin tied to VSS.
+
+- The load field switches binary MIM units (16 fF per unit) onto every ring node. Each unit hangs on its own lvt NMOS switch at the bottom plate.
+- The drive field enables binary footer legs of native devices (1, 2, 4 and 8 units) beside a base of 5 units in every stage.
+- Code 15 (drive 15, load 0) is the fastest clock and code 1008 (load 63, drive 0) the slowest.
+
+The word is set once on each die, by straps to VIN or VSS (metal option or fuse), and is never changed in the field. The code is found by a successive-approximation search on the clock, field by field from the fastest code, as `benches/trim.py` does on the testbench: the load field from its most significant bit, then the drive field. The testbench drives each pin through 10 kohm from a static source.
+
+| Corner | Code | Trimmed clock (kHz) | Fastest code (kHz) | Slowest code (kHz) |
+|---|---|---|---|---|
+| ss_0 | 1 | 5.02 | 12.57 | under 1.33 |
+| tt_27 | 221 | 5.01 | 198.6 | under 1.33 |
+| ff_70 | 1010 | 5.24 | 2403 | 4.04 |
+
+Codes and trimmed clocks are from the CI sign-off run of commit ca0d348 (clock bench, extracted core). The range ends are from `make records` (trim records, extracted core, 1.5 ms probes). "Under 1.33" means fewer than two periods in the probe.
+
+![Clock against trim code at the three corners](trim.png)
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Input voltage VIN | 0.40 | 0.40 | 0.60 | V |
+| TEG source resistance | | 10 | | ohm |
+| Load current | 0 | 10 | | nA |
+| Load capacitance | | 470 | | pF |
+| Temperature | 0 | 27 | 70 | C |
+
+The corners are ss_0 (slow devices, 0 C, resistors and capacitors high), tt_27 and ff_70 (fast devices, 70 C, resistors and capacitors low), each at VIN 0.40 V unless stated. Start-up from 0.30 V is a stretch figure at tt_27.
+
+## Electrical characteristics
+
+At VIN 0.40 V, 470 pF, after trim, from the CI sign-off run of commit ca0d348 on the extracted core.
+
+| Parameter | Condition | ss_0 | tt_27 | ff_70 | Limit |
+|---|---|---|---|---|---|
+| Loaded output, least over a period (V) | 10 nA | 0.760 | 0.767 | 0.761 | at least 0.66 |
+| Unloaded output over VIN | no load | 1.975 | 1.978 | 1.962 | at least 1.75 |
+| Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 11.20 | 4.49 | 2.78 | at most 20 |
+| Trimmed clock (kHz) | | 5.02 | 5.01 | 5.24 | 3.75 to 6.25 |
+| Trimmed clock, 10 mismatch samples (kHz) | | 4.75 to 5.38 | 4.92 to 5.09 | 4.77 to 5.24 | 3.75 to 6.25 |
+| Trimmed clock at VIN 0.60 V (kHz) | | 5.08 | | 4.85 | 3.75 to 6.25 |
+| Input current (nA) | no load | | 20.3 | | at most 40 |
+| Start-up from 0.30 V to 0.45 V (ms) | stretch | | 13.5 | | at most 20 |
+
+The model rows, the input current at 10 nA and the conversion efficiency are printed by the sign-off run too. The model bench run outside signoff (`python3 benches/model_bench.py --corner C --core build/extracted/badstep_core_fingers.spice`) gives:
+
+| Parameter | ss_0 | tt_27 | ff_70 | Limit |
+|---|---|---|---|---|
+| Loaded output, model (V) | 0.7606 | 0.7663 | 0.7585 | |
+| Loaded output, transistors in the same bench (V) | 0.7605 | 0.7672 | 0.7613 | |
+| Model error (mV) | 0.15 | 0.91 | 2.82 | at most 15 |
+
+The loaded bench at tt_27 outside signoff (`python3 benches/bench.py loaded --corner tt_27 --core ...`) draws 39.6 nA from the TEG at 10 nA out, a conversion efficiency of 48.6%. About 20 nA of it is the ring and clock generator, which the no-load row shows.
+
+## Output against load and input
+
+![Model output against load current and input voltage](output.png)
+
+The curves are the model (`make model-records`, which runs the model bench's block runs at 0.30 to 0.60 V with the code trimmed at 0.40 V, then `model/sweeps.py`). At 10 nA they sit within 3 mV of the transistors.
+
+- At tt_27 and ff_70 the output falls 2.3 to 2.5 mV per nA up to 25 nA, a little faster beyond, and reaches 0.66 V near 49 nA.
+- At ss_0 the switches run in weak inversion, and their gate drive falls with the output, so the output folds over. The model holds 0.701 V at 20 nA and finds no output above 21.5 nA. The loaded transient at ss_0 and 20 nA is still at 0.705 V after 12 ms, and at 30 nA it falls through 0.56 V (outside signoff, code 1).
+- Below 0.40 V input the ss_0 model finds no output that carries 10 nA, and the transistors at 0.35 V, 10 nA and ss_0 are still falling at 0.566 V after 12 ms (outside signoff). At tt_27 and ff_70 the model gives 0.66 V at 0.35 V input.
+- At 0.60 V the model gives 1.095 V (ff_70) to 1.175 V (ss_0) at 10 nA. The clock at the code trimmed at 0.40 V then runs at 4.8 to 9.8 kHz.
+
+From the same records at tt_27, the loaded output against clock and flying capacitance is:
+
+| Clock (kHz) | 2.51 | 3.76 | 5.02 | 7.52 | 10.0 |
+|---|---|---|---|---|---|
+| Loaded output (V) | 0.743 | 0.758 | 0.766 | 0.774 | 0.778 |
+
+| Flying capacitance (pF) | 10 | 20 | 30 | 40 | 60 |
+|---|---|---|---|---|---|
+| Loaded output (V) | 0.674 | 0.733 | 0.754 | 0.765 | 0.776 |
+
+## Start-up
+
+![Start-up into 470 pF alone, with a 66 Mohm load, and on a 50 ms input ramp](startup.png)
+
+The load for the last two cases is a 66 Mohm resistor, which draws 10 nA at 0.66 V. Each run searches the trim code first and then starts from rest (`make records`, start-up records, extracted core).
+
+| Case | ss_0 | tt_27 | ff_70 |
+|---|---|---|---|
+| 470 pF alone, 10 us input step: 0.60 V at (ms) | 11.20 | 4.49 | 2.78 |
+| 66 Mohm load, 10 us input step: 0.60 V at (ms) | 13.82 | 4.86 | 2.89 |
+| 66 Mohm load, TEG rising over 50 ms: 0.60 V at (ms) | 58.31 | 45.27 | 40.63 |
+| 66 Mohm load: settled output (V) | 0.755 | 0.764 | 0.758 |
+
+On the slow ramp the output reaches 0.60 V 8.3 ms after the input reaches 0.40 V at ss_0, and before it does at tt_27 and ff_70.
+
+## Temperature
+
+![Clock and loaded output from 0 to 70 C at the code trimmed at 27 C](temperature.png)
+
+The trim is set once, at 27 C. At tt and the code searched there (221), the clock follows the natives' zero-bias current (`make records`, temperature records, extracted core, 10 nA):
+
+| Temperature (C) | 0 | 27 | 50 | 70 |
+|---|---|---|---|---|
+| Clock (kHz) | 1.40 | 5.01 | 12.5 | 25.0 |
+| Loaded output (V) | 0.706 | 0.767 | 0.782 | 0.786 |
+
+The clock limits of 3.75 to 6.25 kHz therefore hold at the trim temperature only. The loaded output stays above 0.66 V over the whole range at that code.
+
+## Model
+
+model/badstep.py solves the doubler's charge balance at one corner:
+
+- Open output: VIN + Vswing Cf / (Cf + Cp), where Cp is the rest of a flying node's capacitance.
+- Charge per half period: each flying node is stepped through half a period. The recharging node starts under VIN by the open gap less the other node's excess, and the delivering node over VOUT by the gap less the other's deficit. Each switch's gate is the other flying node, so its drive is VOUT - VIN plus the deficit and the excess, and its current is its conductance at that drive times its measured drop law.
+- Output resistance: the gap over 2 f times that charge. It equals 1/(2 f (Cf + Cp)) when both switches settle.
+- Losses: the leakage and junction current of the high side, and the current drawn from VOUT while both plates are low, times the dead time and f. Both grow about e-fold every 38 mV of VOUT - VIN at 70 C, so they are fitted in log at three leads.
+- VOUT = open output less the output resistance times (load + losses), solved by fixed point. The least output is that less half the ripple, where the ripple follows the delivered charge over the half period against the load.
+
+The model bench (`benches/model_bench.py`) measures every parameter at the corner it runs at. The trim search, the clock, the plate swing and the mean dead time come from the ring and core with VOUT held by a source. The leakage, dead-time current, switch conductances and drop laws come from the core frozen with a static clock and forced flying nodes at leads of 0.75, 0.875 and 1.0 x VIN. The capacitances come from AC runs. The bench then runs the loaded transient of the whole circuit at the same code and prints the error.
+
+| Parameter (model bench outside signoff) | ss_0 | tt_27 | ff_70 |
+|---|---|---|---|
+| Clock (kHz) | 5.02 | 5.02 | 5.24 |
+| Mean dead time (ns) | 1719 | 291 | 70 |
+| Cf, Cp (pF) | 44.9, 0.82 | 41.9, 0.86 | 37.2, 0.87 |
+| Output resistance at 10 nA (Mohm) | 3.00 | 2.33 | 2.51 |
+| Settled share of the charge | 0.73 | 1.00 | 1.00 |
+| High-side loss at the solved output (nA) | 0.002 | 0.04 | 1.59 |
+| Dead-time loss (nA) | 0.33 | 0.64 | 0.73 |
+
+## Layout
+
+![Core layout: whole core, clock generator and doubler](layout.png)
+
+The drawn core is 94861 um2 (CI sign-off run of commit ca0d348, badstep_core configuration), with 6016 fF of extracted wiring. Its floorplan and matching are described in the layout note. The ring is not drawn.
+
+## Limitations
+
+- The vertical bipolars that the kit's MOS models leave out are not simulated in any sign-off run. The NMOS pair's vertical NPN is kept off by design, because its p-well sits at VIN with the deep n-well (finding R10). The PMOS pair's vertical PNPs were run in the doubler block testbench at ff_70 alone: they cost 0.5 mV of loaded output at 0.40 V, and 9.9 mV of output, 0.021 of unloaded ratio and 7.9 nA of no-load input current at 0.60 V (finding R11).
+- The ring stays a schematic with estimated wire loads. Its layout, and the CLK wire to the core, are not drawn or extracted.
+- The model is judged at 10 nA and 0.40 V. Near the ss_0 knee (above about 15 nA) and below 0.40 V input it was checked against single transistor runs only, as stated above.
+- Mismatch was run on the clock bench alone, 10 samples at each corner. The output rows ran at nominal devices.
+- ngspice transients carry no device noise, so the ripple and clock figures are noiseless.
+- Each of the 14 rows of the specification is built and met in the sign-off run, and nothing stands on the pending list.
