@@ -84,7 +84,8 @@ are from the CI sign-off run of commit ca0d348 on the extracted core, block figu
        core, interpolates them in log, and solves by fixed point. The switch conductances are taken at
        the gate drive that the other flying node gives, with drop laws measured from 5 to 80 mV, because
        conductances at VOUT - VIN alone made the model fall through VIN at ss_0 (failure notes).
-     - model bench at every corner in the sign-off run, held by model_agreement; figures in the README
+     - model bench at every corner in the sign-off run, held by model_agreement: 0.19 (ss_0), 0.90 (tt_27)
+       and 2.81 mV (ff_70) in the CI run of commit 35e9414
    * - R8
      - CPU budget. Trim searches and long runs at every corner and sample exceed the run-time aim.
      - blocks the run-time aim

@@ -19,7 +19,7 @@ The core (clock generator, doubler and capacitor array) is drawn by a short gdst
 
 ## Results
 
-Every figure below was printed in the CI run of 2026-12-24 on a clean clone of commit ca0d348 (`.ci/run`, which calls `make test`). The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the extracted core with its fingers merged (see the layout note) and the ring as a schematic. The core-alone row comes from `signoff run signoff/badstep_core.toml` on Magic's extracted netlist. All rows are at 0.40 V input after trim unless noted.
+Every figure below was printed in the CI run of 2026-12-24 on a clean clone of commit 35e9414 (`.ci/run`, which calls `make test`), which ended in SIGNOFF PASS for both configurations. The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the extracted core with its fingers merged (see the layout note) and the ring as a schematic. The core-alone row comes from `signoff run signoff/badstep_core.toml` on Magic's extracted netlist. All rows are at 0.40 V input after trim unless noted.
 
 | Figure | Limit | ss_0 | tt_27 | ff_70 | Netlist | Bench |
 |---|---|---|---|---|---|---|
@@ -35,11 +35,14 @@ Every figure below was printed in the CI run of 2026-12-24 on a clean clone of c
 | Both-low dead time, worst of nominal and samples (% of period) | at most 1 (plan) | 0.97 | 0.16 | 0.04 | extracted core | clock |
 | PH1 and PH2 high time, nominal (% of period) | printed | 54.8, 43.5 | 49.2, 50.6 | 51.7, 48.7 | extracted core | clock |
 | Start-up from 0.30 V to 0.45 V (ms, stretch) | at most 20 | | 13.5 | | extracted core | startup |
-| Model against transistors (mV) | within 15 | | | | not built | model |
+| Loaded output from the model (V) | printed | 0.7606 | 0.7663 | 0.7585 | model, extracted core | model |
+| Model against transistors (mV) | within 15 | 0.19 | 0.90 | 2.81 | model, extracted core | model |
+| Input current at 10 nA out (nA) | printed | 30.4 | 39.6 | 588 | extracted core | loaded |
+| Conversion efficiency at 10 nA (%) | printed | 62.6 | 48.6 | 3.2 | extracted core | loaded |
 | Core area (um2) | reported | 94861 | | | layout | drc |
 | Core wiring capacitance (fF) | reported | 6016 | | | extracted core | pex |
 
-At 0.60 V and ff_70 the plate high times are 67.2% and 32.8%, following a CLK duty of 0.67. The core's DRC (KLayout and Magic) and LVS are clean, and its planted layout fault is caught by LVS. The block notes in doc/ hold the block testbenches, the device tables, the ring's range over corners, supply and the crossings of the ranges, and the layout. `python3 benches/bench.py BENCH --corner CORNER --core NETLIST` prints the figures of one bench at one corner.
+The datasheet (doc/datasheet.md) holds the pins, the trim word, the operating conditions, the curves and the limitations. At ff_70 the doubler's 10 nA load accounts for about 20 nA of the 588 nA input current, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only. At 0.60 V and ff_70 the plate high times are 67.2% and 32.8%, following a CLK duty of 0.67. The core's DRC (KLayout and Magic) and LVS are clean, and its planted layout fault is caught by LVS. The block notes in doc/ hold the block testbenches, the device tables, the ring's range over corners, supply and the crossings of the ranges, and the layout. `python3 benches/bench.py BENCH --corner CORNER --core NETLIST` prints the figures of one bench at one corner.
 
 ## Set-up
 
@@ -60,7 +63,7 @@ make test    # pytest, the layout and its extraction, then signoff run on every 
 | SKY130 under PDK_ROOT (sky130A) | device models, read from libs.tech/combined |
 | signoff | the project's sign-off; it runs every bench at every corner and sample and judges each row |
 | Python 3.11 with numpy and pytest | benches, measurements, tables and tests |
-| gdstk and matplotlib (PyPI) | the core's layout and its picture |
+| gdstk, matplotlib and pillow (PyPI) | the core's layout, its picture and the datasheet curves |
 | Magic, netgen and KLayout | DRC, LVS and extraction, run by signoff |
 | GNU make | the targets above |
 
@@ -76,3 +79,5 @@ Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 ## Pending
 
 signoff/pending is empty: every row of the specification, the model, the planted faults and the datasheet are built.
+
+The whole CI run of commit 35e9414 (`.ci/run` on a clean clone beside the shared files, 2026-12-24) took 1877 s on this machine's 8 cores, 77 s over the 30-minute aim. The whole-circuit rows took 1224 s, its two planted faults 554 s (the footer fault reruns the clock bench at every corner, 552 s), and the core's own configuration about 70 s. The longest single ngspice run took 151 CPU seconds, in the tt_27 clock bench, while eight benches shared the cores.

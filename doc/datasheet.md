@@ -34,7 +34,7 @@ The word is set once on each die, by straps to VIN or VSS (metal option or fuse)
 | tt_27 | 221 | 5.01 | 198.6 | under 1.33 |
 | ff_70 | 1010 | 5.24 | 2403 | 4.04 |
 
-Codes and trimmed clocks are from the CI sign-off run of commit ca0d348 (clock bench, extracted core). The range ends are from `make records` (trim records, extracted core, 1.5 ms probes). "Under 1.33" means fewer than two periods in the probe.
+Codes and trimmed clocks are from the CI sign-off run of commit 35e9414 (clock bench, extracted core). The range ends are from `make records` (trim records, extracted core, 1.5 ms probes). "Under 1.33" means fewer than two periods in the probe.
 
 ![Clock against trim code at the three corners](trim.png)
 
@@ -52,7 +52,7 @@ The corners are ss_0 (slow devices, 0 C, resistors and capacitors high), tt_27 a
 
 ## Electrical characteristics
 
-At VIN 0.40 V, 470 pF, after trim, from the CI sign-off run of commit ca0d348 on the extracted core.
+At VIN 0.40 V, 470 pF, after trim, from the CI sign-off run of commit 35e9414 on the extracted core, which ended in SIGNOFF PASS.
 
 | Parameter | Condition | ss_0 | tt_27 | ff_70 | Limit |
 |---|---|---|---|---|---|
@@ -65,15 +65,12 @@ At VIN 0.40 V, 470 pF, after trim, from the CI sign-off run of commit ca0d348 on
 | Input current (nA) | no load | | 20.3 | | at most 40 |
 | Start-up from 0.30 V to 0.45 V (ms) | stretch | | 13.5 | | at most 20 |
 
-The model rows, the input current at 10 nA and the conversion efficiency are printed by the sign-off run too. The model bench run outside signoff (`python3 benches/model_bench.py --corner C --core build/extracted/badstep_core_fingers.spice`) gives:
+| Loaded output, model (V) | 10 nA | 0.7606 | 0.7663 | 0.7585 | |
+| Model against transistors (mV) | 10 nA | 0.19 | 0.90 | 2.81 | at most 15 |
+| Input current (nA) | 10 nA out | 30.4 | 39.6 | 588 | |
+| Conversion efficiency (%) | 10 nA out | 62.6 | 48.6 | 3.2 | |
 
-| Parameter | ss_0 | tt_27 | ff_70 | Limit |
-|---|---|---|---|---|
-| Loaded output, model (V) | 0.7606 | 0.7663 | 0.7585 | |
-| Loaded output, transistors in the same bench (V) | 0.7605 | 0.7672 | 0.7613 | |
-| Model error (mV) | 0.15 | 0.91 | 2.82 | at most 15 |
-
-The loaded bench at tt_27 outside signoff (`python3 benches/bench.py loaded --corner tt_27 --core ...`) draws 39.6 nA from the TEG at 10 nA out, a conversion efficiency of 48.6%. About 20 nA of it is the ring and clock generator, which the no-load row shows.
+The model rows come from the model bench in the same run, which runs its own loaded transient at the code that its block runs found. The efficiency is the output power into the 10 nA load over the power drawn at VIN, both averaged over whole clock periods of the loaded bench's last 2 ms. About 20 nA of the input current at tt_27 is the ring and clock generator, as the no-load row shows. At ff_70 the doubler's load accounts for about 20 nA of the 588 nA, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only.
 
 ## Output against load and input
 
@@ -131,12 +128,12 @@ model/badstep.py solves the doubler's charge balance at one corner:
 - Open output: VIN + Vswing Cf / (Cf + Cp), where Cp is the rest of a flying node's capacitance.
 - Charge per half period: each flying node is stepped through half a period. The recharging node starts under VIN by the open gap less the other node's excess, and the delivering node over VOUT by the gap less the other's deficit. Each switch's gate is the other flying node, so its drive is VOUT - VIN plus the deficit and the excess, and its current is its conductance at that drive times its measured drop law.
 - Output resistance: the gap over 2 f times that charge. It equals 1/(2 f (Cf + Cp)) when both switches settle.
-- Losses: the leakage and junction current of the high side, and the current drawn from VOUT while both plates are low, times the dead time and f. Both grow about e-fold every 38 mV of VOUT - VIN at 70 C, so they are fitted in log at three leads.
+- Losses: the leakage and junction current of the high side, and the current drawn from VOUT while both plates are low, times the dead time and f. Both grow steeply with VOUT - VIN (the high-side loss at ff_70 rises 2.6 times from 0.30 to 0.40 V of lead, and 36 times from 0.45 to 0.60 V), so they are fitted in log at three leads.
 - VOUT = open output less the output resistance times (load + losses), solved by fixed point. The least output is that less half the ripple, where the ripple follows the delivered charge over the half period against the load.
 
 The model bench (`benches/model_bench.py`) measures every parameter at the corner it runs at. The trim search, the clock, the plate swing and the mean dead time come from the ring and core with VOUT held by a source. The leakage, dead-time current, switch conductances and drop laws come from the core frozen with a static clock and forced flying nodes at leads of 0.75, 0.875 and 1.0 x VIN. The capacitances come from AC runs. The bench then runs the loaded transient of the whole circuit at the same code and prints the error.
 
-| Parameter (model bench outside signoff) | ss_0 | tt_27 | ff_70 |
+| Parameter (model bench, CI sign-off run of commit 35e9414) | ss_0 | tt_27 | ff_70 |
 |---|---|---|---|
 | Clock (kHz) | 5.02 | 5.02 | 5.24 |
 | Mean dead time (ns) | 1719 | 291 | 70 |
@@ -150,13 +147,14 @@ The model bench (`benches/model_bench.py`) measures every parameter at the corne
 
 ![Core layout: whole core, clock generator and doubler](layout.png)
 
-The drawn core is 94861 um2 (CI sign-off run of commit ca0d348, badstep_core configuration), with 6016 fF of extracted wiring. Its floorplan and matching are described in the layout note. The ring is not drawn.
+The drawn core is 94861 um2 (CI sign-off run of commit 35e9414, badstep_core configuration), with 6016 fF of extracted wiring. Its floorplan and matching are described in the layout note. The ring is not drawn.
 
 ## Limitations
 
-- The vertical bipolars that the kit's MOS models leave out are not simulated in any sign-off run. The NMOS pair's vertical NPN is kept off by design, because its p-well sits at VIN with the deep n-well (finding R10). The PMOS pair's vertical PNPs were run in the doubler block testbench at ff_70 alone: they cost 0.5 mV of loaded output at 0.40 V, and 9.9 mV of output, 0.021 of unloaded ratio and 7.9 nA of no-load input current at 0.60 V (finding R11).
+- The vertical bipolars that the kit's MOS models leave out are not simulated in any sign-off run. The NMOS pair's vertical NPN is kept off by design, because its p-well sits at VIN with the deep n-well (finding R10). The PMOS pair's vertical PNPs were run in the doubler block testbench at ff_70 alone: they cost 0.5 mV of loaded output at 0.40 V, and 9.9 mV of output, 0.021 of unloaded ratio and 7.9 nA of no-load input current at 0.60 V (finding R11). With the PNPs scaled by junction perimeter, the bound that run gives, the unloaded ratio at ff_70 and 0.60 V is 1.776 against the limit of 1.75.
 - The ring stays a schematic with estimated wire loads. Its layout, and the CLK wire to the core, are not drawn or extracted.
 - The model is judged at 10 nA and 0.40 V. Near the ss_0 knee (above about 15 nA) and below 0.40 V input it was checked against single transistor runs only, as stated above.
 - Mismatch was run on the clock bench alone, 10 samples at each corner. The output rows ran at nominal devices.
 - ngspice transients carry no device noise, so the ripple and clock figures are noiseless.
-- Each of the 14 rows of the specification is built and met in the sign-off run, and nothing stands on the pending list.
+- Every row of both sign-off configurations is met in the CI run of commit 35e9414, and signoff/pending is empty.
+- The input current is bounded at tt_27 only. At ff_70 it is 588 nA at 10 nA out, and the TEG must supply that at 0.40 V.

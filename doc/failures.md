@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Plates seemed to overlap by 0.4 ns at ff_70 in the clock bench.** The main run used the default time step, so the plate edges of 20 to 60 ns were under-resolved and the both-low gap was read from interpolated points. Overlap and dead time now come from a separate short run with a 10 ns maximum step, measured from interpolated crossings of each plate. At ff_70 this gives no overlap and a least dead time of 63 ns (run: `python3 benches/bench.py clock --corner ff_70`).
 
 - **Slow probes read out of order at ss_0.** A probe accepts a last window with only two to four periods, one of which can still be a start-up period. At ss_0 the code with load 8 and drive 15 read 2.05 kHz while loads 5 to 7 were bounded below 1.33 kHz (trim record at ss_0). Those codes lie far below 5 kHz, so no search was affected. Not fixed, because a longer slow window costs every search at ss_0. The trim curve marks bounded points.
-- **Loaded output unsettled at a slow clock.** At tt and 0 C with the code trimmed at 27 C the clock is 1.40 kHz, and the 8 ms loaded run read 0.711 V while still falling 3.2 mV every 2 ms. The temperature records repeat a run for 32 ms when it drifts more than 1 mV. The loaded bench prints its drift, which stays under 0.3 mV at the three corners.
+- **Loaded output unsettled at a slow clock.** At tt and 0 C with the code trimmed at 27 C the clock is 1.40 kHz, and the 8 ms loaded run read 0.711 V while still falling 3.2 mV every 2 ms. The temperature records repeat a run for 32 ms when it drifts more than 1 mV. The loaded bench prints its drift, which is 0.54 mV or less at the three corners (CI run of commit 35e9414).
 - **The trim search needs a measurable fastest code.** With 90 fF more on CLK (a fault candidate, not the design), the output inverter stops swinging CLK at the fastest code (about 200 kHz at tt_27), the search reports trim_above_range, and the bench ends in an error. On the design CLK swings at the fastest code at every corner. Not fixed: a bench that cannot run fails, which is the right outcome there.
 
 ## Model
