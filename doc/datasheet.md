@@ -64,7 +64,6 @@ At VIN 0.40 V, 470 pF, after trim, from the CI sign-off run of commit 35e9414 on
 | Trimmed clock at VIN 0.60 V (kHz) | | 5.08 | | 4.85 | 3.75 to 6.25 |
 | Input current (nA) | no load | | 20.3 | | at most 40 |
 | Start-up from 0.30 V to 0.45 V (ms) | stretch | | 13.5 | | at most 20 |
-
 | Loaded output, model (V) | 10 nA | 0.7606 | 0.7663 | 0.7585 | |
 | Model against transistors (mV) | 10 nA | 0.19 | 0.90 | 2.81 | at most 15 |
 | Input current (nA) | 10 nA out | 30.4 | 39.6 | 588 | |
