@@ -180,6 +180,12 @@ class Bench:
         t = self.session.vector("time")
         return measure.clock(t, self.session.vector("xdut.clk"), self.context.vdd / 2, skip=skip)
 
+    def settled(self):
+        """Clock and settled output of the run just made."""
+        final = self.clock()
+        t = self.session.vector("time")
+        return final, measure.output(t, self.session.vector("vout"), 1 / final.f_hz, DRIFT_S)
+
     def probe(self, code):
         """Short run at one code: a brief window first, which settles a fast code by itself."""
         self.set_code(code)
@@ -225,7 +231,7 @@ def run(context, bench):
         b.set_code(result.code)
         b.tran(PROBE_S, 1e-6)
         t = b.session.vector("time")
-        final = measure.clock(t, b.session.vector("xdut.clk"), context.vdd / 2)
+        final = b.clock()
         emit("f_khz", final.f_hz / 1e3)
         emit("duty", final.duty)
 
@@ -265,9 +271,7 @@ def run(context, bench):
             emit("t_start_ms", (start if start is not None else stop) * 1e3)
         else:
             clk = b.session.vector("xdut.clk")
-            final = measure.clock(t, clk, context.vdd / 2)
-            period = 1 / final.f_hz
-            settled = measure.output(t, vout, period, DRIFT_S)
+            final, settled = b.settled()
             emit("f_khz", final.f_hz / 1e3)
             if bench == "loaded":
                 emit("vout", settled.least)

@@ -153,8 +153,7 @@ def clock_parameters(b, vin, code):
     """Trimmed clock, plate swing and mean dead time of the ring and clock generator, output held."""
     b.set_code(code)
     b.tran(bench.PROBE_S, 1e-6)
-    t = b.session.vector("time")
-    clock = measure.clock(t, b.session.vector("xdut.clk"), vin / 2)
+    clock = b.clock()
     if clock.bounded:
         raise RuntimeError(f"fewer than two clock periods at code {code}")
     t, _, ph1, ph2, settled = b.plate_run(clock.f_hz)
@@ -185,11 +184,13 @@ def run(context, sweep=(), records=None, transient=True):
 
     parameters = {}
     for level in sorted({vin, *sweep}, key=lambda value: (value != vin, value)):
+        if parameters:
+            # the core runs left other circuits current
+            block.session.load(block.deck)
         hold(block, level)
         clock = clock_parameters(block, level, result.code)
         core = core_parameters(block.session, context, level)
         parameters[level] = badstep.Parameters(vin=level, **clock, **core)
-        block.session.load(block.deck)
     if records:
         records.mkdir(parents=True, exist_ok=True)
         for level, p in parameters.items():
@@ -219,9 +220,7 @@ def run(context, sweep=(), records=None, transient=True):
     loaded = bench.Bench(context, "model_loaded", bench.STIMULI["loaded"], session=block.session)
     loaded.set_code(result.code)
     loaded.tran(bench.STEADY_S, 2e-6)
-    t = loaded.session.vector("time")
-    final = measure.clock(t, loaded.session.vector("xdut.clk"), vin / 2)
-    settled = measure.output(t, loaded.session.vector("vout"), 1 / final.f_hz, bench.DRIFT_S)
+    _, settled = loaded.settled()
     emit("vout_transistors", settled.least)
     emit("ripple_transistors_mv", settled.ripple * 1e3)
     emit("error_mv", abs(model.vout_least - settled.least) * 1e3)

@@ -228,9 +228,7 @@ def run_temperature(context, temp, code, out, figures):
     # unsettled run is repeated four times longer
     for stop in TEMPERATURE_RUNS_S:
         b.tran(stop, 2e-6)
-        t = b.session.vector("time")
-        final = measure.clock(t, b.session.vector("xdut.clk"), context.vdd / 2)
-        settled = measure.output(t, b.session.vector("vout"), 1 / final.f_hz, bench.DRIFT_S)
+        final, settled = b.settled()
         if abs(settled.drift) * 1e3 <= SETTLED_MV:
             break
     figures.emit("stop_ms", stop * 1e3)
