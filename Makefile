@@ -15,7 +15,7 @@ RECORD_INPUTS := $(VENV)/ready $(EXTRACTED) circuits/ring.spice circuits/dls_inv
 	benches/records.py benches/bench.py benches/kit.py benches/measure.py benches/trim.py benches/ngspice.py
 RECORD := $(PYTHON) benches/records.py --work $(RECORD_WORK) --out $(RECORDS)
 
-.PHONY: sim test pytest layout extract layout-png signoff tables spread records model-records curves clean
+.PHONY: sim test pytest layout extract layout-png signoff tables spread records mismatch-records model-records curves clean
 
 # signoff runs the benches as python3, so the environment's bin goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -83,6 +83,22 @@ $(RECORDS)/temperature_27.csv: $(RECORD_INPUTS)
 
 $(RECORDS)/temperature_%.csv: $(RECORDS)/temperature_27.csv $(RECORD_INPUTS)
 	$(RECORD) temperature --temp $* --code-from $<
+
+# settled clock of 30 mismatch samples at ss_0, misses kept, and the single codes that once settled slowly
+MISMATCH_SEEDS := $(shell seq 1 30)
+MISMATCH_FILES := $(MISMATCH_SEEDS:%=$(RECORDS)/mismatch_ss_0_%.csv)
+
+mismatch-records: $(RECORDS)/mismatch_ss_0.csv $(RECORDS)/settle_ss_27.csv
+
+$(RECORDS)/mismatch_ss_0.csv: $(MISMATCH_FILES)
+	awk 'FNR > 1 || NR == 1' $(sort $^) > $@
+	@echo "met: $$(grep -c ',met,' $@), missed: $$(grep -c ',miss' $@) of $(words $^) samples"
+
+$(RECORDS)/mismatch_ss_0_%.csv: $(RECORD_INPUTS)
+	$(RECORD) mismatch --corner ss_0 --seed $*
+
+$(RECORDS)/settle_ss_27.csv: $(RECORD_INPUTS)
+	$(RECORD) settle
 
 # model records: parameters from the model bench's block runs at each input, the code trimmed at 0.40 V
 MODEL_INPUTS := 0.30,0.35,0.45,0.50,0.55,0.60

@@ -6,7 +6,7 @@ import os
 import re
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -20,14 +20,21 @@ import ngspice  # noqa: E402
 import trim  # noqa: E402
 
 TARGET_HZ = 5e3
+CLOCK_LIMITS_HZ = (3.75e3, 6.25e3)
 LOAD_F = 470e-12
 LOAD_A = 10e-9
 SOURCE_OHM = 10
 TRIM_OHM = 10e3
 PROBE_S = 1.5e-3
-# a window that holds PROBE_PERIODS whole periods after the first one settles its code
-PROBE_WINDOWS_S = (20e-6, 0.25e-3, PROBE_S)
-PROBE_PERIODS = 5
+# each window restarts the ring from rest; a code is read from the first window whose last periods
+# have settled, and one that has too few periods even in the last window is below every target
+PROBE_WINDOWS_S = (20e-6, 0.25e-3, PROBE_S, 4e-3)
+MAIN_WINDOWS_S = (PROBE_S, 4e-3)
+# the time step is bounded to a fraction of the window: at 2.4 MHz an unbounded step jitters the
+# periods by 1.5%, more than the settling tolerance
+WINDOW_STEPS = 5000
+# the trim word is searched once, at 27 C on a tester, at the bottom of the input range
+TRIM_VDD = 0.40
 PLATE_START_S = 60e-6
 PLATE_PERIODS = 2.2
 PLATE_STEP_S = 10e-9
@@ -156,7 +163,8 @@ class Bench:
         """A deck of the whole circuit, loaded into a new session or as the next circuit of a given one."""
         self.context = context
         self.bench = bench
-        self.deck, self.width = write_deck(context, bench, stimulus or STIMULI[bench])
+        self.stimulus = stimulus or STIMULI[bench]
+        self.deck, self.width = write_deck(context, bench, self.stimulus)
         if session is None:
             init = [line for line in kit.SPICEINIT.splitlines() if line.strip()]
             session = ngspice.Session(context.folder / f"{bench}.ngspice.log", init)
@@ -176,35 +184,64 @@ class Bench:
         self.session.tran(step, stop, limit=limit)
         self.cpu.append(time.process_time() - start)
 
-    def clock(self, skip=1):
+    def clock(self):
         t = self.session.vector("time")
-        return measure.clock(t, self.session.vector("xdut.clk"), self.context.vdd / 2, skip=skip)
+        return measure.clock(t, self.session.vector("xdut.clk"), self.context.vdd / 2)
+
+    def set_input(self, vin):
+        """Move the TEG source; the deck's presets stay where they were written."""
+        if self.stimulus.ramp_s > 0:
+            self.session.command(f"alter @vteg[pwl] = [ 0 0 {self.stimulus.ramp_s:g} {vin:g} ]")
+        else:
+            self.session.command(f"alter vteg dc={vin:g}")
+        self.context = replace(self.context, vdd=vin)
+
+    def settled_run(self, windows, step=2e-6):
+        """Runs from rest, each longer than the last, until the clock's last periods have settled.
+
+        A clock that is still moving at the last window fails; one with too few periods there
+        is returned bounded.
+        """
+        for index, length in enumerate(windows):
+            self.tran(length, step, limit=min(step, length / WINDOW_STEPS))
+            try:
+                result = self.clock()
+            except measure.Unsettled as error:
+                if index == len(windows) - 1:
+                    raise measure.MeasureError(f"code {self.code} has not settled in {length * 1e3:g} ms: {error}")
+                continue
+            if not result.bounded:
+                break
+        return result
 
     def settled(self):
         """Clock and settled output of the run just made."""
         final = self.clock()
+        if final.bounded:
+            raise measure.MeasureError(f"fewer than {measure.SETTLE_PERIODS} settled periods at code {self.code}")
         t = self.session.vector("time")
         return final, measure.output(t, self.session.vector("vout"), 1 / final.f_hz, DRIFT_S)
 
     def probe(self, code):
-        """Short run at one code: a brief window first, which settles a fast code by itself."""
+        """Settled clock at one code: a brief window first, which settles a fast code by itself."""
         self.set_code(code)
-        for length in PROBE_WINDOWS_S:
-            self.tran(length, 2e-6)
-            result = self.clock()
-            if result.periods >= PROBE_PERIODS:
-                break
+        result = self.settled_run(PROBE_WINDOWS_S)
         print(f"probe code {code}: {result.f_hz / 1e3:.4g} kHz{' (bound)' if result.bounded else ''}, "
-              f"{result.periods} periods, {self.cpu[-1]:.1f} s", file=sys.stderr)
+              f"{result.periods} settled periods, {self.cpu[-1]:.1f} s", file=sys.stderr)
         return trim.Probe(result.f_hz, result.bounded)
 
-    def plate_run(self, f_hz):
-        """Clock and both plates over a few periods, with the points after the ring has settled marked."""
+    def plate_run(self, clock):
+        """Clock and both plates over a few periods, with the points after the ring has settled marked.
+
+        The run restarts from rest, so the plates are read from where the settled periods of the
+        given clock began.
+        """
+        start = max(PLATE_START_S, clock.start)
         # plate edges at ff_70 last tens of ns, so the phases come from a short run with a bounded step
-        self.tran(PLATE_START_S + PLATE_PERIODS / f_hz, 1e-6, limit=PLATE_STEP_S)
+        self.tran(start + PLATE_PERIODS / clock.f_hz, 1e-6, limit=PLATE_STEP_S)
         t = self.session.vector("time")
         waves = [self.session.vector(name) for name in ("xdut.clk", "xdut.xcore.ph1", "xdut.xcore.ph2")]
-        return (t, *waves, t > PLATE_START_S)
+        return (t, *waves, t > start)
 
     def witness(self):
         lines = self.session.command(f"print {WITNESS}")
@@ -219,44 +256,83 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def die_word(b):
+    """The word a die keeps: searched at TRIM_VDD, then the input moved back to the bench's own."""
+    vdd = b.context.vdd
+    if vdd != TRIM_VDD:
+        b.set_input(TRIM_VDD)
+    result = trim.search(FIELDS, b.probe, TARGET_HZ)
+    if vdd != TRIM_VDD:
+        b.set_input(vdd)
+    return result, {"code": result.code, "trim_above_range": int(result.flag == "above_range"),
+                    "trim_below_range": int(result.flag == "below_range")}
+
+
+def run_trim_range(context):
+    """Settled clock at the two end codes of the word, the output held near where it settles."""
+    b = Bench(context, "trim_range", Stimulus(hold_vout=2 * context.vdd - 0.06))
+    figures = {}
+    ends = {}
+    for name, code in (("fastest", trim.fastest_code(FIELDS)), ("slowest", trim.slowest_code(FIELDS))):
+        b.set_code(code)
+        ends[name] = b.settled_run(PROBE_WINDOWS_S)
+        figures[f"f_{name}_khz"] = ends[name].f_hz / 1e3
+        figures[f"{name}_bounded"] = int(ends[name].bounded)
+    figures["margin_pct"] = 100 * measure.range_margin(ends["fastest"], ends["slowest"], TARGET_HZ)
+    figures["cpu_s"] = max(b.cpu)
+    return figures
+
+
+def run_clock(b, result):
+    b.set_code(result.code)
+    final = b.settled_run(MAIN_WINDOWS_S, step=1e-6)
+    if final.bounded:
+        raise RuntimeError(f"fewer than {measure.SETTLE_PERIODS} settled periods at code {result.code}")
+    t = b.session.vector("time")
+    figures = {"f_word_khz": final.f_hz / 1e3, "duty": final.duty, "settled_periods": final.periods}
+
+    # plate half periods from the settled main run; the plate run below restarts the ring
+    late = t >= final.start
+    for plate in ("ph1", "ph2"):
+        wave = b.session.vector(f"xdut.xcore.{plate}")
+        figures[f"{plate}_high_pct"] = 100 * measure.high_time(t[late], wave[late], b.context.vdd / 2) * final.f_hz
+
+    t, clk, ph1, ph2, settled = b.plate_run(final)
+    half = b.context.vdd / 2
+    plates = measure.phases(t[settled], ph1[settled], ph2[settled], half)
+    clk_edges = np.concatenate([measure.crossings(t[settled], clk[settled], half, rising) for rising in (True, False)])
+    plate_rises = np.concatenate([measure.crossings(t, plate, half, True) for plate in (ph1, ph2)])
+    lag = measure.nearest_lag(clk_edges, plate_rises)
+    figures["overlap_us"] = plates.overlap_s * 1e6
+    figures["dead_us"] = plates.dead_min_s * 1e6
+    figures["dead_pct"] = 100 * plates.dead_s * final.f_hz
+    figures["delay_pct"] = 100 * lag * 2 * final.f_hz
+
+    # f_khz is the trimmed clock; away from TRIM_VDD it is what a search at this input reaches,
+    # which no die runs but which shows the range covers the target there
+    if b.context.vdd == TRIM_VDD:
+        figures["f_khz"] = final.f_hz / 1e3
+    else:
+        reach = trim.search(FIELDS, b.probe, TARGET_HZ)
+        figures["code_reach"] = reach.code
+        figures["f_khz"] = 0.0 if reach.bounded else reach.f_hz / 1e3
+    return figures
+
+
 def run(context, bench):
+    if bench == "trim_range":
+        for name, value in run_trim_range(context).items():
+            emit(name, value)
+        return
     b = Bench(context, bench)
     held = b.witness()
-    result = trim.search(FIELDS, b.probe, TARGET_HZ)
-    emit("code", result.code)
-    emit("trim_above_range", int(result.flag == "above_range"))
-    emit("trim_below_range", int(result.flag == "below_range"))
+    result, figures = die_word(b)
+    for name, value in figures.items():
+        emit(name, value)
 
     if bench == "clock":
-        b.set_code(result.code)
-        b.tran(PROBE_S, 1e-6)
-        t = b.session.vector("time")
-        final = b.clock()
-        emit("f_khz", final.f_hz / 1e3)
-        emit("duty", final.duty)
-
-        # plate half periods from the settled main run; the plate run below restarts the ring
-        late = t > HALF_START_PERIODS / final.f_hz
-        for plate in ("ph1", "ph2"):
-            wave = b.session.vector(f"xdut.xcore.{plate}")
-            emit(f"{plate}_high_pct", 100 * measure.high_time(t[late], wave[late], context.vdd / 2) * final.f_hz)
-
-        t, clk, ph1, ph2, settled = b.plate_run(final.f_hz)
-        half = context.vdd / 2
-        plates = measure.phases(t[settled], ph1[settled], ph2[settled], half)
-        clk_edges = np.concatenate([measure.crossings(t[settled], clk[settled], half, rising) for rising in (True, False)])
-        plate_rises = np.concatenate([measure.crossings(t, plate, half, True) for plate in (ph1, ph2)])
-        lag = measure.nearest_lag(clk_edges, plate_rises)
-        emit("overlap_us", plates.overlap_s * 1e6)
-        emit("dead_us", plates.dead_min_s * 1e6)
-        emit("dead_pct", 100 * plates.dead_s * final.f_hz)
-        emit("delay_pct", 100 * lag * 2 * final.f_hz)
-        probed = dict(result.probes)
-        fastest = probed.get(trim.fastest_code(FIELDS)) or b.probe(trim.fastest_code(FIELDS))
-        slowest = probed.get(trim.slowest_code(FIELDS)) or b.probe(trim.slowest_code(FIELDS))
-        emit("f_fastest_khz", fastest.f_hz / 1e3)
-        emit("f_slowest_khz", slowest.f_hz / 1e3)
-        emit("f_slowest_bounded", int(slowest.bounded))
+        for name, value in run_clock(b, result).items():
+            emit(name, value)
     else:
         b.set_code(result.code)
         stop = STARTUP_S if bench == "startup" else STEADY_S
@@ -295,7 +371,7 @@ def run(context, bench):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("clock", "loaded", "unloaded", "startup", "noload"))
+    parser.add_argument("bench", choices=("clock", "loaded", "unloaded", "startup", "noload", "trim_range"))
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--vdd", type=float, default=0.40)
     parser.add_argument("--seed", type=int, default=None, help="mismatch sample (outside signoff)")

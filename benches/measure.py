@@ -39,36 +39,86 @@ def crossings(time, signal, level, rising=True):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+# a clock counts as settled when its last SETTLE_PERIODS whole periods lie within SETTLE_TOLERANCE
+# of their mean; four periods catch a pattern that repeats every two or three
+SETTLE_PERIODS = 4
+SETTLE_TOLERANCE = 0.01
+
+
+class Unsettled(MeasureError):
+    """Enough periods to judge, but the last ones still move."""
+
+    def __init__(self, message, periods):
+        super().__init__(message)
+        self.periods = periods
+
+
 @dataclass
 class Clock:
-    f_hz: float        # frequency, or its upper bound when bounded
-    duty: float        # share of the period above the level
-    periods: int       # whole periods seen
-    bounded: bool      # fewer than two periods: f_hz is an upper bound
+    f_hz: float        # frequency of the settled periods, or the edge rate over the window when bounded
+    duty: float        # share of a settled period above the level
+    periods: int       # settled whole periods the figure is read from
+    bounded: bool      # too few periods to judge: f_hz is only the edge rate over the window
+    start: float = float("nan")   # first rising edge of the settled periods
 
 
-def clock(time, signal, level, skip=1):
-    """Frequency and duty from rising edges, after skipping the first `skip` periods of start-up.
+def spread(periods):
+    """Largest less least over the mean."""
+    periods = np.asarray(periods, dtype=float)
+    return float((periods.max() - periods.min()) / periods.mean())
 
-    With fewer than two whole periods the frequency is not measured; it is bounded above
-    by two periods over the window, so a slow code still orders below a faster one.
+
+def clock(time, signal, level, count=SETTLE_PERIODS, tolerance=SETTLE_TOLERANCE):
+    """Frequency and duty of the settled periods at the end of the waveform.
+
+    The settled run is the longest tail of whole periods within tolerance of its own mean, at
+    least count long. With fewer than count whole periods the clock is bounded and not measured.
+    With enough periods that do not settle, Unsettled is raised.
     """
+    if count < 2 or not 0 < tolerance < 1:
+        raise MeasureError("settling needs two or more periods and a tolerance between 0 and 1")
     time, (signal,) = _check(time, signal)
     rises = crossings(time, signal, level, True)
     falls = crossings(time, signal, level, False)
-    rises = rises[skip:] if rises.size > skip + 2 else rises
-    periods = rises.size - 1
-    if periods < 2:
-        span = time[-1] - (rises[0] if rises.size else time[0])
-        return Clock(f_hz=2.0 / max(span, time[-1] - time[0]), duty=float("nan"), periods=max(periods, 0), bounded=True)
-    period = (rises[-1] - rises[0]) / periods
+    whole = max(rises.size - 1, 0)
+    if whole < count:
+        rate = max(whole + 1, 2) / (time[-1] - time[0])
+        return Clock(f_hz=rate, duty=float("nan"), periods=whole, bounded=True)
+
+    lengths = np.diff(rises)
+    if spread(lengths[-count:]) > tolerance:
+        raise Unsettled(f"last {count} periods spread {100 * spread(lengths[-count:]):.2f}% "
+                        f"(at most {100 * tolerance:g}%)", lengths)
+    first = lengths.size - count
+    while first > 0 and spread(lengths[first - 1:]) <= tolerance:
+        first -= 1
+
+    edges = rises[first:]
     high = 0.0
-    for start, stop in zip(rises[:-1], rises[1:]):
+    for start, stop in zip(edges[:-1], edges[1:]):
         fall = falls[(falls > start) & (falls < stop)]
         if fall.size != 1:
             raise MeasureError("clock has no single falling edge in a period")
         high += fall[0] - start
-    return Clock(f_hz=1.0 / period, duty=high / (rises[-1] - rises[0]), periods=periods, bounded=False)
+    span = edges[-1] - edges[0]
+    return Clock(f_hz=(edges.size - 1) / span, duty=high / span, periods=edges.size - 1, bounded=False,
+                 start=float(edges[0]))
+
+
+def range_margin(fastest, slowest, target):
+    """Least margin of a trim range about target, as a fraction of it.
+
+    The fastest code must run above target and the slowest below it. A bounded clock counts as
+    below the target, so it fails at the fast end and passes at the slow end.
+    """
+    for end in (fastest, slowest):
+        if not (np.isfinite(end.f_hz) and end.f_hz > 0):
+            raise MeasureError(f"end of the range has no frequency ({end.f_hz})")
+    if not target > 0:
+        raise MeasureError("target must be positive")
+    fast = -1.0 if fastest.bounded else fastest.f_hz / target - 1
+    slow = 1.0 if slowest.bounded else 1 - slowest.f_hz / target
+    return min(fast, slow)
 
 
 def high_intervals(time, signal, level):

@@ -152,11 +152,10 @@ def core_parameters(session, context, vin):
 def clock_parameters(b, vin, code):
     """Trimmed clock, plate swing and mean dead time of the ring and clock generator, output held."""
     b.set_code(code)
-    b.tran(bench.PROBE_S, 1e-6)
-    clock = b.clock()
+    clock = b.settled_run(bench.MAIN_WINDOWS_S, step=1e-6)
     if clock.bounded:
-        raise RuntimeError(f"fewer than two clock periods at code {code}")
-    t, _, ph1, ph2, settled = b.plate_run(clock.f_hz)
+        raise RuntimeError(f"fewer than {measure.SETTLE_PERIODS} settled clock periods at code {code}")
+    t, _, ph1, ph2, settled = b.plate_run(clock)
     plates = measure.phases(t[settled], ph1[settled], ph2[settled], vin / 2)
     # plateau levels, not the edges' overshoot; the plate's duty reaches 0.67 at ff_70 and 0.60 V
     wave = ph1[settled]

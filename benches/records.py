@@ -40,6 +40,12 @@ SETTLED_MV = 1.0
 # every load unit where the first units bend the curve, then every fourth, to hold a corner near 15 CPU minutes
 SWEEP_LOADS = (*range(17), *range(20, 64, 4), 63)
 
+# steps of the word that the search can land on: those whose span reaches into the clock limits
+NEAR_HZ = (3.75e3, 6.25e3)
+
+# settling of single codes at ss process and 27 C, where the ring once read fast and settled slow
+SETTLE_CASE = {"corner": "ss_0", "temp": 27, "codes": (139, 140), "stop_s": 4e-3}
+
 
 # CODES AND FIELDS
 
@@ -59,11 +65,44 @@ def code_from_pins(load, drive):
 
 
 def sweep_codes(searched):
-    """Loads at the fastest and slowest drive, every drive at load 0, the searched load and load 63."""
+    """Loads at the fastest and slowest drive, and every drive at load 0, the searched load and its
+    neighbours, and load 63."""
     searched_load = field_values(searched)[0]
-    codes = [code_from_pins(load, drive) for drive in (15, 0) for load in SWEEP_LOADS]
-    codes += [code_from_pins(load, drive) for load in sorted({0, searched_load, 63}) for drive in range(16)]
+    top = (1 << len(bench.FIELDS[0].pins)) - 1
+    drives = 1 << len(bench.FIELDS[1].pins)
+    loads = {0, top} | {load for load in (searched_load - 1, searched_load, searched_load + 1) if 0 <= load <= top}
+    codes = [code_from_pins(load, drive) for drive in (drives - 1, 0) for load in SWEEP_LOADS]
+    codes += [code_from_pins(load, drive) for load in sorted(loads) for drive in range(drives)]
     return list(dict.fromkeys(codes))
+
+
+def largest_step(rows, near=NEAR_HZ):
+    """Largest frequency ratio between a code and the next slower one in the search's order.
+
+    rows are (load, drive, f_hz, bounded) with the fields' pin levels. Only pairs of measured codes
+    whose span reaches into near count, and a pair that runs the wrong way counts by its own ratio.
+    Returns the ratio with the faster and slower code's (load, drive), or None when no pair counts.
+    """
+    drive_field = bench.FIELDS[1]
+    order = {}
+    for load, drive, f_hz, bounded in rows:
+        if not (np.isfinite(f_hz) and f_hz > 0):
+            raise ValueError(f"load {load} drive {drive} has no frequency ({f_hz})")
+        order[(load, drive_field.pin_value(drive))] = (f_hz, bool(bounded), (load, drive))
+    drives = 1 << len(drive_field.pins)
+    best = None
+    for (load, value), (f_a, bounded_a, pins_a) in order.items():
+        following = (load, value + 1) if value + 1 < drives else (load + 1, 0)
+        if following not in order or bounded_a or order[following][1]:
+            continue
+        f_b, _, pins_b = order[following]
+        low, high = min(f_a, f_b), max(f_a, f_b)
+        if high < near[0] or low > near[1]:
+            continue
+        ratio = high / low
+        if best is None or ratio > best[0]:
+            best = (ratio, pins_a, pins_b)
+    return best
 
 
 # WAVEFORMS
@@ -168,6 +207,12 @@ def run_trim(context, out, figures):
     write_csv(out / f"trim_{context.corner}.csv", ["code", "load", "drive", "f_khz", "bounded", "periods", "searched"],
               rows)
     figures.emit("codes", len(rows))
+    step = largest_step([(row[1], row[2], probes[row[0]].f_hz, probes[row[0]].bounded) for row in rows])
+    if step is None:
+        figures.emit("largest_step", "none near the target")
+    else:
+        figures.emit("largest_step", step[0])
+        figures.emit("largest_step_codes", f"{code_from_pins(*step[1])} to {code_from_pins(*step[2])}")
     fastest = probes[trim.fastest_code(bench.FIELDS)]
     slowest = probes[trim.slowest_code(bench.FIELDS)]
     figures.emit("f_fastest_khz", fastest.f_hz / 1e3)
@@ -244,13 +289,59 @@ def run_temperature(context, temp, code, out, figures):
     return b
 
 
+def run_mismatch(context, seed, out, figures):
+    """One mismatch sample through the clock bench; a sample that fails is recorded as a miss."""
+    b = bench.Bench(context, "clock", bench.STIMULI["clock"])
+    header = ["seed", "status", "code", "f_khz", "f_probe_khz", "settled_periods", "overlap_us", "dead_pct"]
+    try:
+        result, _ = bench.die_word(b)
+        clock = bench.run_clock(b, result)
+    except (ngspice.SimulationError, measure.MeasureError, RuntimeError) as error:
+        figures.emit("status", f"miss: {error}")
+        write_csv(out / f"mismatch_{context.corner}_{seed}.csv", header, [[seed, f"miss: {error}", "", "", "", "", "", ""]])
+        return b
+    low, high = bench.CLOCK_LIMITS_HZ
+    status = "met" if low <= clock["f_khz"] * 1e3 <= high and clock["overlap_us"] == 0 else "miss"
+    figures.emit("code", result.code)
+    for name in ("f_khz", "settled_periods", "overlap_us", "dead_pct"):
+        figures.emit(name, clock[name])
+    figures.emit("status", status)
+    write_csv(out / f"mismatch_{context.corner}_{seed}.csv", header,
+              [[seed, status, result.code, f"{clock['f_khz']:.6g}", f"{result.f_hz / 1e3:.6g}", clock["settled_periods"],
+                f"{clock['overlap_us']:.6g}", f"{clock['dead_pct']:.4g}"]])
+    return b
+
+
+def run_settle(context, out, figures):
+    """Every period of a few codes from rest, and the settled clock that the bench reads."""
+    b = bench.Bench(context, "settle", bench.STIMULI["clock"])
+    rows = []
+    for code in SETTLE_CASE["codes"]:
+        b.set_code(code)
+        b.tran(SETTLE_CASE["stop_s"], 1e-6)
+        t = b.session.vector("time")
+        rises = measure.crossings(t, b.session.vector("xdut.clk"), context.vdd / 2, True)
+        periods = np.diff(rises) * 1e6
+        try:
+            clock = b.clock()
+            reading = "bound" if clock.bounded else f"{clock.f_hz / 1e3:.4g}"
+        except measure.Unsettled:
+            reading = "unsettled"
+        figures.emit(f"code_{code}_periods_us", " ".join(f"{value:.0f}" for value in periods))
+        figures.emit(f"code_{code}_settled_khz", reading)
+        rows.append([code, reading, " ".join(f"{value:.1f}" for value in periods)])
+    write_csv(out / "settle_ss_27.csv", ["code", "settled_khz", "periods_us"], rows)
+    return b
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", choices=("trim", "startup", "temperature"))
+    parser.add_argument("run", choices=("trim", "startup", "temperature", "mismatch", "settle"))
     parser.add_argument("--corner", default="tt_27", choices=("tt_27", "ss_0", "ff_70"))
     parser.add_argument("--case", choices=tuple(STARTUP), help="start-up case")
     parser.add_argument("--temp", type=float, help="temperature run at tt (C)")
     parser.add_argument("--code-from", help="temperature record whose trim code is kept; without it the run searches")
+    parser.add_argument("--seed", type=int, help="mismatch sample")
     parser.add_argument("--vdd", type=float, default=0.40)
     parser.add_argument("--work", default="build/sim/records")
     parser.add_argument("--out", default=str(RECORDS))
@@ -261,15 +352,25 @@ def main():
         parser.error("startup needs --case")
     if args.run == "temperature" and args.temp is None:
         parser.error("temperature needs --temp")
+    if args.run == "mismatch" and args.seed is None:
+        parser.error("mismatch needs --seed")
     out = Path(args.out)
     if args.run == "trim":
         name = f"trim_{args.corner}"
     elif args.run == "startup":
         name = f"startup_{args.corner}_{args.case}"
+    elif args.run == "mismatch":
+        name = f"mismatch_{args.corner}_{args.seed}"
+    elif args.run == "settle":
+        name = "settle_ss_27"
     else:
         name = f"temperature_{args.temp:g}"
-    corner = TEMPERATURE_CORNER if args.run == "temperature" else args.corner
-    context = bench.context_standalone(corner, args.vdd, Path(args.work).resolve() / name, core=args.core)
+    corner = {"temperature": TEMPERATURE_CORNER, "settle": SETTLE_CASE["corner"]}.get(args.run, args.corner)
+    context = bench.context_standalone(corner, args.vdd, Path(args.work).resolve() / name, core=args.core,
+                                       seed=args.seed if args.run == "mismatch" else None)
+    if args.run == "settle":
+        context.header.write_text(kit.header(corner, args.vdd, temp=SETTLE_CASE["temp"]))
+        context = replace(context, corner=f"ss at {SETTLE_CASE['temp']} C")
     if args.run == "temperature":
         # same models as tt_27, only the temperature moves
         context.header.write_text(kit.header(corner, args.vdd, temp=args.temp))
@@ -277,12 +378,18 @@ def main():
 
     figures = Figures(out / f"{name}.txt")
     figures.emit("run", f"{args.run} {corner} {args.vdd:g} V" + (f" {args.case}" if args.case else "")
-                 + (f" {args.temp:g} C" if args.run == "temperature" else ""))
+                 + (f" {args.temp:g} C" if args.run == "temperature" else "")
+                 + (f" at {SETTLE_CASE['temp']} C" if args.run == "settle" else "")
+                 + (f" seed {args.seed}" if args.run == "mismatch" else ""))
     try:
         if args.run == "trim":
             b = run_trim(context, out, figures)
         elif args.run == "startup":
             b = run_startup(context, args.case, out, figures)
+        elif args.run == "mismatch":
+            b = run_mismatch(context, args.seed, out, figures)
+        elif args.run == "settle":
+            b = run_settle(context, out, figures)
         else:
             code = read_code(args.code_from) if args.code_from else None
             b = run_temperature(context, args.temp, code, out, figures)

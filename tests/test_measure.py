@@ -210,3 +210,79 @@ def test_phases_mean_dead_time_of_unequal_edges_in_both_orders():
         assert result.dead_s == pytest.approx(3e-6, rel=0.01)
         assert result.dead_min_s == pytest.approx(1e-6, rel=0.02)
         assert result.dead_mean_s == pytest.approx((4 * 3e-6 + 3 * 1e-6) / 7, rel=0.01)
+
+
+def edges_to_clock(rises, duty=0.5, points=400):
+    """Clock with rising edges at the given instants, high for duty of each period."""
+    rises = np.asarray(rises, dtype=float)
+    t = []
+    v = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        fall = start + duty * (stop - start)
+        grid = np.linspace(start, stop, points, endpoint=False)
+        t.append(grid)
+        v.append(np.where(grid < fall, 0.4, 0.0))
+    t.append([rises[-1] + 1e-9])
+    v.append([0.4])
+    t = np.concatenate(([rises[0] - 1e-6], *t))
+    v = np.concatenate(([0.0], *v))
+    return t, v
+
+
+def test_clock_reads_the_settled_period_after_short_first_periods():
+    # the ss case of the ring: short periods from rest, then 283 us
+    periods = np.array([21, 26, 171, 277, 288, 284, 283, 283, 283, 283]) * 1e-6
+    t, v = edges_to_clock(np.concatenate(([0], np.cumsum(periods))), duty=0.3)
+    result = measure.clock(t, v, 0.2)
+    assert not result.bounded
+    assert 1 / result.f_hz == pytest.approx((284 + 4 * 283) / 5 * 1e-6, rel=1e-3)
+    assert result.periods == 5
+    assert result.duty == pytest.approx(0.3, abs=0.01)
+    # the mean of every period after the first, as the probes read it before, is 20% fast
+    assert abs(result.f_hz * np.mean(periods[1:]) - 1) > 0.1
+
+
+def test_clock_that_never_settles_fails():
+    pattern = np.tile([404, 489, 489], 4) * 1e-6
+    t, v = edges_to_clock(np.concatenate(([0], np.cumsum(pattern))))
+    with pytest.raises(measure.Unsettled):
+        measure.clock(t, v, 0.2)
+    # a slow drift of 2% a period
+    drift = 200e-6 * 1.02 ** np.arange(10)
+    t, v = edges_to_clock(np.concatenate(([0], np.cumsum(drift))))
+    with pytest.raises(measure.Unsettled):
+        measure.clock(t, v, 0.2)
+
+
+def test_clock_with_fewer_than_the_settling_periods_is_bounded():
+    t, v = edges_to_clock(np.arange(4) * 200e-6)
+    result = measure.clock(t, v, 0.2)
+    assert result.bounded and result.periods == 3
+    with pytest.raises(measure.MeasureError):
+        measure.clock(t, v, 0.2, count=1)
+    with pytest.raises(measure.MeasureError):
+        measure.clock(t, v, 0.2, tolerance=0)
+
+
+def test_range_margin_picks_the_nearer_end_in_both_orders():
+    clock = measure.Clock
+    fast_binds = measure.range_margin(clock(5.3e3, 0.5, 4, False), clock(3.0e3, 0.5, 4, False), 5e3)
+    slow_binds = measure.range_margin(clock(8.0e3, 0.5, 4, False), clock(4.8e3, 0.5, 4, False), 5e3)
+    assert fast_binds == pytest.approx(0.06)
+    assert slow_binds == pytest.approx(0.04)
+    # a swapped range is negative at both ends
+    assert measure.range_margin(clock(3.0e3, 0.5, 4, False), clock(5.3e3, 0.5, 4, False), 5e3) == pytest.approx(-0.4)
+
+
+def test_range_margin_counts_a_bounded_end_as_below():
+    clock = measure.Clock
+    assert measure.range_margin(clock(9e3, 0.5, 1, True), clock(3e3, 0.5, 4, False), 5e3) == -1.0
+    assert measure.range_margin(clock(6e3, 0.5, 4, False), clock(9e3, 0.5, 1, True), 5e3) == pytest.approx(0.2)
+
+
+def test_range_margin_rejects_a_missing_frequency():
+    clock = measure.Clock
+    with pytest.raises(measure.MeasureError):
+        measure.range_margin(clock(float("nan"), 0.5, 4, False), clock(3e3, 0.5, 4, False), 5e3)
+    with pytest.raises(measure.MeasureError):
+        measure.range_margin(clock(6e3, 0.5, 4, False), clock(-3e3, 0.5, 4, False), 5e3)

@@ -58,3 +58,32 @@ def test_code_is_read_back_from_a_temperature_record(tmp_path):
         path.write_text(text)
         with pytest.raises(ValueError):
             records.read_code(path)
+
+
+def test_largest_step_near_the_target_in_both_orders():
+    # pin levels: drive 15 is the fastest setting, so 14 is the next slower code
+    rows = [(8, 15, 6.0e3, 0), (8, 14, 5.0e3, 0), (8, 13, 4.5e3, 0), (8, 12, 3.0e3, 0)]
+    ratio, faster, slower = records.largest_step(rows)
+    assert ratio == pytest.approx(1.5)
+    assert (faster, slower) == ((8, 13), (8, 12))
+    rows = [(8, 15, 7.5e3, 0), (8, 14, 5.0e3, 0), (8, 13, 4.5e3, 0), (8, 12, 4.2e3, 0)]
+    ratio, faster, slower = records.largest_step(rows)
+    assert ratio == pytest.approx(1.5)
+    assert (faster, slower) == ((8, 15), (8, 14))
+
+
+def test_largest_step_wraps_into_the_next_load_and_skips_far_pairs():
+    rows = [(3, 0, 4.0e3, 0), (4, 15, 6.3e3, 0), (4, 14, 40e3, 0), (4, 13, 20e3, 0)]
+    ratio, faster, slower = records.largest_step(rows)
+    # 6.3 to 40 kHz lies above the limits, and the wrap runs the wrong way by 1.575x
+    assert ratio == pytest.approx(6.3 / 4.0)
+    assert (faster, slower) == ((3, 0), (4, 15))
+    assert records.largest_step([(8, 15, 20e3, 0), (8, 14, 10e3, 0)]) is None
+    assert records.largest_step([(8, 15, 6e3, 0), (8, 14, 1e3, 1)]) is None
+
+
+def test_largest_step_rejects_a_missing_frequency():
+    with pytest.raises(ValueError):
+        records.largest_step([(8, 15, float("nan"), 0), (8, 14, 5e3, 0)])
+    with pytest.raises(ValueError):
+        records.largest_step([(8, 15, 0.0, 0), (8, 14, 5e3, 0)])
