@@ -46,8 +46,8 @@ DRIFT_S = 2e-3
 # TRIM WORD
 # coarse field first; in every field a set bit slows the ring
 FIELDS = (
-    trim.Field("load", (9, 8, 7, 6, 5, 4)),
-    trim.Field("drive", (3, 2, 1, 0), speeds=True),
+    trim.Field("load", (10, 9, 8, 7, 6, 5)),
+    trim.Field("drive", (4, 3, 2, 1, 0), speeds=True),
 )
 
 # one mismatch-carrying device, read before the search and after the main run; it sits in the

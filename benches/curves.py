@@ -152,9 +152,9 @@ def plot_trim(folder, out):
         kilohertz_axis(axis, subs)
         axis.grid(True, which="both", linewidth=0.3)
         clock_limits(axis)
-    by_load.set_xlabel("Load field, TRIM9..TRIM4 (set = slower)")
+    by_load.set_xlabel("Load field, TRIM10..TRIM5 (set = slower)")
     by_load.set_title("Against load, drive 15 and 0", fontsize=9)
-    by_drive.set_xlabel("Drive field, TRIM3..TRIM0 (set = faster)")
+    by_drive.set_xlabel("Drive field, TRIM4..TRIM0 (set = faster)")
     by_drive.set_title("Against drive, at each corner's searched load", fontsize=9)
     key = [Line2D([], [], color=COLORS[corner], label=f"{corner}, searched 0x{code:03x}")
            for corner, code in searched.items()]

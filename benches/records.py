@@ -38,13 +38,15 @@ TEMPERATURE_RUNS_S = (bench.STEADY_S, 4 * bench.STEADY_S)
 SETTLED_MV = 1.0
 
 # every load unit where the first units bend the curve, then every fourth, to hold a corner near 15 CPU minutes
-SWEEP_LOADS = (*range(17), *range(20, 64, 4), 63)
+LOAD_TOP = (1 << len(bench.FIELDS[0].pins)) - 1
+SWEEP_LOADS = (*range(17), *range(20, LOAD_TOP + 1, 4), LOAD_TOP)
 
 # steps of the word that the search can land on: those whose span reaches into the clock limits
 NEAR_HZ = (3.75e3, 6.25e3)
 
-# settling of single codes at ss process and 27 C, where the ring once read fast and settled slow
-SETTLE_CASE = {"corner": "ss_0", "temp": 27, "codes": (139, 140), "stop_s": 4e-3}
+# settling from rest at ss process and 27 C, where the ring once read fast and settled slow: the
+# code the search picks there and the next slower one
+SETTLE_CASE = {"corner": "ss_0", "temp": 27, "stop_s": 4e-3}
 
 
 # CODES AND FIELDS
@@ -66,11 +68,10 @@ def code_from_pins(load, drive):
 
 def sweep_codes(searched):
     """Loads at the fastest and slowest drive, and every drive at load 0, the searched load and its
-    neighbours, and load 63."""
+    neighbours, and the top load."""
     searched_load = field_values(searched)[0]
-    top = (1 << len(bench.FIELDS[0].pins)) - 1
     drives = 1 << len(bench.FIELDS[1].pins)
-    loads = {0, top} | {load for load in (searched_load - 1, searched_load, searched_load + 1) if 0 <= load <= top}
+    loads = {0, LOAD_TOP} | {load for load in (searched_load - 1, searched_load, searched_load + 1) if 0 <= load <= LOAD_TOP}
     codes = [code_from_pins(load, drive) for drive in (drives - 1, 0) for load in SWEEP_LOADS]
     codes += [code_from_pins(load, drive) for load in sorted(loads) for drive in range(drives)]
     return list(dict.fromkeys(codes))
@@ -313,10 +314,14 @@ def run_mismatch(context, seed, out, figures):
 
 
 def run_settle(context, out, figures):
-    """Every period of a few codes from rest, and the settled clock that the bench reads."""
+    """Every period from rest of the searched code and the next slower one, and the settled clock."""
     b = bench.Bench(context, "settle", bench.STIMULI["clock"])
+    result = searched(b, figures)
+    values = field_values(result.code)
+    values[1] = bench.FIELDS[1].pin_value(values[1])
+    slower = trim.code_of(bench.FIELDS, trim.next_slower(bench.FIELDS, values))
     rows = []
-    for code in SETTLE_CASE["codes"]:
+    for code in (result.code, slower):
         b.set_code(code)
         b.tran(SETTLE_CASE["stop_s"], 1e-6)
         t = b.session.vector("time")

@@ -97,14 +97,14 @@ def search(fields, probe, target_hz):
         return Result(code, chosen.f_hz, chosen.bounded, "below_range", list(seen.items()))
 
     # nearest neighbour on the slow side: one step of the finest field, carried into coarser ones
-    slower = _next_slower(fields, values)
+    slower = next_slower(fields, values)
     other = run(code_of(fields, slower))
     if not other.bounded and target_hz / other.f_hz < chosen.f_hz / target_hz:
         code, chosen = code_of(fields, slower), other
     return Result(code, chosen.f_hz, chosen.bounded, "", list(seen.items()))
 
 
-def _next_slower(fields, values):
+def next_slower(fields, values):
     """Finest field one step slower; a full fine field wraps to zero and carries a coarse step."""
     values = values.copy()
     for index in reversed(range(len(fields))):

@@ -21,8 +21,8 @@ RING = ROOT / "circuits" / "ring.spice"
 STAGE = ROOT / "circuits" / "dls_inv.spice"
 DOC = ROOT / "doc" / "ring.md"
 
-DRIVE_BITS = 4  # TRIM0..TRIM3, set = more footer drive (faster)
-LOAD_BITS = 6  # TRIM4..TRIM9, set = more load (slower)
+DRIVE_BITS = 5  # TRIM0..TRIM4, set = more footer drive (faster)
+LOAD_BITS = 6  # TRIM5..TRIM10, set = more load (slower)
 WIDTH = DRIVE_BITS + LOAD_BITS
 FASTEST = (2**DRIVE_BITS - 1, 0)
 SLOWEST = (0, 2**LOAD_BITS - 1)
@@ -49,10 +49,8 @@ def deck(corner, vdd, drive, load, tstop, name, seed=1, mismatch=False, floors=N
     pins = " ".join(f"t{bit}" for bit in range(WIDTH))
     lines += ["", "* RING AND LOAD", f"X1 vin 0 {pins} clk badstep_ring",
               f"Cclk clk 0 {CLK_LOAD}", f"Cwire clk 0 {CLK_WIRE}", ""]
-    # Alternate start so the ring needs no noise to begin. Load plates start at their node's
-    # level, which is where a disabled plate settles; otherwise it takes many periods to clamp.
+    # alternate start so the ring needs no noise to begin; the plates start at 0, as from rest
     start = " ".join(f"v(x1.n{k})={vdd if k % 2 else 0}" for k in range(5))
-    start += " " + " ".join(f"v(x1.b{k}{bit})={vdd if k % 2 else 0}" for k in range(5) for bit in range(LOAD_BITS))
     lines += [f".ic {start} v(vin)={vdd} v(clk)=0 v(x1.s1)={vdd}",
               f".save v(clk) v(x1.n0) i(Vsrc) {INTERFACE}",
               f".tran {tstop / 4000:.4g} {tstop:.4g} uic",

@@ -13,19 +13,20 @@ SPEC.loader.exec_module(records)
 
 
 def test_fields_read_pin_levels():
-    assert records.field_values(0x00f) == [0, 15]
-    assert records.field_values(0x3f0) == [63, 0]
-    assert records.field_values(0x0dd) == [13, 13]
-    for load, drive in ((0, 15), (63, 0), (13, 2), (1, 7)):
+    assert records.field_values(0x01f) == [0, 31]
+    assert records.field_values(0x7e0) == [63, 0]
+    assert records.field_values(0x1bd) == [13, 29]
+    for load, drive in ((0, 31), (63, 0), (13, 2), (1, 7)):
         assert records.field_values(records.code_from_pins(load, drive)) == [load, drive]
 
 
 def test_sweep_holds_both_drive_ends_and_the_searched_load():
-    codes = records.sweep_codes(0x0dd)
+    codes = records.sweep_codes(0x1bd)
     assert len(codes) == len(set(codes))
-    assert {0x00f, 0x000, 0x3ff, 0x3f0} <= set(codes)
-    at_searched_load = [code for code in codes if records.field_values(code)[0] == 13]
-    assert sorted(records.field_values(code)[1] for code in at_searched_load) == list(range(16))
+    assert {0x01f, 0x000, 0x7ff, 0x7e0} <= set(codes)
+    for load in (12, 13, 14):
+        at_load = [code for code in codes if records.field_values(code)[0] == load]
+        assert sorted(records.field_values(code)[1] for code in at_load) == list(range(32))
 
 
 def test_downsample_keeps_a_ramp_and_both_ends():
@@ -60,30 +61,33 @@ def test_code_is_read_back_from_a_temperature_record(tmp_path):
             records.read_code(path)
 
 
+# drive pin levels: TOP is the fastest setting, so TOP - 1 is the next slower code
+TOP = (1 << len(records.bench.FIELDS[1].pins)) - 1
+
+
 def test_largest_step_near_the_target_in_both_orders():
-    # pin levels: drive 15 is the fastest setting, so 14 is the next slower code
-    rows = [(8, 15, 6.0e3, 0), (8, 14, 5.0e3, 0), (8, 13, 4.5e3, 0), (8, 12, 3.0e3, 0)]
+    rows = [(8, TOP, 6.0e3, 0), (8, TOP - 1, 5.0e3, 0), (8, TOP - 2, 4.5e3, 0), (8, TOP - 3, 3.0e3, 0)]
     ratio, faster, slower = records.largest_step(rows)
     assert ratio == pytest.approx(1.5)
-    assert (faster, slower) == ((8, 13), (8, 12))
-    rows = [(8, 15, 7.5e3, 0), (8, 14, 5.0e3, 0), (8, 13, 4.5e3, 0), (8, 12, 4.2e3, 0)]
+    assert (faster, slower) == ((8, TOP - 2), (8, TOP - 3))
+    rows = [(8, TOP, 7.5e3, 0), (8, TOP - 1, 5.0e3, 0), (8, TOP - 2, 4.5e3, 0), (8, TOP - 3, 4.2e3, 0)]
     ratio, faster, slower = records.largest_step(rows)
     assert ratio == pytest.approx(1.5)
-    assert (faster, slower) == ((8, 15), (8, 14))
+    assert (faster, slower) == ((8, TOP), (8, TOP - 1))
 
 
 def test_largest_step_wraps_into_the_next_load_and_skips_far_pairs():
-    rows = [(3, 0, 4.0e3, 0), (4, 15, 6.3e3, 0), (4, 14, 40e3, 0), (4, 13, 20e3, 0)]
+    rows = [(3, 0, 4.0e3, 0), (4, TOP, 6.3e3, 0), (4, TOP - 1, 40e3, 0), (4, TOP - 2, 20e3, 0)]
     ratio, faster, slower = records.largest_step(rows)
     # 6.3 to 40 kHz lies above the limits, and the wrap runs the wrong way by 1.575x
     assert ratio == pytest.approx(6.3 / 4.0)
-    assert (faster, slower) == ((3, 0), (4, 15))
-    assert records.largest_step([(8, 15, 20e3, 0), (8, 14, 10e3, 0)]) is None
-    assert records.largest_step([(8, 15, 6e3, 0), (8, 14, 1e3, 1)]) is None
+    assert (faster, slower) == ((3, 0), (4, TOP))
+    assert records.largest_step([(8, TOP, 20e3, 0), (8, TOP - 1, 10e3, 0)]) is None
+    assert records.largest_step([(8, TOP, 6e3, 0), (8, TOP - 1, 1e3, 1)]) is None
 
 
 def test_largest_step_rejects_a_missing_frequency():
     with pytest.raises(ValueError):
-        records.largest_step([(8, 15, float("nan"), 0), (8, 14, 5e3, 0)])
+        records.largest_step([(8, TOP, float("nan"), 0), (8, TOP - 1, 5e3, 0)])
     with pytest.raises(ValueError):
-        records.largest_step([(8, 15, 0.0, 0), (8, 14, 5e3, 0)])
+        records.largest_step([(8, TOP, 0.0, 0), (8, TOP - 1, 5e3, 0)])

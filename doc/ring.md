@@ -1,6 +1,6 @@
 # Ring oscillator (badstep_ring)
 
-The ring is five `dls_inv` stages in a loop, each node loaded by a binary field of switched MIM capacitors, followed by two static inverters that turn the slow ring edge into the full-swing clock CLK. Every stage draws its drive from native transistors held at zero gate bias, so the frequency follows their zero-bias current, which moves about 50x from ss_0 to ff_70 at the widths and lengths used. A 10-bit static trim word sets the footer drive and the node load.
+The ring is five `dls_inv` stages in a loop, each node loaded by a binary field of switched MIM capacitors, followed by two static inverters that turn the slow ring edge into the full-swing clock CLK. Every stage draws its drive from native transistors held at zero gate bias, so the frequency follows their zero-bias current, which moves about 50x from ss_0 to ff_70 at the widths and lengths used. An 11-bit static trim word sets the footer drive and the node load.
 
 ## Ports
 
@@ -8,33 +8,35 @@ The ring is five `dls_inv` stages in a loop, each node loaded by a binary field 
 |---|---|---|
 | VIN | supply | 0.40 to 0.60 V input |
 | VSS | supply | ground |
-| TRIM0..TRIM3 | static input | drive field, binary, set = more footer drive (faster) |
-| TRIM4..TRIM9 | static input | load field, binary, set = more node load (slower) |
+| TRIM0..TRIM4 | static input | drive field, binary, set = more footer drive (faster) |
+| TRIM5..TRIM10 | static input | load field, binary, set = more node load (slower) |
 | CLK | output | static clock, full swing, about 5 kHz after trim |
 
-`dls_inv` has the ports `A Y VIN VSS D0 D1 D2 D3`, where D0..D3 are the drive enables of its footer legs. The ring ties them to TRIM0..TRIM3 in all five stages.
+`dls_inv` has the ports `A Y VIN VSS D0 D1 D2 D3 D4`, where D0..D4 are the drive enables of its footer legs. The ring ties them to TRIM0..TRIM4 in all five stages.
 
 ## Stage
 
 From VIN to VSS a stage contains:
 
-- an lvt PMOS (w = 0.42, l = 0.8) gated by the input,
-- a native nfet_05v0_nvt header (w = 2, l = 0.9) whose gate and source are the stage output, so it passes its zero-bias current and limits the rising edge,
+- an lvt PMOS (w = 0.63, l = 0.8) gated by the input,
+- a native nfet_05v0_nvt header (w = 4, l = 0.9) whose gate and source are the stage output, so it passes its zero-bias current and limits the rising edge,
 - an lvt NMOS (w = 2, l = 0.15) gated by the input,
-- a footer of native nfet_05v0_nvt devices with their gates at VSS: a base of 5 units that is always on, and legs of 1, 2, 4 and 8 units, each below its own lvt NMOS enable.
+- a footer of native nfet_05v0_nvt devices with their gates at VSS: a base of 8 units that is always on, and legs of 2, 4, 8, 16 and 32 units, each below its own lvt NMOS enable (w = 0.42, l = 0.8).
 
-A footer unit is a stack of two native fingers (w = 1.05, l = 25). Legs are built from whole fingers (nf = 1, 2, 4, 8) because the native's current per um rises with finger width: a w = 0.42 finger carries 7.7 pA/um at ss_0, a w = 3.36 finger 49 pA/um. Narrow legs broke the binary weights in the first cut (the 1-unit leg added 4% instead of 20%).
+A footer unit is a stack of two native fingers (w = 1.05, l = 25), 13 pA at ss_0 and 0.64 nA at ff_70. Legs are built from whole fingers (nf = 2 to 32) because the native's current per um rises with finger width: a w = 0.42 finger carries 7.7 pA/um at ss_0, a w = 3.36 finger 49 pA/um. Narrow legs broke the binary weights in the first cut (the 1-unit leg added 4% instead of 20%).
 
-The falling edge is set by the footer current, which the PMOS must not out-leak at ff_70. An lvt PMOS at l = 0.8 leaks 1.2 nA there at zero gate drive, against 3.2 nA for the 5-unit base, so the base is the weakest code. The rising edge is set by the PMOS and the header and is several times faster than the fastest falling edge at ss_0.
+The falling edge is set by the footer current, which the PMOS must not out-leak at ff_70. An lvt PMOS at w = 0.42 and l = 0.8 leaks 1.2 nA there at zero gate drive and 0.4 V, and 1.34 nA at 0.6 V, so the w = 0.63 device leaks about 2 nA against about 5.1 nA for the 8-unit base. That is the same margin as the first circuit (1.2 against 3.2 nA). A w = 0.84 PMOS stalled the slowest code at ff_70 and 0.60 V.
 
-Each leg's lvt enable sits above its native stack. A disabled leg has its enable at zero gate drive, with the natives holding its source within a millivolt of VSS. The leg is therefore not in super cut-off, and relies on the lvt enable's low zero-bias current. With 0.4 V across a 1-unit leg (benches/blocks/ring_leg.sp, run with `ngspice -b` from a folder that holds its header.spice from `python3 benches/kit.py CORNER > header.spice`):
+The rising edge is set by the PMOS and the header. With the plate capacitances counted the header at w = 2 limited the fastest code at ss_0, and w = 4 raised it by 30% (7.30 against 5.61 kHz in trial decks with a w = 0.84 PMOS).
+
+Each leg's lvt enable sits above its native stack. A disabled leg has its enable at zero gate drive, with the natives holding its source within a millivolt of VSS, so it relies on the enable's low zero-bias current. The enables are at l = 0.8 rather than l = 0.15, because the halo implants give the short device a higher threshold. At w = 0.42 and ff_70 with 0.6 V across it, the l = 0.8 enable leaks 5.3 pA against 21.8 pA, and at ss_0 with 0.4 V on its gate it passes 1.5 nA at 10 mV against 28 pA, so one minimum device carries even the 32-unit leg. The leg table of the first circuit (benches/blocks/ring_leg.sp, l = 0.15 enable) is kept for reference:
 
 | Corner | Enabled (pA) | Disabled (pA) | Disabled share | Enable gate-source, disabled (mV) |
 |---|---|---|---|---|
 | ss_0 | 13.4 | 0.0027 | 0.02% | 0.0 |
 | ff_70 | 685 | 17.9 | 2.6% | -0.9 |
 
-Two ways to put a disabled leg into super cut-off were tried and dropped (see the failure notes). An enable below the natives leaves their capacitance on F, and an enable on both sides leaves floating nodes that cost six times the CPU time at ss_0. What the leg current costs the trim word is recorded under Disabled drive legs below: at most 3% on the slowest code at ff_70.
+Two ways to put a disabled leg into super cut-off were tried and dropped (see the failure notes). An enable below the natives leaves their capacitance on F, and an enable on both sides leaves floating nodes that cost six times the CPU time at ss_0.
 
 ## Device choice
 
@@ -66,68 +68,105 @@ The gate capacitance of the candidates was not measured separately. The stage wa
 
 | Field | Bits | Realisation | Effect |
 |---|---|---|---|
-| drive | TRIM0..TRIM3 | footer legs of 1, 2, 4, 8 units on a 5-unit base | footer current 5 to 20 units, steps under 1.2x |
-| load | TRIM4..TRIM9 | MIM units of 16 fF, binary, one group per ring node | 0 to 1008 fF per node |
+| drive | TRIM0..TRIM4 | footer legs of 2, 4, 8, 16 and 32 units on an 8-unit base | footer current 8 to 70 units, first step 1.25x |
+| load | TRIM5..TRIM10 | MIM units of about 32 fF, binary, one group per ring node | 0 to 63 units per node |
 
-The load switch is an lvt NMOS on the bottom plate of each capacitor, where it sees full gate drive in both directions. A disabled plate floats and is clamped a little below VSS by the switch, so it adds no charge after the first periods.
+Both fields are monotonic. The fastest code is 0x01f and the slowest is 0x7e0. The fifth drive bit was added because the plate capacitances below take most of the node load at the fastest code. Scaling the footer and the load field together did not restore the range (a footer of twice the units gave 4.95 kHz at ss_0 with twice the load), while a wider drive field moves only the fastest code.
 
-Both fields are monotonic. The fastest code is 0x00f and the slowest is 0x3f0. The search used here starts from the least drive: it finds the largest load that still reaches 5 kHz at drive 0, steps the load once more, and then finds the least drive that reaches 5 kHz at that load. This gives the lowest ring current for the target. Where drive 0 at load 0 is already below 5 kHz (ss_0), it searches the drive field alone.
+## Load field
+
+Each node carries six MIM units of 1, 2, 4, 8, 16 and 32 times the smallest, whose sides grow by 2x in turn over a 3.61 um drawn side plus the model's 0.15 um edge loss (3.76 x 3.76 up to 29.03 x 14.59). A unit has three devices besides the MIM:
+
+- XS, an lvt NMOS (l = 0.8) from the met3 bottom plate to VSS, gated by the load bit, which enables the unit. Its width is 0.42 for the four small units, 0.84 and 1.68 for the two large ones, so the switch time constant stays under 2 us at ss_0.
+- XP, an lvt NMOS (w = 0.42, l = 0.5) from the plate to the ring node, gated by K, the load bit inverted. It pins a disabled plate to its node.
+- CP, the capacitance of the bottom plate to the substrate, which the kit's MIM model leaves out. The plate is the capm size plus the 0.14 um met3 enclosure on every side, at 12.37 aF/um2 of area and 40.99 aF/um of edge (metal3 in the nominal extraction style of the kit's Magic technology file; the low and high styles give 10.2 and 36.05, and 16.3 and 47.38). The six plates add 21.6 fF to a node.
+
+XS and XP share the plate diffusion, and pairs of pins share a node diffusion. One static inverter per load bit (lvt, PMOS at l = 4) makes K0..K5 from the trim bits for all five nodes. Its long PMOS leaks about 0.1 nA at ff_70 with the bit set, and still passes 170 pA into K at ss_0.
+
+A disabled plate follows its node through the MIM, so the plate's substrate capacitance is always on the node. The pin keeps the plate at its node's level. Without it a plate that starts at the wrong level is driven below VSS, where XS turns on with source and drain swapped, and the plate's mean level then creeps back at subthreshold currents over many periods.
+
+## Floorplan and wire estimate
+
+The ring is placed as two rows of five cells, folded so that every node runs from its driving stage across its own load field to the next stage:
+
+```
+S0  F0  S1  F1  S2
+F4  S4  F3  S3  F2
+```
+
+A load field is about 34 x 32 um of met3 plates (the 32-unit plate of 29.31 x 14.87 um above the 16-unit plate and a column of the four small ones, 1.2 um apart). The node runs as a met4 spine of about 32 um over its field, to which every top plate connects, and a stub of about 7 um at each end to the stage pins, so about 46 um a node. At 0.3 um width met2 and met4 come to about 0.08 fF/um (17.5 and 8.4 aF/um2, 37.8 and 36.7 aF/um of edge in the same file), so 3.7 fF, and 4 fF is used for every node. N0 also feeds the output interface, placed next to F0, with about 1 fF more.
 
 ## Results
 
 ### Range against corner and supply
 
-Fastest and slowest codes of the ring alone, CLK loaded with 5 fF and a 2 fF wire estimate, VIN through 10 ohm, trim pins through 10 kohm. Reproduced by `make spread` (`tables/spread.py`).
+Fastest (0x01f) and slowest (0x7e0) codes of the ring alone, CLK loaded with 5 fF and a 2 fF wire estimate, VIN through 10 ohm, trim pins through 10 kohm. The ring nodes start alternately at 0 and VIN and every plate starts at 0, so the plates of the odd nodes start at the wrong level. Every figure is read from the last four whole periods, which lie within 1% of their mean (0.4% or better in every run below). The decks were written by a scratch copy of the testbench of `tables/spread.py`, without its plate initial conditions and with the 11-bit word.
 
 <!-- spread begin -->
 | Supply | Corner | Fastest code (kHz) | Slowest code (kHz) | Range |
 |---|---|---|---|---|
-| 0.40 V | ss_0 | 12.57 | 0.03 | 373x |
-| 0.40 V | tt_27 | 198.71 | 0.36 | 558x |
-| 0.40 V | ff_70 | 2337.03 | 4.02 | 581x |
-| 0.60 V | ss_0 | 23.09 | 0.03 | 685x |
-| 0.60 V | tt_27 | 253.53 | 0.33 | 778x |
-| 0.60 V | ff_70 | 2387.85 | 3.90 | 612x |
+| 0.40 V | ss_0 | 7.13 | 0.034 | 210x |
+| 0.40 V | tt_27 | 93.69 | 0.348 | 269x |
+| 0.40 V | ff_70 | 1078.86 | 3.76 | 287x |
+| 0.60 V | ss_0 | 11.17 | 0.035 | 319x |
+| 0.60 V | tt_27 | 125.25 | 0.322 | 389x |
+| 0.60 V | ff_70 | 1299.94 | 3.62 | 359x |
 
-At 0.40 V the fastest code at ss_0 runs at 12.57 kHz (at least 4.5 needed) and the slowest code at ff_70 at 4.02 kHz (at most 5.5 allowed).
-At 0.60 V the fastest code at ss_0 runs at 23.09 kHz (at least 4.5 needed) and the slowest code at ff_70 at 3.90 kHz (at most 5.5 allowed).
+At 0.40 V the fastest code at ss_0 runs at 7.13 kHz (at least 5.5 needed) and the slowest code at ff_70 at 3.76 kHz (at most 4.5 allowed).
+At 0.60 V the fastest code at ss_0 runs at 11.17 kHz (at least 5.5 needed) and the slowest code at ff_70 at 3.62 kHz (at most 4.5 allowed).
 <!-- spread end -->
 
-At one code the frequency moves 186x from ss_0 to ff_70 at the fastest code and 119x at the slowest code (0.40 V), and 103x and 116x at 0.60 V. The range at one corner is 373x to 778x, so it exceeds 1.3 times the largest spread (242x) at every corner and supply. Note that the frequency at ss_0 rises with supply, because the switching point of each stage moves with VIN while the native currents barely do.
-
-Along the drive field at ss_0, 0.40 V and load 0 the frequency steps by 1.10x to 1.18x from one code to the next. The first load unit is the coarsest step of the word: at ss_0 and 0.60 V it slows the ring from 7.8 kHz to 1.6 kHz, because the fixed load of a node is only a few fF, and the drive field then bridges the gap. A full sweep of the word was not run, so steps were checked only along the drive field and at the probes of the searches below.
-
-The table above is a re-run of `python3 tables/spread.py` on the present circuit. It replaces the table of an earlier run, which gave 11.14 kHz for the fastest code at ss_0 and 0.40 V, and it now agrees with the floor check and the clock bench below (12.57 kHz).
+The binding cases are the fastest code at ss_0 and 0.40 V and the slowest code at ff_70 and 0.60 V, as expected. Both keep a margin for mismatch: 30% above 5.5 kHz and 20% under 4.5 kHz. Note that the frequency at ss_0 rises with supply, because the switching point of each stage moves with VIN while the native currents barely do.
 
 ### Crossings of the ranges
 
-The same end codes were run at the crossing corners of the kit script, with the same loads. ss_70 and ff_0 cross process with temperature, and ss_0_rclow and ff_70_rchigh set the resistors and capacitors against the transistors. Reproduced by `python3 tables/spread.py --corners ss_70 ff_0 ss_0_rclow ff_70_rchigh`.
+The same end codes at the crossing corners of the kit script, with the same loads and start. ss_70 and ff_0 cross process with temperature, and ss_0_rclow and ff_70_rchigh set the resistors and capacitors against the transistors.
 
 <!-- crossings begin -->
 | Supply | Corner | Fastest code (kHz) | Slowest code (kHz) | Range |
 |---|---|---|---|---|
-| 0.40 V | ss_70 | 275.78 | 0.64 | 428x |
-| 0.40 V | ff_0 | 195.00 | 0.32 | 611x |
-| 0.40 V | ss_0_rclow | 12.58 | 0.04 | 287x |
-| 0.40 V | ff_70_rchigh | 2363.41 | 3.09 | 765x |
-| 0.60 V | ss_70 | 506.98 | 0.62 | 821x |
-| 0.60 V | ff_0 | 218.69 | 0.28 | 770x |
-| 0.60 V | ss_0_rclow | 23.11 | 0.04 | 528x |
-| 0.60 V | ff_70_rchigh | 2510.30 | 3.01 | 834x |
+| 0.40 V | ss_70 | 140.36 | 0.653 | 215x |
+| 0.40 V | ff_0 | 89.55 | 0.298 | 301x |
+| 0.40 V | ss_0_rclow | 7.15 | 0.044 | 162x |
+| 0.40 V | ff_70_rchigh | 1075.95 | 2.92 | 369x |
+| 0.60 V | ss_70 | 257.71 | 0.634 | 406x |
+| 0.60 V | ff_0 | 113.44 | 0.272 | 417x |
+| 0.60 V | ss_0_rclow | 11.20 | 0.045 | 249x |
+| 0.60 V | ff_70_rchigh | 1297.07 | 2.81 | 461x |
 
-At 0.40 V the slowest fastest code is 12.58 kHz at ss_0_rclow (at least 4.5 needed) and the fastest slowest code 3.09 kHz at ff_70_rchigh (at most 5.5 allowed): 5 kHz is covered.
-At 0.60 V the slowest fastest code is 23.11 kHz at ss_0_rclow (at least 4.5 needed) and the fastest slowest code 3.01 kHz at ff_70_rchigh (at most 5.5 allowed): 5 kHz is covered.
+At 0.40 V the slowest fastest code is 7.13 kHz at ss_0 and the fastest slowest code 3.76 kHz at ff_70. At 0.60 V they are 11.17 kHz at ss_0 and 3.62 kHz at ff_70. No crossing narrows the range.
 <!-- crossings end -->
 
-The range covers 5 kHz at every crossing and at both supplies. We note:
-
-- The capacitor corner matters at the slowest code, where the MIM units are most of the node load. There ff_70_rchigh runs 23% slower than ff_70 (3.09 against 4.02 kHz at 0.40 V), and ss_0_rclow 30% faster than ss_0 (43.8 against 33.7 Hz). The fastest code has no load unit on, and at ss_0_rclow it moves by under 0.1% (12.58 against 12.57 kHz).
-- Temperature moves the ring more than process does. ss_70 runs 22 times faster than ss_0 at the fastest code (275.8 against 12.57 kHz at 0.40 V), and ff_0 (195.0 kHz) runs close to tt_27.
-- Over all seven corners the widest spread at one code is 188x (fastest code, ss_0 to ff_70_rchigh, 0.40 V), and the narrowest range at one corner is 287x (ss_0_rclow, 0.40 V).
-- CLK duty at the end codes lies between 0.37 (fastest code at ss_0 and ss_0_rclow, 0.60 V) and 0.75 (slowest code at ff_70 and ff_70_rchigh, 0.60 V). The clock bench trims ff_70 to 0x3f2, two drive codes above the slowest code, and sees a duty of 0.67 there at 0.60 V (see the open points).
+- The capacitor corner matters at the slowest code, where the MIM units are most of the node load. ff_70_rchigh runs 22% slower than ff_70 there (2.92 against 3.76 kHz at 0.40 V). The plate capacitances are nominal in every corner, so the capacitor corner does not move them.
+- At the fastest code the plates and the stage, not the MIM, set the node load, and ss_0_rclow moves it by 0.3% (7.15 against 7.13 kHz).
 - No trim search and no whole-circuit run was made at the crossings.
 
+### Settling
+
+Before this revision a ring with load units on settled slowly for two reasons, both seen in ring-alone runs at ss_0 and 0.40 V with the plate capacitances added to the old schematic:
+
+- An enabled unit was not held at VSS. At l = 0.15 the lvt switch passes 28 pA at 10 mV with 0.4 V of gate drive at ss_0 (357 Mohm), so with the 8-unit MIM its time constant was about 43 us, a quarter of a period. The enabled plate swung from -0.04 to +0.28 V with its node, and its mean level moved at subthreshold currents. Code 0x08b at ss and 27 C ran periods of 151, 335, 374 and then 375 us, and code 0x08f at ss_0 ran 695, 1179, 1232 and 1233 us and had not settled after 5 ms. With the switches at l = 0.8 (1.5 nA at 10 mV) code 0x08b ran 488.7 us from its first period.
+- A disabled plate that starts at the wrong level is driven below VSS and creeps back through its switch. With the switches at l = 0.8, no pins, and the odd nodes started at VIN, the fastest code at ss_0 ran periods of 297, 259, 245, 240 and 237 us and was still moving after 2.5 ms. With the pins it ran 278 us and then 275.6 us within 0.1%.
+
+With the present ring, every code of the sweeps below settled to within 1% from its second period.
+
+### Trim steps
+
+The drive field was swept at the load code that the field-by-field search reaches at each corner and 0.40 V (largest load whose fastest drive still reaches 5 kHz), together with the next load code at full drive. Every code settled within 1% from its second period.
+
+| Corner | Load code | Chosen code and next slower (kHz) | Largest step between 4 and 6.25 kHz | Load step at full drive |
+|---|---|---|---|---|
+| ss_0 | 0 | drive 11 (5.038), drive 10 (4.809) | 1.061 (drive 8 to 9) | 1.95x (7.126 to 3.645 kHz) |
+| tt_27 | 19 | drive 31 (5.007), drive 30 (4.935) | 1.026 (drive 20 to 21) | 1.046x (5.007 to 4.785 kHz) |
+| ff_70 | 63 | drive 2 (5.186), drive 1 (4.477) | 1.191 (drive 0 to 1) | none, top load |
+
+No step near 5 kHz exceeds 1.25x, and no finer leg is needed. The largest is the first drive step at ff_70, which is set by the 2-unit leg on the 8-unit base. The load step at ss_0 is bridged by the drive field, whose span (4.06x at ss_0) is larger than any load step.
+
+Along every sweep drive 16 (the 32-unit leg alone) runs slightly slower than drive 15 (30 units): 0.989x at ss_0, 0.996x at tt_27 and 0.974x at ff_70. The field is therefore not strictly monotonic at its middle code. At ss_0 this falls at 5.7 kHz, near the target, but it moves the search by one code at most.
+
 ### Disabled drive legs
+
+The tables of this section and the two that follow were made on the first circuit (10-bit word, 5-unit base, enables at l = 0.15, no plate capacitances), with `tables/spread.py`. They are kept until they are rerun on the present circuit.
 
 A disabled leg conducts 2.6% of an enabled leg at ff_70 (leg table above). To see what this costs the word, the drive field was swept at the top load code (load 63, TRIM4..TRIM9 set) twice: with the ring as drawn, and with a copy of the stage in which the enable of every disabled leg is removed, which leaves that leg open. The second sweep is the bound that an ideal super cut-off could reach, and its copy of the stage is written into the run folder only. Drive 15 has no disabled leg, so there the two decks are the same circuit. Their difference there (0.04% at ff_70 and 0.40 V) and the scatter of the ss_0 sweep show a resolution of about 0.1%. Reproduced by `python3 tables/spread.py --legs --corners ff_70 ss_0` at 0.40 V, and with `--corners ff_70 --supply 0.6` at 0.60 V.
 
@@ -242,8 +281,9 @@ At ss_0 the first load unit already takes the ring below 3.75 kHz, so the search
 ## Limits and open points
 
 - The switching point of a stage is where the PMOS current meets the footer current. At ff_70 the lvt PMOS is strong, the point moves close to VIN, and the ring nodes swing about 0.1 to 0.4 V at the slow codes. The output interface resolves this, but the ring alone is faster at ff_70 than its footer current suggests.
-- The range is set by node load as much as by drive. The load field holds about 5 pF of MIM over the five nodes.
-- At ff_70 and 0.60 V with drive 0 and no load (code 0x000) the ring runs at about 700 kHz with its nodes swinging only between 0.43 and 0.59 V, and CLK stays high. The search at ff_70 never ends there, but a probe of that code sees no clock.
-- CLK duty stays within 0.45 to 0.55 at the codes checked.
+- The range is set by node load as much as by drive. The load field holds about 10 pF of MIM over the five nodes, and the plate capacitances are most of a node's load at the fastest code.
+- The PMOS leakage sets the weakest code at ff_70 and 0.60 V. Six mismatch samples (seeds 1 to 6) of the slowest code there settled at 3.42 to 3.75 kHz, but a w = 0.84 PMOS stalled the nominal ring, so the stage PMOS must not grow.
+- At ff_70 and 0.60 V with drive 0 and no load (code 0x000 of the first circuit) the ring runs at about 700 kHz with its nodes swinging only between 0.43 and 0.59 V, and CLK stays high. The search at ff_70 never ends there, but a probe of that code sees no clock.
 - At the crossings (ss_70, ff_0, ss_0_rclow, ff_70_rchigh) only the end codes of the ring alone were run.
+- The plate capacitances are plain capacitors at the nominal extraction figures. Once the ring is drawn, they and the wire estimates give way to the extraction.
 - At ff_70 and 0.60 V the whole-circuit clock bench trims to 4.85 kHz with a CLK duty of 0.67, against 0.52 at 0.40 V. The doubler's half periods are then unequal, which no row bounds yet.
