@@ -32,7 +32,7 @@ PROBE_WINDOWS_S = (20e-6, 0.25e-3, PROBE_S, 4e-3)
 MAIN_WINDOWS_S = (PROBE_S, 4e-3)
 # the time step is bounded to a fraction of the window: at 2.4 MHz an unbounded step jitters the
 # periods by 1.5%, more than the settling tolerance
-WINDOW_STEPS = 5000
+WINDOW_STEPS = 1000
 # the trim word is searched once, at 27 C on a tester, at the bottom of the input range
 TRIM_VDD = 0.40
 PLATE_START_S = 60e-6

@@ -24,7 +24,7 @@ CASES = {"capacitor": ("470 pF alone, 10 us step", "-"),
          "ramp": ("66 Mohm load, 50 ms ramp", ":")}
 TARGET_KHZ = 5.0
 LIMITS_KHZ = (3.75, 6.25)
-PROBE_PERIODS = 5
+DRIVE_TOP = 31   # pin levels of the drive field, all set: the fastest drive
 CROSS_V = 0.60
 LOADED_V = 0.66
 LOAD_NA = 10
@@ -134,15 +134,13 @@ def plot_trim(folder, out):
         load_searched, drive_searched, f_searched = chosen[0][:3]
         color = COLORS[corner]
 
-        sweeps = [(by_load, [row for row in rows if row[1] == drive], 0, style) for drive, style in ((15, "-"), (0, "--"))]
+        sweeps = [(by_load, [row for row in rows if row[1] == drive], 0, style)
+                  for drive, style in ((DRIVE_TOP, "-"), (0, "--"))]
         sweeps.append((by_drive, [row for row in rows if row[0] == load_searched], 1, "-"))
         for axis, points, x, style in sweeps:
             axis.plot([row[x] for row in points], [row[2] for row in points], style, color=color, linewidth=1)
             bound = [row for row in points if row[3]]
             axis.plot([row[x] for row in bound], [row[2] for row in bound], "v", color=color, markersize=3.5,
-                      markerfacecolor="none")
-            few = [row for row in points if not row[3] and row[4] < PROBE_PERIODS]
-            axis.plot([row[x] for row in few], [row[2] for row in few], "o", color=color, markersize=3.5,
                       markerfacecolor="none")
         by_load.plot([load_searched], [f_searched], "*", color=color, markersize=9)
         by_drive.plot([drive_searched], [f_searched], "*", color=color, markersize=9)
@@ -153,22 +151,20 @@ def plot_trim(folder, out):
         axis.grid(True, which="both", linewidth=0.3)
         clock_limits(axis)
     by_load.set_xlabel("Load field, TRIM10..TRIM5 (set = slower)")
-    by_load.set_title("Against load, drive 15 and 0", fontsize=9)
+    by_load.set_title(f"Against load, drive {DRIVE_TOP} and 0", fontsize=9)
     by_drive.set_xlabel("Drive field, TRIM4..TRIM0 (set = faster)")
     by_drive.set_title("Against drive, at each corner's searched load", fontsize=9)
     key = [Line2D([], [], color=COLORS[corner], label=f"{corner}, searched 0x{code:03x}")
            for corner, code in searched.items()]
     key += [Line2D([], [], color="black", linewidth=0.8, label="5 kHz target"),
             Line2D([], [], color="gray", linewidth=0.8, linestyle="--", label="3.75 and 6.25 kHz limits"),
-            Line2D([], [], color="black", linestyle="-", label="drive 15 (fastest)"),
+            Line2D([], [], color="black", linestyle="-", label=f"drive {DRIVE_TOP} (fastest)"),
             Line2D([], [], color="black", linestyle="--", label="drive 0"),
             Line2D([], [], color="black", marker="*", linestyle="none", label="searched code"),
-            Line2D([], [], color="black", marker="o", linestyle="none", markerfacecolor="none",
-                   label=f"2 to {PROBE_PERIODS - 1} periods seen"),
             Line2D([], [], color="black", marker="v", linestyle="none", markerfacecolor="none",
-                   label="upper bound (under 2 periods)")]
+                   label="bound (under 4 settled periods in 4 ms)")]
     figure.legend(handles=key, loc="lower center", ncol=5, fontsize=7, frameon=False)
-    figure.suptitle("Clock against trim code, whole circuit, VIN 0.40 V, probes of up to 1.5 ms", fontsize=10)
+    figure.suptitle("Settled clock against trim code, whole circuit, VIN 0.40 V, probes of up to 4 ms", fontsize=10)
     figure.tight_layout(rect=(0, 0.12, 1, 1))
     save(figure, out / "trim.png")
 

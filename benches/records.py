@@ -39,7 +39,7 @@ SETTLED_MV = 1.0
 
 # every load unit where the first units bend the curve, then every fourth, to hold a corner near 15 CPU minutes
 LOAD_TOP = (1 << len(bench.FIELDS[0].pins)) - 1
-SWEEP_LOADS = (*range(17), *range(20, LOAD_TOP + 1, 4), LOAD_TOP)
+SWEEP_LOADS = (0, 1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48, LOAD_TOP)
 
 # steps of the word that the search can land on: those whose span reaches into the clock limits
 NEAR_HZ = (3.75e3, 6.25e3)
@@ -67,13 +67,16 @@ def code_from_pins(load, drive):
 
 
 def sweep_codes(searched):
-    """Loads at the fastest and slowest drive, and every drive at load 0, the searched load and its
-    neighbours, and the top load."""
+    """Loads at the fastest and slowest drive, every drive at the searched load, and the codes on
+    either side of that load that the search's next slower step reaches."""
     searched_load = field_values(searched)[0]
     drives = 1 << len(bench.FIELDS[1].pins)
-    loads = {0, LOAD_TOP} | {load for load in (searched_load - 1, searched_load, searched_load + 1) if 0 <= load <= LOAD_TOP}
     codes = [code_from_pins(load, drive) for drive in (drives - 1, 0) for load in SWEEP_LOADS]
-    codes += [code_from_pins(load, drive) for load in sorted(loads) for drive in range(drives)]
+    codes += [code_from_pins(searched_load, drive) for drive in range(drives)]
+    if searched_load > 0:
+        codes.append(code_from_pins(searched_load - 1, 0))
+    if searched_load < LOAD_TOP:
+        codes.append(code_from_pins(searched_load + 1, drives - 1))
     return list(dict.fromkeys(codes))
 
 

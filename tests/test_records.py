@@ -24,9 +24,10 @@ def test_sweep_holds_both_drive_ends_and_the_searched_load():
     codes = records.sweep_codes(0x1bd)
     assert len(codes) == len(set(codes))
     assert {0x01f, 0x000, 0x7ff, 0x7e0} <= set(codes)
-    for load in (12, 13, 14):
-        at_load = [code for code in codes if records.field_values(code)[0] == load]
-        assert sorted(records.field_values(code)[1] for code in at_load) == list(range(32))
+    at_load = [code for code in codes if records.field_values(code)[0] == 13]
+    assert sorted(records.field_values(code)[1] for code in at_load) == list(range(32))
+    # the next slower code of load 12 at the slowest drive, and of load 13 at drive 0
+    assert records.code_from_pins(12, 0) in codes and records.code_from_pins(14, 31) in codes
 
 
 def test_downsample_keeps_a_ramp_and_both_ends():

@@ -27,7 +27,13 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Disabled drive legs at zero gate drive, not in super cut-off.** Each leg's lvt enable sits above its natives, which hold its source at VSS, so a disabled leg conducts 17.9 pA at ff_70 (2.6% of an enabled unit) and 2.7 fA at ss_0. Not fixed. The leg stays on the pending list with these figures. Two attempts:
   1. Enable moved below the natives. A disabled leg's natives then see -0.15 V and the leg conducts 13.6 pA at ff_70, but its native channel capacitance stays on F and shares charge with Y on every falling edge. The slowest code at ff_70 rose from 4.04 to 5.20 kHz, above the 5 kHz target, so the clock bench ran out of range there. Reverted.
   2. Enables above and below the natives. The upper enable then sees -32 mV and the leg conducts 7.9 pA at ff_70, with the range kept (slowest code 4.01 kHz at ff_70, fastest 12.53 kHz at ss_0). The nodes between the two off enables float at femtoampere currents at ss_0, and the ring alone at code 0x001 took 66 CPU seconds against 11 s, the clock bench 190 s against 46 s. That would take the sign-off run past its time aim, so it was reverted.
-- **Disabled load plates took many periods to settle** when the ring started from an alternate pattern with the plates at 0 V, so short probes read a slow code as slower than it is. The ring testbench starts each plate at its node's level, and the whole-circuit benches run each probe long enough to skip the first period.
+- **Disabled load plates took many periods to settle** when the ring started from an alternate pattern with the plates at 0 V, so short probes read a slow code as slower than it is. The ring testbench then started each plate at its node's level, and the whole-circuit benches ran each probe long enough to skip the first period. That hid the fault rather than mending it, and a die starts from rest. The plates are now pinned (below), and the ring testbench starts them at 0.
+- **Ring node load missing its bottom plates.** A disabled load unit's met3 bottom plate follows its node through the MIM, so its capacitance to the substrate sits on the node, and the kit's MIM model carries none of it. Counted from the metal3 figures of the kit's Magic technology file (12.37 aF/um2, 40.99 aF/um), the plates added about 15 fF a node at the first unit sizes, and the ring's fastest code at ss_0 and 0.40 V fell from 12.57 kHz to 4.67 kHz (ring alone, settled, design review R15). The schematic now carries each plate's capacitance (21.6 fF a node at the present unit sizes) and a node wire estimate of 4 fF from a floorplan sketch, in place of 1 fF.
+- **Ring settled over many periods with load units on.** Two causes, both seen in ring-alone runs with the plate capacitances added to the old schematic. First, an enabled unit's switch (lvt, l = 0.15) passed only 28 pA at 10 mV with 0.4 V of gate drive at ss_0, so with the 8-unit MIM its time constant was about 43 us, a quarter of a period. The enabled plate swung with its node, and its mean level moved at subthreshold currents: code 0x08f at ss_0 ran periods of 695, 1179, 1232 and 1233 us and had not settled after 5 ms. At l = 0.8 the switch passes 1.5 nA at 10 mV, because the short device's halo implants raise its threshold. Second, a disabled plate that starts at the wrong level is driven below VSS and creeps back through its switch: the fastest code at ss_0 was still moving after 2.5 ms. An lvt NMOS (l = 0.5) now pins every disabled plate to its node, gated by the load bit inverted, and the unit settles in its first period.
+- **Pins too slow to turn on with standard-threshold inverters.** With an l = 1 standard PMOS the inverted load bit took milliseconds to rise at ss_0, and every bench starts the circuit from rest. The inverters use an lvt PMOS at l = 4, which leaks about 0.1 nA at ff_70 with its bit set and passes 170 pA at ss_0.
+- **Range not restored by scaling the footer and the load together.** With the plates counted, a footer of twice the units and twice the load gave 4.06 kHz at the fastest code at ss_0, and three times 3.72 kHz, because the PMOS and then the header limit the rising edge. A 4-bit drive field on an 8-unit base with legs of 2 to 16 units and a w = 4 header gave 5.88 kHz, which meets the range row with little margin for mismatch. A fifth drive bit (a 32-unit leg) gives 7.13 kHz.
+- **Slowest code stalled at ff_70 and 0.60 V with a w = 0.84 stage PMOS.** Its leakage at zero gate drive out-ran the 8-unit base, and the ring nodes stuck between 0.38 and 0.59 V. The PMOS is w = 0.63, which leaks about 2 nA against 5.1 nA for the base.
+- **Planted pull-down fault no longer caught.** The planted fault that writes the DLS pull-down at w = 20 failed clock_trimmed at ss_0 on the first ring. With the plates and wiring on every node it leaves the fastest code at ss_0 at 7.15 kHz against 7.13 kHz, and the slowest at ff_70 and 0.60 V at 3.55 against 3.62 kHz, so trim_range does not see it. The design is not made weaker to catch it. It stays planted and is listed as a miss on the pending list, and a second ring fault (header_length, the native header at l = 9 for 0.9) fails trim_range at ss_0 with a fastest code near 1 kHz.
 
 ## Layout
 
@@ -45,7 +51,9 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **A probe at the fastest trim code cost 54 CPU seconds.** A 1.5 ms probe at 155 kHz holds hundreds of plate edges. Probes now run a 0.25 ms window first and keep it when it already holds five whole periods.
 - **Plates seemed to overlap by 0.4 ns at ff_70 in the clock bench.** The main run used the default time step, so the plate edges of 20 to 60 ns were under-resolved and the both-low gap was read from interpolated points. Overlap and dead time now come from a separate short run with a 10 ns maximum step, measured from interpolated crossings of each plate. At ff_70 this gives no overlap and a least dead time of 63 ns (run: `python3 benches/bench.py clock --corner ff_70`).
 
-- **Slow probes read out of order at ss_0.** A probe accepts a last window with only two to four periods, one of which can still be a start-up period. At ss_0 the code with load 8 and drive 15 read 2.05 kHz while loads 5 to 7 were bounded below 1.33 kHz (trim record at ss_0). Those codes lie far below 5 kHz, so no search was affected. Not fixed, because a longer slow window costs every search at ss_0. The trim curve marks bounded points.
+- **Clock read before the ring settled.** Every probe and the clock figure averaged all periods after the first, in runs of 0.25 to 1.5 ms from rest. At ss process and 27 C code 139 read 4.52 kHz, while its periods ran 21, 26, 170, 276, 288 and 284 us and settled at 283 us (3.54 kHz, `make mismatch-records`, settling run on the ring before its mend). The search preferred it to code 140, which settles at 4.71 kHz. The clock is now read from the settled tail of a run, the longest run of whole periods at the end that lies within 1% of its own mean and holds at least four periods. A probe that has not settled is run again from rest in a longer window (20 us, 0.25, 1.5 and 4 ms), one that still moves at 4 ms fails the bench, and one with fewer than four periods at 4 ms counts as below every target.
+- **Settled periods jittered by 1.5% at 2.4 MHz.** At ff_70 and 0.60 V the fastest code's periods scattered by 1.5% over four periods in a 20 us window, so the probe ran on into ever longer windows and took over ten minutes. The time step was bounded only by the 2 us print step, and the crossings were interpolated across the plates' current spikes. With the step bounded to 4 ns the last four periods lie within 0.03%, and at 20 ns within 0.23% at the 1.3 MHz fastest code of the present ring. Every settling window now bounds its step to a 1000th of its length.
+- **Slow probes read out of order at ss_0.** A probe accepts a last window with only two to four periods, one of which can still be a start-up period. At ss_0 the code with load 8 and drive 15 read 2.05 kHz while loads 5 to 7 were bounded below 1.33 kHz (trim record at ss_0). Those codes lie far below 5 kHz, so no search was affected. It was left then, because a longer slow window costs every search at ss_0, and is now mended by the settled readings above: a code with fewer than four settled periods in 4 ms is bounded. The trim curve marks bounded points.
 - **Loaded output unsettled at a slow clock.** At tt and 0 C with the code trimmed at 27 C the clock is 1.40 kHz, and the 8 ms loaded run read 0.711 V while still falling 3.2 mV every 2 ms. The temperature records repeat a run for 32 ms when it drifts more than 1 mV. The loaded bench prints its drift, which is 0.54 mV or less at the three corners (CI run of commit 35e9414).
 - **The trim search needs a measurable fastest code.** With 90 fF more on CLK (a fault candidate, not the design), the output inverter stops swinging CLK at the fastest code (about 200 kHz at tt_27), the search reports trim_above_range, and the bench ends in an error. On the design CLK swings at the fastest code at every corner. Not fixed: a bench that cannot run fails, which is the right outcome there.
 
