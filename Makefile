@@ -8,7 +8,7 @@ RECORDS := build/records
 RECORD_WORK ?= build/sim/records
 RECORD_CORNERS := ss_0 tt_27 ff_70
 TEMPERATURES := 0 27 50 70
-RECORD_FILES := $(RECORD_CORNERS:%=$(RECORDS)/trim_%.csv) \
+RECORD_FILES := $(RECORD_CORNERS:%=$(RECORDS)/trim_%.csv) $(RECORD_CORNERS:%=$(RECORDS)/steps_%.txt) \
 	$(foreach corner,$(RECORD_CORNERS),$(foreach case,ramp resistor capacitor,$(RECORDS)/startup_$(corner)_$(case).csv)) \
 	$(TEMPERATURES:%=$(RECORDS)/temperature_%.csv)
 RECORD_INPUTS := $(VENV)/ready $(EXTRACTED) circuits/ring.spice circuits/dls_inv.spice circuits/badstep.spice \
@@ -67,6 +67,10 @@ $(EXTRACTED):
 
 $(RECORDS)/trim_%.csv: $(RECORD_INPUTS)
 	$(RECORD) trim --corner $*
+
+# largest step near 5 kHz between codes the search can choose, from the trim record
+$(RECORDS)/steps_%.txt: $(RECORDS)/trim_%.csv
+	$(RECORD) steps --corner $*
 
 $(RECORDS)/startup_%_capacitor.csv: $(RECORD_INPUTS)
 	$(RECORD) startup --corner $* --case capacitor

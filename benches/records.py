@@ -84,7 +84,9 @@ def largest_step(rows, near=NEAR_HZ):
     """Largest frequency ratio between a code and the next slower one in the search's order.
 
     rows are (load, drive, f_hz, bounded) with the fields' pin levels. Only pairs of measured codes
-    whose span reaches into near count, and a pair that runs the wrong way counts by its own ratio.
+    whose span reaches into near count. Inside the drive field a pair that runs the wrong way counts
+    by its own ratio. Where the drive field wraps into the next load, a pair that runs the wrong way
+    is the two fields overlapping, which the search never lands between, so it is skipped.
     Returns the ratio with the faster and slower code's (load, drive), or None when no pair counts.
     """
     drive_field = bench.FIELDS[1]
@@ -96,10 +98,13 @@ def largest_step(rows, near=NEAR_HZ):
     drives = 1 << len(drive_field.pins)
     best = None
     for (load, value), (f_a, bounded_a, pins_a) in order.items():
-        following = (load, value + 1) if value + 1 < drives else (load + 1, 0)
+        wraps = value + 1 == drives
+        following = (load + 1, 0) if wraps else (load, value + 1)
         if following not in order or bounded_a or order[following][1]:
             continue
         f_b, _, pins_b = order[following]
+        if wraps and f_b > f_a:
+            continue
         low, high = min(f_a, f_b), max(f_a, f_b)
         if high < near[0] or low > near[1]:
             continue
@@ -187,6 +192,27 @@ def searched(b, figures, probe=None):
     return result
 
 
+def emit_step(figures, rows):
+    step = largest_step(rows)
+    if step is None:
+        figures.emit("largest_step", "none near the target")
+    else:
+        figures.emit("largest_step", step[0])
+        figures.emit("largest_step_codes", f"{code_from_pins(*step[1])} to {code_from_pins(*step[2])}")
+
+
+def read_trim(path):
+    """(load, drive, f_hz, bounded) rows of a trim record."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or not {"load", "drive", "f_khz", "bounded"} <= set(rows[0]):
+        raise ValueError(f"{path}: not a trim record")
+    try:
+        return [(int(row["load"]), int(row["drive"]), float(row["f_khz"]) * 1e3, int(row["bounded"])) for row in rows]
+    except (TypeError, ValueError):
+        raise ValueError(f"{path}: unreadable row") from None
+
+
 def run_trim(context, out, figures):
     b = bench.Bench(context, "clock", bench.STIMULI["clock"])
     probes = {}
@@ -211,12 +237,7 @@ def run_trim(context, out, figures):
     write_csv(out / f"trim_{context.corner}.csv", ["code", "load", "drive", "f_khz", "bounded", "periods", "searched"],
               rows)
     figures.emit("codes", len(rows))
-    step = largest_step([(row[1], row[2], probes[row[0]].f_hz, probes[row[0]].bounded) for row in rows])
-    if step is None:
-        figures.emit("largest_step", "none near the target")
-    else:
-        figures.emit("largest_step", step[0])
-        figures.emit("largest_step_codes", f"{code_from_pins(*step[1])} to {code_from_pins(*step[2])}")
+    emit_step(figures, [(row[1], row[2], probes[row[0]].f_hz, probes[row[0]].bounded) for row in rows])
     fastest = probes[trim.fastest_code(bench.FIELDS)]
     slowest = probes[trim.slowest_code(bench.FIELDS)]
     figures.emit("f_fastest_khz", fastest.f_hz / 1e3)
@@ -344,7 +365,7 @@ def run_settle(context, out, figures):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", choices=("trim", "startup", "temperature", "mismatch", "settle"))
+    parser.add_argument("run", choices=("trim", "startup", "temperature", "mismatch", "settle", "steps"))
     parser.add_argument("--corner", default="tt_27", choices=("tt_27", "ss_0", "ff_70"))
     parser.add_argument("--case", choices=tuple(STARTUP), help="start-up case")
     parser.add_argument("--temp", type=float, help="temperature run at tt (C)")
@@ -363,6 +384,16 @@ def main():
     if args.run == "mismatch" and args.seed is None:
         parser.error("mismatch needs --seed")
     out = Path(args.out)
+    if args.run == "steps":
+        figures = Figures(out / f"steps_{args.corner}.txt")
+        figures.emit("run", f"steps of trim_{args.corner}.csv")
+        try:
+            emit_step(figures, read_trim(out / f"trim_{args.corner}.csv"))
+        except (ValueError, OSError) as error:
+            print(f"steps_{args.corner}: {error}", file=sys.stderr)
+            sys.exit(1)
+        figures.write()
+        return
     if args.run == "trim":
         name = f"trim_{args.corner}"
     elif args.run == "startup":

@@ -5,9 +5,11 @@ The architecture was reviewed before any circuit was drawn, by reading and hand 
 requirements. R1 and R3 were confirmed then by a device run with the simulator floors lowered. A second
 reading of the plan added C1 and C2, which were checked against the built circuit. The review of the
 first whole circuit added R11 to R13 (R12 was run with the datasheet's records), and the
-runs at the crossings of the specification's ranges are kept as X1. The table keeps each
-finding with its failing case, its severity, the fix and the run that now covers it. Whole-circuit figures
-are from the CI sign-off run of commit ca0d348 on the extracted core, block figures from the block notes.
+runs at the crossings of the specification's ranges are kept as X1. The review of the drawn core, the
+model and the datasheet added R14 to R19. R15 to R18 are mended in the ring and its benches, and R14 and
+R19 are still open. The table keeps each finding with its failing case, its severity, the fix and the run
+that now covers it. Whole-circuit figures of R1 to X1 are from the CI sign-off run of commit ca0d348 on
+the extracted core, block figures from the block notes, and those of R15 to R18 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +26,11 @@ are from the CI sign-off run of commit ca0d348 on the extracted core, block figu
        ff_70. A ring set to 4.5 kHz at ss_0 would run far above 6.25 kHz at ff_70 on its slowest code.
      - blocks the clock rows
      - Native nfet_05v0_nvt devices at long L set the stage current (51x spread at L = 20 um). The word
-       has a 4-bit drive field and a 6-bit MIM load field, whose range at one corner is 373x to 778x
-       against a ring spread of at most 186x (``make spread``, re-run with the crossings).
-     - clock bench prints f_fastest_khz and f_slowest_khz at every corner; ``make spread`` records both
-       ends at 0.40 and 0.60 V in the ring note
+       has a 5-bit drive field and a 6-bit MIM load field, whose range at one corner is 210x to 389x
+       against a spread of the fastest code of 151x from ss_0 to ff_70 at 0.40 V (ring alone, settled,
+       in the ring note).
+     - project row trim_range on the whole circuit at every corner, 0.40 and 0.60 V; the ring note records
+       both ends of the ring alone, with the crossings
    * - R2
      - Disabled trim leg. A leg switched off by a device at zero gate drive conducts as much as an enabled
        DLS leg, so the range collapses.
@@ -169,3 +172,55 @@ are from the CI sign-off run of commit ca0d348 on the extracted core, block figu
        unequal halves included, so the ring-to-plate delay needs no bound of its own and that item is closed
        too.
      - clock bench figures and the two project rows in the sign-off run
+   * - R15
+     - Bottom plates of the ring's load units. A disabled unit's met3 bottom plate follows its node
+       through the MIM, so the node carries the plate's capacitance to the substrate, which the kit's MIM
+       model and the ring's schematic left out. With it the fastest code at ss_0 ran 4.67 kHz.
+     - the ss_0 search would run out of range
+     - The schematic carries every plate's capacitance from the metal3 figures of the kit's Magic
+       technology file (21.6 fF a node) and a 4 fF node wire from a floorplan sketch. The range was
+       restored with a fifth drive bit (a 32-unit leg on an 8-unit base), a w = 4 header and a w = 0.63
+       stage PMOS, with the load units doubled to about 32 fF.
+     - project row trim_range (fastest code at least 10% above 5 kHz and slowest at least 10% below, at
+       every corner, 0.40 and 0.60 V) in the sign-off run; ring-alone range and crossings in the ring note
+   * - R16
+     - Clock read before the ring settles, and a ring that settles slowly. Probes averaged every period
+       after the first, and ss_0 mismatch samples trimmed to codes that read near 4.8 kHz and settled
+       near 2.2 kHz.
+     - a locked row passed on readings that a settled die does not give
+     - The clock is read from settled periods: at least four whole periods at the end of the run within 1%
+       of their mean, or the bench fails. Two causes of the slow settling were found in the ring. An
+       enabled unit's switch at l = 0.15 was too weak to hold its plate at VSS (time constant a quarter
+       of a period at ss_0), and a disabled plate that starts at the wrong level floated below VSS. The
+       switches are at l = 0.8, and every disabled plate is pinned to its node by an lvt NMOS gated by the
+       inverted load bit.
+     - measurement tests (short first periods, a pattern repeating every three periods, a slow drift);
+       every clock figure of the sign-off run; ``make mismatch-records`` (30 samples at ss_0 and the
+       settling case at ss and 27 C), recorded in the ring note
+   * - R17
+     - Trim steps. A step near 5 kHz of 1.33x to 1.36x at ss and 27 C, against the plan's 1.25x.
+     - the nearest code can sit 16% off before mismatch
+     - The large steps were unsettled readings. With settled readings and the new drive field the largest
+       step near 5 kHz is 1.19x (the first drive step at ff_70, 2 units on the 8-unit base), so no finer
+       leg was added.
+     - trim records at ss_0, tt_27 and ff_70 (``make records``, largest_step) and the drive sweeps in the
+       ring note
+   * - R18
+     - The 0.60 V rows at a code no die runs. clock_0v60 and plate_overlap_0v60 searched the word again at
+       0.60 V.
+     - the 0.60 V overlap was judged at the wrong code
+     - Every bench searches the word at 0.40 V and then moves its input. plate_overlap_0v60 is judged at
+       that word, and the clock there is printed (f_word_khz). clock_0v60 is kept as the range's reach at
+       0.60 V, the clock that a search there finds, and its description says so.
+     - clock bench at 0.60 V (code, f_word_khz, overlap_us, f_khz) in the sign-off run
+   * - R14
+     - One trim over temperature. An ss die trimmed at 27 C runs its clock far below 3.75 kHz at 0 C, and
+       its loaded output falls below 0.66 V.
+     - main function lost inside the temperature range
+     - Open. No fix yet; the rows that hold the output at one trim are not built.
+     - none yet
+   * - R19
+     - Input drop-out. With the TEG at 0 V the switches return the output's charge to the dead input.
+     - erodes hold-up when the input fades
+     - Open. The datasheet does not give the decay yet.
+     - none yet

@@ -77,12 +77,18 @@ def test_largest_step_near_the_target_in_both_orders():
     assert (faster, slower) == ((8, TOP), (8, TOP - 1))
 
 
-def test_largest_step_wraps_into_the_next_load_and_skips_far_pairs():
-    rows = [(3, 0, 4.0e3, 0), (4, TOP, 6.3e3, 0), (4, TOP - 1, 40e3, 0), (4, TOP - 2, 20e3, 0)]
+def test_largest_step_wraps_into_the_next_load_and_skips_overlaps():
+    rows = [(3, 0, 6.3e3, 0), (4, TOP, 4.0e3, 0), (4, TOP - 1, 40e3, 0), (4, TOP - 2, 20e3, 0)]
     ratio, faster, slower = records.largest_step(rows)
-    # 6.3 to 40 kHz lies above the limits, and the wrap runs the wrong way by 1.575x
+    # 4 to 40 kHz runs the wrong way inside the drive field and counts; 20 to 40 kHz lies above the limits
+    assert ratio == pytest.approx(10.0)
+    assert (faster, slower) == ((4, TOP), (4, TOP - 1))
+    rows = [(3, 0, 6.3e3, 0), (4, TOP, 4.0e3, 0), (4, TOP - 1, 3.8e3, 0)]
+    ratio, faster, slower = records.largest_step(rows)
     assert ratio == pytest.approx(6.3 / 4.0)
     assert (faster, slower) == ((3, 0), (4, TOP))
+    # where the next load at full drive is faster than the slowest drive, the fields overlap
+    assert records.largest_step([(3, 0, 1.2e3, 0), (4, TOP, 5.0e3, 0)]) is None
     assert records.largest_step([(8, TOP, 20e3, 0), (8, TOP - 1, 10e3, 0)]) is None
     assert records.largest_step([(8, TOP, 6e3, 0), (8, TOP - 1, 1e3, 1)]) is None
 
@@ -92,3 +98,17 @@ def test_largest_step_rejects_a_missing_frequency():
         records.largest_step([(8, TOP, float("nan"), 0), (8, TOP - 1, 5e3, 0)])
     with pytest.raises(ValueError):
         records.largest_step([(8, TOP, 0.0, 0), (8, TOP - 1, 5e3, 0)])
+
+
+def test_trim_record_is_read_back(tmp_path):
+    good = tmp_path / "trim_tt_27.csv"
+    records.write_csv(good, ["code", "load", "drive", "f_khz", "bounded", "periods", "searched"],
+                      [[639, 19, 31, "5.006", 0, 6, 1], [638, 19, 30, "4.93", 0, 6, 0]])
+    assert records.read_trim(good) == [(19, 31, 5006.0, 0), (19, 30, 4930.0, 0)]
+    bad = tmp_path / "bad.csv"
+    bad.write_text("code,load,drive,f_khz,bounded\n639,19,31,fast,0\n")
+    with pytest.raises(ValueError):
+        records.read_trim(bad)
+    bad.write_text("code,load\n639,19\n")
+    with pytest.raises(ValueError):
+        records.read_trim(bad)
