@@ -30,9 +30,10 @@ PROBE_S = 1.5e-3
 # have settled, and one that has too few periods even in the last window is below every target
 PROBE_WINDOWS_S = (20e-6, 0.25e-3, PROBE_S, 4e-3)
 MAIN_WINDOWS_S = (PROBE_S, 4e-3)
-# the time step is bounded to a fraction of the window: at 2.4 MHz an unbounded step jitters the
-# periods by 1.5%, more than the settling tolerance
+# the time step is bounded to a fraction of the window, and of the period that the last window
+# showed: with too few points a period the crossings jitter by 1% or more, which reads as unsettled
 WINDOW_STEPS = 1000
+PERIOD_STEPS = 200
 # the trim word is searched once, at 27 C on a tester, at the bottom of the input range
 TRIM_VDD = 0.40
 PLATE_START_S = 60e-6
@@ -202,8 +203,16 @@ class Bench:
         A clock that is still moving at the last window fails; one with too few periods there
         is returned bounded.
         """
+        period = None
         for index, length in enumerate(windows):
-            self.tran(length, step, limit=min(step, length / WINDOW_STEPS))
+            limit = min(step, length / WINDOW_STEPS)
+            if period:
+                limit = min(limit, period / PERIOD_STEPS)
+            self.tran(length, step, limit=limit)
+            rises = measure.crossings(self.session.vector("time"), self.session.vector("xdut.clk"),
+                                      self.context.vdd / 2, True)
+            if rises.size > 2:
+                period = float(np.median(np.diff(rises)))
             try:
                 result = self.clock()
             except measure.Unsettled as error:
