@@ -111,8 +111,9 @@ class Session:
         return np.ctypeslib.as_array(vec.realdata, shape=(vec.length,)).copy()
 
     def tran(self, step, stop, start=0.0, uic=True, limit=None):
-        bound = f" {limit:g}" if limit else ""
-        self.command(f"tran {step:g} {stop:g} {start:g}{bound}" + (" uic" if uic else ""))
+        # full precision, so that the stop that ngspice is given is the stop that is checked below
+        bound = f" {limit:.15g}" if limit else ""
+        self.command(f"tran {step:.15g} {stop:.15g} {start:.15g}{bound}" + (" uic" if uic else ""))
         time = self.vector("time")
         if time[-1] < stop * (1 - 1e-6):
             raise SimulationError(f"transient stopped at {time[-1]:g} s of {stop:g} s")

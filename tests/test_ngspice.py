@@ -53,3 +53,11 @@ def test_missing_deck_fails():
 def test_missing_vector_fails():
     done = run("session.load('divider.sp'); session.tran(1e-8, 5e-6); session.vector('nowhere')")
     assert done.returncode == 3, done.stdout + done.stderr
+
+
+def test_transient_runs_to_a_stop_that_needs_every_digit():
+    # rounded to six digits this stop lies 1.2e-6 below itself, which the length check would refuse
+    done = run("session.load('divider.sp'); t = session.tran(1e-8, 4.0139449e-6); print('end', t[-1])")
+    assert done.returncode == 0, done.stdout + done.stderr
+    end = float(done.stdout.split("end")[-1])
+    assert end == pytest.approx(4.0139449e-6, rel=1e-9)

@@ -2,7 +2,7 @@
 
 Badstep is the cold-start charge pump of a battery-free radio tag on SKY130. It runs from a thermoelectric generator (TEG) alone and doubles its output. From 0.40 V it holds at least 0.66 V into 470 pF and 10 nA, enough to wake the tag's main boost converter. It needs no bias current, reference, reset or clock from outside.
 
-A ring of five dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by a static 10-bit trim word. A clock generator of static gates (cross-coupled NAND latch and tapered drivers) turns it into two complementary plate phases with a both-low dead time. They drive the bottom plates of two 40 pF MIM flying capacitors, and a cross-coupled doubler moves the charge to VOUT. The doubler's NMOS pair sits in an isolated p-well at VIN, and its PMOS pair has each n-well tied to its gate.
+A ring of five dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by a static 11-bit trim word. A clock generator of static gates (cross-coupled NAND latch and tapered drivers) turns it into two complementary plate phases with a both-low dead time. They drive the bottom plates of two 40 pF MIM flying capacitors, and a cross-coupled doubler moves the charge to VOUT. The doubler's NMOS pair sits in an isolated p-well at VIN, and its PMOS pair has each n-well tied to its gate.
 
 Every figure below names the run that made it and the netlist it ran on. "Extracted core" means the drawn clock generator, doubler and capacitor array from Magic's extraction (capacitance only) with the ring as a schematic. "Model" means model/badstep.py with its parameters from block runs of that netlist.
 
@@ -13,18 +13,18 @@ Every figure below names the run that made it and the netlist it ran on. "Extrac
 | VIN | supply in | TEG output, 0.40 to 0.60 V in operation |
 | VOUT | supply out | pumped output, about 2 x VIN less the load's drop |
 | VSS | ground | substrate and return |
-| TRIM9 to TRIM4 | static input | load field of the trim word (a set bit adds load, slower clock) |
-| TRIM3 to TRIM0 | static input | drive field of the trim word (a set bit adds footer drive, faster clock) |
+| TRIM10 to TRIM5 | static input | load field of the trim word (a set bit adds load, slower clock) |
+| TRIM4 to TRIM0 | static input | drive field of the trim word (a set bit adds footer drive, faster clock) |
 
 The clock (CLK) and the plates (PH1, PH2) are internal. CLK is the one net between the ring and the drawn core.
 
 ## Trim word
 
-The word is TRIM9 to TRIM0 read as a binary number, with TRIM9 the most significant bit. A 1 is a pin tied to VIN and a 0 a pin tied to VSS.
+The word is TRIM10 to TRIM0 read as a binary number, with TRIM10 the most significant bit. A 1 is a pin tied to VIN and a 0 a pin tied to VSS.
 
-- The load field switches binary MIM units (16 fF per unit) onto every ring node. Each unit hangs on its own lvt NMOS switch at the bottom plate.
-- The drive field enables binary footer legs of native devices (1, 2, 4 and 8 units) beside a base of 5 units in every stage.
-- Code 15 (drive 15, load 0) is the fastest clock and code 1008 (load 63, drive 0) the slowest.
+- The load field switches binary MIM units (about 32 fF per unit) onto every ring node. Each unit hangs on its own lvt NMOS switch at the bottom plate, and a disabled unit's plate is held at its node, so the ring settles within its first periods from rest at every code.
+- The drive field enables binary footer legs of native devices (2, 4, 8, 16 and 32 units) beside a base of 8 units in every stage.
+- Code 31 (drive 31, load 0) is the fastest clock and code 2016 (load 63, drive 0) the slowest.
 
 The word is set once on each die, by straps to VIN or VSS (metal option or fuse), and is never changed in the field. The code is found by a successive-approximation search on the clock, field by field from the fastest code, as `benches/trim.py` does on the testbench: the load field from its most significant bit, then the drive field. The testbench drives each pin through 10 kohm from a static source.
 

@@ -150,6 +150,25 @@ Before this revision a ring with load units on settled slowly for two reasons, b
 
 With the present ring, every code of the sweeps below settled to within 1% from its second period.
 
+The case that first showed the fault was run again on the whole circuit with the present ring (`make mismatch-records`, settling run, ss process at 27 C, extracted core, from rest). Codes 139 and 140 of the old word have no counterpart in the 11-bit word, so the run takes the code that the search picks there and the next slower one:
+
+| Code | Periods from rest (us) | Settled clock (kHz) |
+|---|---|---|
+| 148 | 198 from the first period on, 18 periods | 5.043 |
+| 147 | 202 from the first period on, 18 periods | 4.941 |
+
+On the old ring the same run gave 21, 26, 170, 276, 288, 284 and then 283 us for code 139 (3.536 kHz settled) and settled at 4.708 kHz for code 140, which is the design review's case.
+
+### Mismatch at ss_0
+
+`make mismatch-records` runs the clock bench on 30 mismatch samples at ss_0 (seeds 1 to 30, extracted core), each with its own search at 0.40 V, and keeps every sample, misses included. Every probe and the main run are read from settled periods.
+
+| Samples | Met | Codes | Trimmed clock (kHz) | Settled periods in the main run | Overlap | Worst dead time |
+|---|---|---|---|---|---|---|
+| 30 | 30 | 10 to 13 | 4.896 to 5.118 | 6 or more | none | 0.95% of the period |
+
+No sample trims to a code with a load unit on, because the fastest code at ss_0 (7.13 kHz) leaves the search in the drive field.
+
 ### Trim steps
 
 The drive field was swept at the load code that the field-by-field search reaches at each corner and 0.40 V (largest load whose fastest drive still reaches 5 kHz), together with the next load code at full drive. Every code settled within 1% from its second period.
