@@ -182,7 +182,9 @@ the extracted core, block figures from the block notes, and those of R15 to R18 
        restored with a fifth drive bit (a 32-unit leg on an 8-unit base), a w = 4 header and a w = 0.63
        stage PMOS, with the load units doubled to about 32 fF.
      - project row trim_range (fastest code at least 10% above 5 kHz and slowest at least 10% below, at
-       every corner, 0.40 and 0.60 V) in the sign-off run; ring-alone range and crossings in the ring note
+       every corner, 0.40 and 0.60 V): least margin 24.8% (ff_70, 0.40 V), fastest code 7.13 kHz at ss_0,
+       slowest 3.62 kHz at ff_70 and 0.60 V, in the CI sign-off run of commit 62a87b5; ring-alone range and
+       crossings in the ring note
    * - R16
      - Clock read before the ring settles, and a ring that settles slowly. Probes averaged every period
        after the first, and ss_0 mismatch samples trimmed to codes that read near 4.8 kHz and settled
@@ -195,16 +197,17 @@ the extracted core, block figures from the block notes, and those of R15 to R18 
        switches are at l = 0.8, and every disabled plate is pinned to its node by an lvt NMOS gated by the
        inverted load bit.
      - measurement tests (short first periods, a pattern repeating every three periods, a slow drift);
-       every clock figure of the sign-off run; ``make mismatch-records`` (30 samples at ss_0 and the
-       settling case at ss and 27 C), recorded in the ring note
+       every clock figure of the CI sign-off run of commit 62a87b5 (clock_trimmed_mismatch 4.90 to 5.32
+       kHz); ``make mismatch-records`` (30 samples at ss_0, all met at 4.90 to 5.12 kHz, and the settling
+       case at ss and 27 C, settled from the first period), recorded in the ring note
    * - R17
      - Trim steps. A step near 5 kHz of 1.33x to 1.36x at ss and 27 C, against the plan's 1.25x.
      - the nearest code can sit 16% off before mismatch
      - The large steps were unsettled readings. With settled readings and the new drive field the largest
        step near 5 kHz is 1.19x (the first drive step at ff_70, 2 units on the 8-unit base), so no finer
        leg was added.
-     - trim records at ss_0, tt_27 and ff_70 (``make records``, largest_step) and the drive sweeps in the
-       ring note
+     - trim records at ss_0, tt_27 and ff_70 (``make records``, largest step 1.085x, 1.034x and 1.190x) and
+       the drive sweeps in the ring note
    * - R18
      - The 0.60 V rows at a code no die runs. clock_0v60 and plate_overlap_0v60 searched the word again at
        0.60 V.
@@ -212,7 +215,8 @@ the extracted core, block figures from the block notes, and those of R15 to R18 
      - Every bench searches the word at 0.40 V and then moves its input. plate_overlap_0v60 is judged at
        that word, and the clock there is printed (f_word_khz). clock_0v60 is kept as the range's reach at
        0.60 V, the clock that a search there finds, and its description says so.
-     - clock bench at 0.60 V (code, f_word_khz, overlap_us, f_khz) in the sign-off run
+     - clock bench at 0.60 V in the CI sign-off run of commit 62a87b5: no overlap at the 0.40 V word, which
+       runs 7.74 kHz at ss_0 and 4.76 kHz at ff_70; clock_0v60 4.95 and 4.76 kHz
    * - R14
      - One trim over temperature. An ss die trimmed at 27 C runs its clock far below 3.75 kHz at 0 C, and
        its loaded output falls below 0.66 V.

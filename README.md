@@ -2,15 +2,15 @@
 
 Badstep is the cold-start charge pump of a battery-free radio tag, on SKY130. From a 0.40 V thermoelectric input it holds at least 0.66 V at 10 nA, enough to wake the tag's main boost converter. It needs no bias current, reference or reset, and runs from its input alone.
 
-A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by a 10-bit static trim word. A clock generator of static gates turns it into two complementary phases with a both-low dead time and drives the bottom plates of two 40 pF MIM flying capacitors. A cross-coupled doubler moves their charge to the output. The doubler's switches run on about 0.4 V of gate drive, so their wells are biased: the PMOS pair is dynamic-threshold, and the NMOS pair sits in an isolated p-well at VIN.
+A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by an 11-bit static trim word. A clock generator of static gates turns it into two complementary phases with a both-low dead time and drives the bottom plates of two 40 pF MIM flying capacitors. A cross-coupled doubler moves their charge to the output. The doubler's switches run on about 0.4 V of gate drive, so their wells are biased: the PMOS pair is dynamic-threshold, and the NMOS pair sits in an isolated p-well at VIN.
 
-The core (clock generator, doubler and capacitor array) is drawn by a short gdstk script and signed off extracted, with zero DRC errors and an LVS match. The ring stays a schematic with estimated wire loads.
+The core (clock generator, doubler and capacitor array) is drawn by a short gdstk script and signed off extracted, with zero DRC errors and an LVS match. The ring stays a schematic, with estimated wire loads and the bottom-plate capacitances of its trim capacitors.
 
 ```
  TEG 0.40 V --10 ohm--+-- VIN ---------------------------------------------+
                       |                                                    |
                  +----v------+  CLK   +------------+ PH1,PH2 +-------------v--+  VOUT
- TRIM0..TRIM9 -->| ring      |------->| clockgen   |-------->| caparray       |----+---- 470 pF || 10 nA
+ TRIM0..TRIM10 ->| ring      |------->| clockgen   |-------->| caparray       |----+---- 470 pF || 10 nA
                  | 5 DLS     |        | NAND latch |         | 2 x 40 pF MIM  |
                  | stages    |        | + drivers  |         | doubler        |
                  +-----------+        +------------+         +----------------+
@@ -19,30 +19,33 @@ The core (clock generator, doubler and capacitor array) is drawn by a short gdst
 
 ## Results
 
-Every figure below was printed in the CI run of 2026-12-24 on a clean clone of commit 35e9414 (`.ci/run`, which calls `make test`), which ended in SIGNOFF PASS for both configurations. The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the extracted core with its fingers merged (see the layout note) and the ring as a schematic. The core-alone row comes from `signoff run signoff/badstep_core.toml` on Magic's extracted netlist. All rows are at 0.40 V input after trim unless noted.
+Every figure below was printed in the CI run of 2026-12-24 on a clean clone of commit 62a87b5 (`.ci/run`, which calls `make test`). signoff/badstep_core.toml ended in SIGNOFF PASS. signoff/badstep.toml ended in SIGNOFF OPEN, with every row met and one planted fault (pulldown_width) on the pending list, because the present ring no longer moves with it (see Pending). The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the extracted core with its fingers merged (see the layout note) and the ring as a schematic. The core-alone row comes from `signoff run signoff/badstep_core.toml` on Magic's extracted netlist. All rows are at 0.40 V input after trim unless noted. Every bench searches the trim word at 0.40 V, as a die is trimmed, and every clock figure is read from settled periods (the last four or more whole periods within 1% of their mean).
 
 | Figure | Limit | ss_0 | tt_27 | ff_70 | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | 0.760 | 0.767 | 0.761 | extracted core | loaded |
-| Unloaded output over VIN | at least 1.75 | 1.975 | 1.978 | 1.962 | extracted core | unloaded |
+| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | 0.761 | 0.767 | 0.761 | extracted core | loaded |
+| Unloaded output over VIN | at least 1.75 | 1.976 | 1.977 | 1.962 | extracted core | unloaded |
 | Unloaded output over VIN, core alone with a 5 kHz clock | at least 1.75 | 1.975 | 1.972 | 1.958 | extracted core | core |
-| Start-up to 0.60 V (ms) | at most 20 | 11.20 | 4.49 | 2.78 | extracted core | startup |
-| Trimmed clock (kHz) | 3.75 to 6.25 | 5.02 | 5.01 | 5.24 | extracted core | clock |
-| Trimmed clock, 10 mismatch samples a corner (kHz) | 3.75 to 6.25 | 4.75 to 5.38 | 4.92 to 5.09 | 4.77 to 5.24 | extracted core | clock |
-| Trimmed clock at 0.60 V input (kHz) | 3.75 to 6.25 | 5.08 | | 4.85 | extracted core | clock |
-| No-load input current (nA) | at most 40 | | 20.3 | | extracted core | noload |
-| Plate overlap above mid-swing, every sample and at 0.60 V (us) | none (0) | 0 | 0 | 0 | extracted core | clock |
-| Both-low dead time, worst of nominal and samples (% of period) | at most 1 (plan) | 0.97 | 0.16 | 0.04 | extracted core | clock |
-| PH1 and PH2 high time, nominal (% of period) | printed | 54.8, 43.5 | 49.2, 50.6 | 51.7, 48.7 | extracted core | clock |
-| Start-up from 0.30 V to 0.45 V (ms, stretch) | at most 20 | | 13.5 | | extracted core | startup |
-| Loaded output from the model (V) | printed | 0.7606 | 0.7663 | 0.7585 | model, extracted core | model |
-| Model against transistors (mV) | within 15 | 0.19 | 0.90 | 2.81 | model, extracted core | model |
-| Input current at 10 nA out (nA) | printed | 30.4 | 39.6 | 588 | extracted core | loaded |
-| Conversion efficiency at 10 nA (%) | printed | 62.6 | 48.6 | 3.2 | extracted core | loaded |
+| Start-up to 0.60 V (ms) | at most 20 | 11.19 | 4.50 | 2.77 | extracted core | startup |
+| Trimmed clock (kHz) | 3.75 to 6.25 | 5.04 | 5.01 | 5.18 | extracted core | clock |
+| Trimmed clock, 10 mismatch samples a corner (kHz) | 3.75 to 6.25 | 4.90 to 5.12 | 4.96 to 5.04 | 4.98 to 5.32 | extracted core | clock |
+| Trim range: margin of the nearer end code about 5 kHz, 0.40 V and 0.60 V (%) | at least 10 | 42.6, 100 | 100, 100 | 24.8, 27.5 | extracted core | trim_range |
+| Fastest and slowest code, 0.40 V (kHz) | printed | 7.13, under 0.5 | 93.6, under 0.5 | 1079, 3.76 | extracted core | trim_range |
+| Clock at 0.60 V input, word searched at 0.40 V (kHz) | printed | 7.74 | | 4.76 | extracted core | clock |
+| Clock that a search at 0.60 V reaches (kHz) | 3.75 to 6.25 | 4.95 | | 4.76 | extracted core | clock |
+| No-load input current (nA) | at most 40 | | 24.0 | | extracted core | noload |
+| Plate overlap above mid-swing, every sample, and at 0.60 V on the 0.40 V word (us) | none (0) | 0 | 0 | 0 | extracted core | clock |
+| Both-low dead time, worst of nominal and samples (% of period) | at most 1 (plan) | 0.95 | 0.16 | 0.04 | extracted core | clock |
+| PH1 and PH2 high time, nominal (% of period) | printed | 53.1, 45.2 | 48.8, 50.9 | 51.2, 48.7 | extracted core | clock |
+| Start-up from 0.30 V to 0.45 V on the 0.40 V word (ms, stretch) | at most 20 | | 15.5 | | extracted core | startup |
+| Loaded output from the model (V) | printed | 0.7609 | 0.7662 | 0.7583 | model, extracted core | model |
+| Model against transistors (mV) | within 15 | 0.22 | 1.18 | 2.77 | model, extracted core | model |
+| Input current at 10 nA out (nA) | printed | 30.7 | 42.9 | 596 | extracted core | loaded |
+| Conversion efficiency at 10 nA (%) | printed | 61.9 | 44.7 | 3.2 | extracted core | loaded |
 | Core area (um2) | reported | 94861 | | | layout | drc |
 | Core wiring capacitance (fF) | reported | 6016 | | | extracted core | pex |
 
-The datasheet (doc/datasheet.md) holds the pins, the trim word, the operating conditions, the curves and the limitations. At ff_70 the doubler's 10 nA load accounts for about 20 nA of the 588 nA input current, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only. At 0.60 V and ff_70 the plate high times are 67.2% and 32.8%, following a CLK duty of 0.67. The core's DRC (KLayout and Magic) and LVS are clean, and its planted layout fault is caught by LVS. The block notes in doc/ hold the block testbenches, the device tables, the ring's range over corners, supply and the crossings of the ranges, and the layout. `python3 benches/bench.py BENCH --corner CORNER --core NETLIST` prints the figures of one bench at one corner.
+The datasheet (doc/datasheet.md) holds the pins, the trim word, the operating conditions, the curves and the limitations. "Under 0.5" means that the slowest code showed fewer than four settled periods in 4 ms, which the trim_range row counts as below 5 kHz. At ff_70 the doubler's 10 nA load accounts for about 20 nA of the 596 nA input current, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only. At 0.60 V and ff_70 the plate high times are 65.9% and 34.1%, following a CLK duty of 0.66. A die trimmed at ss_0 runs at 7.74 kHz when its input rises to 0.60 V, outside the 25% band that the clock rows hold at 0.40 V. The core's DRC (KLayout and Magic) and LVS are clean, and its planted layout fault is caught by LVS. The block notes in doc/ hold the block testbenches, the device tables, the ring's range over corners, supply and the crossings of the ranges, its settling and mismatch records, and the layout. `python3 benches/bench.py BENCH --corner CORNER --core NETLIST` prints the figures of one bench at one corner.
 
 ## Set-up
 
@@ -73,11 +76,11 @@ Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 - Badstep has no logic block: the trim word is a set of static pins, so there is no RTL, no OpenROAD flow and no logic fault.
 - The model (model/badstep.py) and its bench (benches/model_bench.py) are described in the datasheet. `make model-records` writes the model's records against load, input, clock and flying capacitance into build/records.
-- `make records` runs the datasheet's transistor records (clock against trim code, start-up cases, temperature) and `make curves` draws doc/trim.png, doc/startup.png, doc/temperature.png and doc/output.png from whatever records exist.
-- Three faults are planted by signoff in a copy of the project. tests/faults/footer_leg_bypass.patch wires the 8-unit footer leg of every DLS stage past its enable, and tests/faults/pulldown_width.patch writes the DLS pull-down at 20 um instead of 2 um. Both move the trimmed clock, which is a parameter of the model, and clock_trimmed must fail (at ff_70 and ss_0). tests/faults/array_parity.patch breaks the capacitor array's checkerboard, and LVS must refuse the core.
+- `make records` runs the datasheet's transistor records (clock against trim code with the largest step near 5 kHz, start-up cases, temperature) and `make curves` draws doc/trim.png, doc/startup.png, doc/temperature.png and doc/output.png from whatever records exist. `make mismatch-records` runs the clock bench on 30 mismatch samples at ss_0 and the settling case at ss and 27 C (ring note).
+- Four faults are planted by signoff in a copy of the project. Three are in the ring's stage and are judged on the short trim_range bench: tests/faults/footer_leg_bypass.patch wires the 16-unit footer leg past its enable (caught at ff_70, slowest code 9.18 kHz), tests/faults/header_length.patch writes the native header at l = 9 instead of 0.9 (caught at ss_0 and ff_70, fastest code under 1 kHz), and tests/faults/pulldown_width.patch writes the DLS pull-down at 20 um instead of 2 um, which the present ring does not see. The two that are caught also move the trimmed clock, a parameter of the model, because the range no longer reaches 5 kHz there. tests/faults/array_parity.patch breaks the capacitor array's checkerboard, and LVS must refuse the core.
 
 ## Pending
 
-signoff/pending is empty: every row of the specification, the model, the planted faults and the datasheet are built.
+signoff/pending holds one entry, the planted fault pulldown_width. It was caught by clock_trimmed on the first ring. The ring now carries the capacitance of its trim capacitors' bottom plates and 4 fF of wire on every node, so ten times the pull-down's gate moves the fastest code at ss_0 only from 7.13 to 7.15 kHz and the slowest at ff_70 and 0.60 V from 3.62 to 3.55 kHz, inside the trim_range margin at every corner (fault run of the CI run above). The design is not weakened to catch it, so it stays planted as a listed miss, and header_length is the second ring fault that is caught. Every row of the specification and every project row is met.
 
-The whole CI run of commit 35e9414 (`.ci/run` on a clean clone beside the shared files, 2026-12-24) took 1877 s on this machine's 8 cores, 77 s over the 30-minute aim. The whole-circuit rows took 1224 s, its two planted faults 554 s (the footer fault reruns the clock bench at every corner, 552 s), and the core's own configuration about 70 s. The longest single ngspice run took 151 CPU seconds, in the tt_27 clock bench, while eight benches shared the cores.
+The whole CI run of commit 62a87b5 (`.ci/run` on a clean clone beside the shared files, 2026-12-24) took 1339 s on this machine's 8 cores, under the 30-minute aim. The whole-circuit rows took 1143 s, the three ring faults 148 s (each reruns the trim_range bench only), and the core's own configuration about 40 s. The longest single bench took 100 CPU seconds, the clock bench at ff_70 and 0.60 V, which searches the word twice, while eight benches shared the cores.

@@ -28,13 +28,15 @@ The word is TRIM10 to TRIM0 read as a binary number, with TRIM10 the most signif
 
 The word is set once on each die, by straps to VIN or VSS (metal option or fuse), and is never changed in the field. The code is found by a successive-approximation search on the clock, field by field from the fastest code, as `benches/trim.py` does on the testbench: the load field from its most significant bit, then the drive field. The testbench drives each pin through 10 kohm from a static source.
 
-| Corner | Code | Trimmed clock (kHz) | Fastest code (kHz) | Slowest code (kHz) |
-|---|---|---|---|---|
-| ss_0 | 1 | 5.02 | 12.57 | under 1.33 |
-| tt_27 | 221 | 5.01 | 198.6 | under 1.33 |
-| ff_70 | 1010 | 5.24 | 2403 | 4.04 |
+| Corner | Code | Trimmed clock (kHz) | Fastest code (kHz) | Slowest code (kHz) | Largest step near 5 kHz |
+|---|---|---|---|---|---|
+| ss_0 | 11 | 5.04 | 7.13 | under 0.5 | 1.085x |
+| tt_27 | 639 | 5.01 | 93.6 | under 0.5 | 1.034x |
+| ff_70 | 2018 | 5.18 | 1079 | 3.76 | 1.190x |
 
-Codes and trimmed clocks are from the CI sign-off run of commit 35e9414 (clock bench, extracted core). The range ends are from `make records` (trim records, extracted core, 1.5 ms probes). "Under 1.33" means fewer than two periods in the probe.
+Codes, trimmed clocks and range ends are from the CI sign-off run of commit 62a87b5 (clock and trim_range benches, extracted core, settled readings). "Under 0.5" means fewer than four settled periods in 4 ms. The steps are the largest ratio between a code and the next slower one, among the codes whose clocks reach into 3.75 to 6.25 kHz, from `make records` (trim records, extracted core, settled probes of up to 4 ms). The clock is read only once the ring has settled, and from rest every code settles within its first periods (ring note).
+
+A die keeps its word when its input moves. At 0.60 V the word searched at 0.40 V runs 7.74 kHz at ss_0 and 4.76 kHz at ff_70 (clock bench, same run), so the clock limits hold at the trim input only.
 
 ![Clock against trim code at the three corners](trim.png)
 
@@ -52,30 +54,31 @@ The corners are ss_0 (slow devices, 0 C, resistors and capacitors high), tt_27 a
 
 ## Electrical characteristics
 
-At VIN 0.40 V, 470 pF, after trim, from the CI sign-off run of commit 35e9414 on the extracted core, which ended in SIGNOFF PASS.
+At VIN 0.40 V, 470 pF, after trim at 0.40 V, from the CI sign-off run of commit 62a87b5 on the extracted core. Every row was met; the run ended in SIGNOFF OPEN because one planted fault is listed as a miss (see the README).
 
 | Parameter | Condition | ss_0 | tt_27 | ff_70 | Limit |
 |---|---|---|---|---|---|
 | Loaded output, least over a period (V) | 10 nA | 0.760 | 0.767 | 0.761 | at least 0.66 |
-| Unloaded output over VIN | no load | 1.975 | 1.978 | 1.962 | at least 1.75 |
-| Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 11.20 | 4.49 | 2.78 | at most 20 |
-| Trimmed clock (kHz) | | 5.02 | 5.01 | 5.24 | 3.75 to 6.25 |
-| Trimmed clock, 10 mismatch samples (kHz) | | 4.75 to 5.38 | 4.92 to 5.09 | 4.77 to 5.24 | 3.75 to 6.25 |
-| Trimmed clock at VIN 0.60 V (kHz) | | 5.08 | | 4.85 | 3.75 to 6.25 |
-| Input current (nA) | no load | | 20.3 | | at most 40 |
-| Start-up from 0.30 V to 0.45 V (ms) | stretch | | 13.5 | | at most 20 |
-| Loaded output, model (V) | 10 nA | 0.7606 | 0.7663 | 0.7585 | |
-| Model against transistors (mV) | 10 nA | 0.19 | 0.90 | 2.81 | at most 15 |
-| Input current (nA) | 10 nA out | 30.4 | 39.6 | 588 | |
-| Conversion efficiency (%) | 10 nA out | 62.6 | 48.6 | 3.2 | |
+| Unloaded output over VIN | no load | 1.976 | 1.977 | 1.962 | at least 1.75 |
+| Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 11.19 | 4.50 | 2.77 | at most 20 |
+| Trimmed clock (kHz) | | 5.04 | 5.01 | 5.18 | 3.75 to 6.25 |
+| Trimmed clock, 10 mismatch samples (kHz) | | 4.90 to 5.12 | 4.96 to 5.04 | 4.98 to 5.32 | 3.75 to 6.25 |
+| Clock at VIN 0.60 V, word searched at 0.40 V (kHz) | | 7.74 | | 4.76 | |
+| Clock that a search at VIN 0.60 V reaches (kHz) | | 4.95 | | 4.76 | 3.75 to 6.25 |
+| Input current (nA) | no load | | 24.0 | | at most 40 |
+| Start-up from 0.30 V to 0.45 V (ms) | stretch, word searched at 0.40 V | | 15.5 | | at most 20 |
+| Loaded output, model (V) | 10 nA | 0.7609 | 0.7662 | 0.7583 | |
+| Model against transistors (mV) | 10 nA | 0.22 | 1.18 | 2.77 | at most 15 |
+| Input current (nA) | 10 nA out | 30.7 | 42.9 | 596 | |
+| Conversion efficiency (%) | 10 nA out | 61.9 | 44.7 | 3.2 | |
 
-The model rows come from the model bench in the same run, which runs its own loaded transient at the code that its block runs found. The efficiency is the output power into the 10 nA load over the power drawn at VIN, both averaged over whole clock periods of the loaded bench's last 2 ms. About 20 nA of the input current at tt_27 is the ring and clock generator, as the no-load row shows. At ff_70 the doubler's load accounts for about 20 nA of the 588 nA, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only.
+The model rows come from the model bench in the same run, which runs its own loaded transient at the code that its block runs found. The efficiency is the output power into the 10 nA load over the power drawn at VIN, both averaged over whole clock periods of the loaded bench's last 2 ms. About 24 nA of the input current at tt_27 is the ring and clock generator, as the no-load row shows. At ff_70 the doubler's load accounts for about 20 nA of the 596 nA, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only.
 
 ## Output against load and input
 
 ![Model output against load current and input voltage](output.png)
 
-The curves are the model (`make model-records`, which runs the model bench's block runs at 0.30 to 0.60 V with the code trimmed at 0.40 V, then `model/sweeps.py`). At 10 nA they sit within 3 mV of the transistors.
+The curves are the model (`make model-records`, which runs the model bench's block runs at 0.30 to 0.60 V with the code trimmed at 0.40 V, then `model/sweeps.py`). At 10 nA they sit within 3 mV of the transistors. The curves and the figures of this section were made on the previous ring (commit 3ef6d42, 10-bit word, no plate capacitances) and were not run again on the present one. The doubler and clock generator are unchanged, and the trimmed clock at 0.40 V is within 1.2% of the earlier one at each corner.
 
 - At tt_27 and ff_70 the output falls 2.3 to 2.5 mV per nA up to 25 nA, a little faster beyond, and reaches 0.66 V near 49 nA.
 - At ss_0 the switches run in weak inversion, and their gate drive falls with the output, so the output folds over. The model holds 0.701 V at 20 nA and finds no output above 21.5 nA. The loaded transient at ss_0 and 20 nA is still at 0.705 V after 12 ms, and at 30 nA it falls through 0.56 V (outside signoff, code 1).
@@ -96,7 +99,7 @@ From the same records at tt_27, the loaded output against clock and flying capac
 
 ![Start-up into 470 pF alone, with a 66 Mohm load, and on a 50 ms input ramp](startup.png)
 
-The load for the last two cases is a 66 Mohm resistor, which draws 10 nA at 0.66 V. Each run searches the trim code first and then starts from rest (`make records`, start-up records, extracted core).
+The load for the last two cases is a 66 Mohm resistor, which draws 10 nA at 0.66 V. Each run searches the trim code first and then starts from rest (`make records`, start-up records, extracted core). These records were made on the previous ring (commit 3ef6d42) and were not run again on the present one. The start-up row of the sign-off run on the present ring is in the table above.
 
 | Case | ss_0 | tt_27 | ff_70 |
 |---|---|---|---|
@@ -111,14 +114,14 @@ On the slow ramp the output reaches 0.60 V 8.3 ms after the input reaches 0.40 V
 
 ![Clock and loaded output from 0 to 70 C at the code trimmed at 27 C](temperature.png)
 
-The trim is set once, at 27 C. At tt and the code searched there (221), the clock follows the natives' zero-bias current (`make records`, temperature records, extracted core, 10 nA):
+The trim is set once, at 27 C. At tt and the code searched there (221 of the previous ring's 10-bit word, commit 3ef6d42), the clock follows the natives' zero-bias current (`make records`, temperature records, extracted core, 10 nA). These records were not run again on the present ring, and they cover tt only. A slow die trimmed at 27 C runs far slower at 0 C, which design review R14 records as open:
 
 | Temperature (C) | 0 | 27 | 50 | 70 |
 |---|---|---|---|---|
 | Clock (kHz) | 1.40 | 5.01 | 12.5 | 25.0 |
 | Loaded output (V) | 0.706 | 0.767 | 0.782 | 0.786 |
 
-The clock limits of 3.75 to 6.25 kHz therefore hold at the trim temperature only. The loaded output stays above 0.66 V over the whole range at that code.
+The clock limits of 3.75 to 6.25 kHz therefore hold at the trim temperature only. At tt the loaded output stays above 0.66 V over the whole range at that code. That has not been shown for ss or ff dies.
 
 ## Model
 
@@ -132,28 +135,28 @@ model/badstep.py solves the doubler's charge balance at one corner:
 
 The model bench (`benches/model_bench.py`) measures every parameter at the corner it runs at. The trim search, the clock, the plate swing and the mean dead time come from the ring and core with VOUT held by a source. The leakage, dead-time current, switch conductances and drop laws come from the core frozen with a static clock and forced flying nodes at leads of 0.75, 0.875 and 1.0 x VIN. The capacitances come from AC runs. The bench then runs the loaded transient of the whole circuit at the same code and prints the error.
 
-| Parameter (model bench, CI sign-off run of commit 35e9414) | ss_0 | tt_27 | ff_70 |
+| Parameter (model bench, CI sign-off run of commit 62a87b5) | ss_0 | tt_27 | ff_70 |
 |---|---|---|---|
-| Clock (kHz) | 5.02 | 5.02 | 5.24 |
-| Mean dead time (ns) | 1719 | 291 | 70 |
+| Clock (kHz) | 5.04 | 5.01 | 5.18 |
+| Mean dead time (ns) | 1716 | 290 | 68 |
 | Cf, Cp (pF) | 44.9, 0.82 | 41.9, 0.86 | 37.2, 0.87 |
-| Output resistance at 10 nA (Mohm) | 3.00 | 2.33 | 2.51 |
+| Output resistance at 10 nA (Mohm) | 2.98 | 2.34 | 2.53 |
 | Settled share of the charge | 0.73 | 1.00 | 1.00 |
 | High-side loss at the solved output (nA) | 0.002 | 0.04 | 1.59 |
-| Dead-time loss (nA) | 0.33 | 0.64 | 0.73 |
+| Dead-time loss (nA) | 0.34 | 0.64 | 0.70 |
 
 ## Layout
 
 ![Core layout: whole core, clock generator and doubler](layout.png)
 
-The drawn core is 94861 um2 (CI sign-off run of commit 35e9414, badstep_core configuration), with 6016 fF of extracted wiring. Its floorplan and matching are described in the layout note. The ring is not drawn.
+The drawn core is 94861 um2 (CI sign-off run of commit 62a87b5, badstep_core configuration), with 6016 fF of extracted wiring. Its floorplan and matching are described in the layout note. The ring is not drawn.
 
 ## Limitations
 
 - The vertical bipolars that the kit's MOS models leave out are not simulated in any sign-off run. The NMOS pair's vertical NPN is kept off by design, because its p-well sits at VIN with the deep n-well (finding R10). The PMOS pair's vertical PNPs were run in the doubler block testbench at ff_70 alone: they cost 0.5 mV of loaded output at 0.40 V, and 9.9 mV of output, 0.021 of unloaded ratio and 7.9 nA of no-load input current at 0.60 V (finding R11). With the PNPs scaled by junction perimeter, the bound that run gives, the unloaded ratio at ff_70 and 0.60 V is 1.776 against the limit of 1.75.
-- The ring stays a schematic with estimated wire loads. Its layout, and the CLK wire to the core, are not drawn or extracted.
+- The ring stays a schematic with estimated wire loads and the bottom-plate capacitances of its trim capacitors. Its layout, and the CLK wire to the core, are not drawn or extracted.
 - The model is judged at 10 nA and 0.40 V. Near the ss_0 knee (above about 15 nA) and below 0.40 V input it was checked against single transistor runs only, as stated above.
-- Mismatch was run on the clock bench alone, 10 samples at each corner. The output rows ran at nominal devices.
+- Mismatch was run on the clock bench alone, 10 samples at each corner in the sign-off run and 30 at ss_0 in `make mismatch-records` (4.90 to 5.12 kHz, all met). The output rows ran at nominal devices.
 - ngspice transients carry no device noise, so the ripple and clock figures are noiseless.
-- Every row of both sign-off configurations is met in the CI run of commit 35e9414, and signoff/pending is empty.
+- Every row of both sign-off configurations is met in the CI run of commit 62a87b5. signoff/pending lists the planted fault pulldown_width, which the present ring does not see.
 - The input current is bounded at tt_27 only. At ff_70 it is 588 nA at 10 nA out, and the TEG must supply that at 0.40 V.

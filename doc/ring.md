@@ -171,13 +171,15 @@ No sample trims to a code with a load unit on, because the fastest code at ss_0 
 
 ### Trim steps
 
-The drive field was swept at the load code that the field-by-field search reaches at each corner and 0.40 V (largest load whose fastest drive still reaches 5 kHz), together with the next load code at full drive. Every code settled within 1% from its second period.
+On the ring alone, the drive field was swept at the load code that the field-by-field search reaches at each corner and 0.40 V (largest load whose fastest drive still reaches 5 kHz), together with the next load code at full drive. Every code settled within 1% from its second period.
 
 | Corner | Load code | Chosen code and next slower (kHz) | Largest step between 4 and 6.25 kHz | Load step at full drive |
 |---|---|---|---|---|
 | ss_0 | 0 | drive 11 (5.038), drive 10 (4.809) | 1.061 (drive 8 to 9) | 1.95x (7.126 to 3.645 kHz) |
 | tt_27 | 19 | drive 31 (5.007), drive 30 (4.935) | 1.026 (drive 20 to 21) | 1.046x (5.007 to 4.785 kHz) |
 | ff_70 | 63 | drive 2 (5.186), drive 1 (4.477) | 1.191 (drive 0 to 1) | none, top load |
+
+The whole circuit's trim records (`make records`, extracted core, settled probes) give the same picture. Among the codes whose clocks reach into 3.75 to 6.25 kHz, the largest ratio between a code and the next slower one is 1.085x at ss_0 (codes 6 to 5), 1.034x at tt_27 (625 to 624) and 1.190x at ff_70 (2017 to 2016). Where the drive field wraps into the next load the two fields overlap, and the search never lands between those codes, so that pair is not counted.
 
 No step near 5 kHz exceeds 1.25x, and no finer leg is needed. The largest is the first drive step at ff_70, which is set by the 2-unit leg on the 8-unit base. The load step at ss_0 is bridged by the drive field, whose span (4.06x at ss_0) is larger than any load step.
 
@@ -280,17 +282,21 @@ One decade tighter floors move the frequency by 0.01% at the fastest code and 0.
 
 The trimmed clock of the whole circuit comes from the clock bench (`python3 benches/bench.py clock --corner C`), which searches the word in the same ngspice process as its main run. The bench sets the trim pins with `alter` and never resets the circuit, so a mismatch sample keeps its devices through the whole search. It reads one device's mismatch offset before the search and after the main run, and fails when the two differ. Mismatch samples are the sign-off runs of the clock_trimmed_mismatch row, 10 samples at each corner.
 
+Every probe and the main run read the clock from settled periods (the last four or more whole periods within 1% of their mean). The search runs at 0.40 V, and at 0.60 V the bench moves the input after it, as a die keeps its word. It then also searches at 0.60 V, which gives the clock_0v60 row, the range's reach there.
+
 | Supply | Corner | Code | f (kHz) | Fastest code (kHz) | Slowest code (kHz) | Mismatch samples (kHz) |
 |---|---|---|---|---|---|---|
-| 0.40 V | ss_0 | 0x001 | 5.02 | 12.57 | under 1.33 | 4.75 to 5.38 |
-| 0.40 V | tt_27 | 0x0dd | 5.01 | 198.4 | under 1.33 | 4.92 to 5.09 |
-| 0.40 V | ff_70 | 0x3f2 | 5.24 | 2402 | 4.04 | 4.77 to 5.24 |
-| 0.60 V | ss_0 | 0x01b | 5.08 | 23.13 | under 1.33 | |
-| 0.60 V | ff_70 | 0x3f2 | 4.85 | 2485 | 3.91 | |
+| 0.40 V | ss_0 | 11 | 5.04 | 7.13 | under 0.5 | 4.90 to 5.12 |
+| 0.40 V | tt_27 | 639 | 5.01 | 93.6 | under 0.5 | 4.96 to 5.04 |
+| 0.40 V | ff_70 | 2018 | 5.18 | 1079 | 3.76 | 4.98 to 5.32 |
+| 0.60 V, word of 0.40 V | ss_0 | 11 | 7.74 | 11.17 | under 0.5 | |
+| 0.60 V, word of 0.40 V | ff_70 | 2018 | 4.76 | 1299 | 3.62 | |
+| 0.60 V, searched again | ss_0 | 54 | 4.95 | | | |
+| 0.60 V, searched again | ff_70 | 2018 | 4.76 | | | |
 
-All figures are from the clock bench in the CI sign-off run of 2026-12-24, on the schematic. "Under 1.33" means that a 1.5 ms probe held no whole period. Mismatch samples are 10 a corner, each with its own search.
+All figures are from the clock and trim_range benches in the CI sign-off run of commit 62a87b5, extracted core. "Under 0.5" means fewer than four settled periods in 4 ms. Mismatch samples are 10 a corner, each with its own search.
 
-At ss_0 the first load unit already takes the ring below 3.75 kHz, so the search settles in the drive field alone. Its probes at ss_0 give 4.25, 5.02 and 6.26 kHz at codes 0, 1 and 3, a step of 1.18x from code 0 to code 1.
+At ss_0 the fastest code (7.13 kHz) leaves the search in the drive field at load 0. There codes 9 to 13 run 4.58, 4.81, 5.04, 5.22 and 5.42 kHz, and code 16 (5.70 kHz) runs slower than code 15 (5.76 kHz), the one step of the drive field that goes the wrong way (`make records`, trim record at ss_0, extracted core).
 
 `tables/spread.py --trim` holds a longer sweep of the ring alone (trimmed code at both supplies, and mismatch samples with their own searches). Its table goes between the markers below. It was not run for this note.
 
