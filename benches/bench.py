@@ -34,12 +34,11 @@ MAIN_WINDOWS_S = (PROBE_S, 4e-3)
 # showed: with too few points a period the crossings jitter by 1% or more, which reads as unsettled
 WINDOW_STEPS = 1000
 PERIOD_STEPS = 200
-# the trim word is searched once, at 27 C on a tester, at the bottom of the input range
+# the trim word is searched at the bottom of the input range, and a die keeps it when its input moves
 TRIM_VDD = 0.40
 PLATE_START_S = 60e-6
 PLATE_PERIODS = 2.2
 PLATE_STEP_S = 10e-9
-HALF_START_PERIODS = 2
 STEADY_S = 8e-3
 STARTUP_S = 22e-3
 DRIFT_S = 2e-3
