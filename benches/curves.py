@@ -24,7 +24,6 @@ CASES = {"capacitor": ("470 pF alone, 10 us step", "-"),
          "ramp": ("66 Mohm load, 50 ms ramp", ":")}
 TARGET_KHZ = 5.0
 LIMITS_KHZ = (3.75, 6.25)
-DRIVE_TOP = 31   # pin levels of the drive field, all set: the fastest drive
 CROSS_V = 0.60
 LOADED_V = 0.66
 LOAD_NA = 10
@@ -125,6 +124,7 @@ def plot_trim(folder, out):
     columns = ("load", "drive", "f_khz", "bounded", "periods", "searched", "code")
     figure, (by_load, by_drive) = plt.subplots(1, 2, figsize=(9, 4))
     searched = {}
+    drive_top = 0
     for corner, path in records.items():
         data = read_record(path, columns)
         rows = sorted(zip(*(data[name] for name in columns)))
@@ -132,10 +132,12 @@ def plot_trim(folder, out):
         if len(chosen) != 1:
             raise RecordError(f"{path}: {len(chosen)} searched codes")
         load_searched, drive_searched, f_searched = chosen[0][:3]
+        # the drive field's pin levels with every pin set, the fastest drive
+        drive_top = int(max(row[1] for row in rows))
         color = COLORS[corner]
 
         sweeps = [(by_load, [row for row in rows if row[1] == drive], 0, style)
-                  for drive, style in ((DRIVE_TOP, "-"), (0, "--"))]
+                  for drive, style in ((drive_top, "-"), (0, "--"))]
         sweeps.append((by_drive, [row for row in rows if row[0] == load_searched], 1, "-"))
         for axis, points, x, style in sweeps:
             axis.plot([row[x] for row in points], [row[2] for row in points], style, color=color, linewidth=1)
@@ -151,14 +153,14 @@ def plot_trim(folder, out):
         axis.grid(True, which="both", linewidth=0.3)
         clock_limits(axis)
     by_load.set_xlabel("Load field, TRIM10..TRIM5 (set = slower)")
-    by_load.set_title(f"Against load, drive {DRIVE_TOP} and 0", fontsize=9)
+    by_load.set_title(f"Against load, drive {drive_top} and 0", fontsize=9)
     by_drive.set_xlabel("Drive field, TRIM4..TRIM0 (set = faster)")
     by_drive.set_title("Against drive, at each corner's searched load", fontsize=9)
     key = [Line2D([], [], color=COLORS[corner], label=f"{corner}, searched 0x{code:03x}")
            for corner, code in searched.items()]
     key += [Line2D([], [], color="black", linewidth=0.8, label="5 kHz target"),
             Line2D([], [], color="gray", linewidth=0.8, linestyle="--", label="3.75 and 6.25 kHz limits"),
-            Line2D([], [], color="black", linestyle="-", label=f"drive {DRIVE_TOP} (fastest)"),
+            Line2D([], [], color="black", linestyle="-", label=f"drive {drive_top} (fastest)"),
             Line2D([], [], color="black", linestyle="--", label="drive 0"),
             Line2D([], [], color="black", marker="*", linestyle="none", label="searched code"),
             Line2D([], [], color="black", marker="v", linestyle="none", markerfacecolor="none",

@@ -48,10 +48,6 @@ SETTLE_TOLERANCE = 0.01
 class Unsettled(MeasureError):
     """Enough periods to judge, but the last ones still move."""
 
-    def __init__(self, message, periods):
-        super().__init__(message)
-        self.periods = periods
-
 
 @dataclass
 class Clock:
@@ -86,9 +82,9 @@ def clock(time, signal, level, count=SETTLE_PERIODS, tolerance=SETTLE_TOLERANCE)
         return Clock(f_hz=rate, duty=float("nan"), periods=whole, bounded=True)
 
     lengths = np.diff(rises)
-    if spread(lengths[-count:]) > tolerance:
-        raise Unsettled(f"last {count} periods spread {100 * spread(lengths[-count:]):.2f}% "
-                        f"(at most {100 * tolerance:g}%)", lengths)
+    last = spread(lengths[-count:])
+    if last > tolerance:
+        raise Unsettled(f"last {count} periods spread {100 * last:.2f}% (at most {100 * tolerance:g}%)")
     first = lengths.size - count
     while first > 0 and spread(lengths[first - 1:]) <= tolerance:
         first -= 1

@@ -318,12 +318,13 @@ def run_mismatch(context, seed, out, figures):
     """One mismatch sample through the clock bench; a sample that fails is recorded as a miss."""
     b = bench.Bench(context, "clock", bench.STIMULI["clock"])
     header = ["seed", "status", "code", "f_khz", "f_probe_khz", "settled_periods", "overlap_us", "dead_pct"]
+    path = out / f"mismatch_{context.corner}_{seed}.csv"
     try:
         result, _ = bench.die_word(b)
         clock = bench.run_clock(b, result)
     except (ngspice.SimulationError, measure.MeasureError, RuntimeError) as error:
         figures.emit("status", f"miss: {error}")
-        write_csv(out / f"mismatch_{context.corner}_{seed}.csv", header, [[seed, f"miss: {error}", "", "", "", "", "", ""]])
+        write_csv(path, header, [[seed, f"miss: {error}", "", "", "", "", "", ""]])
         return b
     low, high = bench.CLOCK_LIMITS_HZ
     status = "met" if low <= clock["f_khz"] * 1e3 <= high and clock["overlap_us"] == 0 else "miss"
@@ -331,7 +332,7 @@ def run_mismatch(context, seed, out, figures):
     for name in ("f_khz", "settled_periods", "overlap_us", "dead_pct"):
         figures.emit(name, clock[name])
     figures.emit("status", status)
-    write_csv(out / f"mismatch_{context.corner}_{seed}.csv", header,
+    write_csv(path, header,
               [[seed, status, result.code, f"{clock['f_khz']:.6g}", f"{result.f_hz / 1e3:.6g}", clock["settled_periods"],
                 f"{clock['overlap_us']:.6g}", f"{clock['dead_pct']:.4g}"]])
     return b
