@@ -52,7 +52,8 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Plates seemed to overlap by 0.4 ns at ff_70 in the clock bench.** The main run used the default time step, so the plate edges of 20 to 60 ns were under-resolved and the both-low gap was read from interpolated points. Overlap and dead time now come from a separate short run with a 10 ns maximum step, measured from interpolated crossings of each plate. At ff_70 this gives no overlap and a least dead time of 63 ns (run: `python3 benches/bench.py clock --corner ff_70`).
 
 - **Clock read before the ring settled.** Every probe and the clock figure averaged all periods after the first, in runs of 0.25 to 1.5 ms from rest. At ss process and 27 C code 139 read 4.52 kHz, while its periods ran 21, 26, 170, 276, 288 and 284 us and settled at 283 us (3.54 kHz, `make mismatch-records`, settling run on the ring before its mend). The search preferred it to code 140, which settles at 4.71 kHz. The clock is now read from the settled tail of a run, the longest run of whole periods at the end that lies within 1% of its own mean and holds at least four periods. A probe that has not settled is run again from rest in a longer window (20 us, 0.25, 1.5 and 4 ms), one that still moves at 4 ms fails the bench, and one with fewer than four periods at 4 ms counts as below every target.
-- **Settled periods jittered by 1.5% at 2.4 MHz.** At ff_70 and 0.60 V the fastest code's periods scattered by 1.5% over four periods in a 20 us window, so the probe ran on into ever longer windows and took over ten minutes. The time step was bounded only by the 2 us print step, and the crossings were interpolated across the plates' current spikes. With the step bounded to 4 ns the last four periods lie within 0.03%, and at 20 ns within 0.23% at the 1.3 MHz fastest code of the present ring. Every settling window now bounds its step to a 1000th of its length.
+- **Settled periods jittered by 1.5% at 2.4 MHz.** At ff_70 and 0.60 V the fastest code's periods scattered by 1.5% over four periods in a 20 us window, so the probe ran on into ever longer windows and took over ten minutes. The time step was bounded only by the 2 us print step, and the crossings were interpolated across the plates' current spikes. With the step bounded to 4 ns the last four periods lie within 0.03%, and at 20 ns within 0.23% at the 1.3 MHz fastest code of the present ring. Every settling window now bounds its step to a 1000th of its length. That was still too coarse in long windows: the ff_70 trim record stopped at code 384 (18.4 kHz), whose periods spread 1.2% in the 4 ms window with a 4 us step. A window now also bounds its step to a 200th of the period that the previous window showed, and the code settles in 1.5 ms.
+- **Largest trim step read as 4.31x at tt_27.** The first step measure counted the pair where the drive field wraps into the next load (load 18 at the slowest drive against load 19 at the fastest), which runs the wrong way because the two fields overlap, and the search never lands between those codes. Such a wrap pair is now skipped, while a wrong-way pair inside the drive field still counts, and the tt_27 step reads 1.034x from the same record.
 - **Plate run refused at ss_0 and 0.60 V.** The first sign-off run with settled readings failed clock_0v60 and plate_overlap_0v60 at ss_0 with "transient stopped at 0.00040139 s of 0.00040139 s". The plate run now starts at the first settled period, an arbitrary instant, and the session wrote its stop to ngspice with six digits, which rounded it down by more than the session's length check allows. The session now writes every time to ngspice at full precision, with a test whose stop loses 1.2e-6 of itself when rounded.
 - **Slow probes read out of order at ss_0.** A probe accepts a last window with only two to four periods, one of which can still be a start-up period. At ss_0 the code with load 8 and drive 15 read 2.05 kHz while loads 5 to 7 were bounded below 1.33 kHz (trim record at ss_0). Those codes lie far below 5 kHz, so no search was affected. It was left then, because a longer slow window costs every search at ss_0, and is now mended by the settled readings above: a code with fewer than four settled periods in 4 ms is bounded. The trim curve marks bounded points.
 - **Loaded output unsettled at a slow clock.** At tt and 0 C with the code trimmed at 27 C the clock is 1.40 kHz, and the 8 ms loaded run read 0.711 V while still falling 3.2 mV every 2 ms. The temperature records repeat a run for 32 ms when it drifts more than 1 mV. The loaded bench prints its drift, which is 0.54 mV or less at the three corners (CI run of commit 35e9414).
