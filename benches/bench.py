@@ -34,14 +34,26 @@ MAIN_WINDOWS_S = (PROBE_S, 4e-3)
 # showed: with too few points a period the crossings jitter by 1% or more, which reads as unsettled
 WINDOW_STEPS = 1000
 PERIOD_STEPS = 200
-# the trim word is searched at the bottom of the input range, and a die keeps it when its input moves
+# the trim word is searched at the bottom of the input range and at 27 C, and a die keeps it when its
+# input or temperature moves
 TRIM_VDD = 0.40
+TRIM_TEMP = 27
 PLATE_START_S = 60e-6
 PLATE_PERIODS = 2.2
 PLATE_STEP_S = 10e-9
 STEADY_S = 8e-3
 STARTUP_S = 22e-3
 DRIFT_S = 2e-3
+
+# ONE TRIM
+# The run from rest is a count of periods at the corner's own temperature, where a die trimmed at
+# 27 C may run several times slower. The output settles in about 60 periods at ss and 0 C, and a run
+# whose last ten periods still move is repeated three times longer.
+PERIOD_WINDOWS_S = (4e-3, 16e-3)
+ONE_TRIM_PERIODS = (80, 240)
+ONE_TRIM_DRIFT_PERIODS = 10
+SETTLED_V = 1e-3
+CROSS_V = 0.60
 
 # TRIM WORD
 # coarse field first; in every field a set bit slows the ring
@@ -63,6 +75,7 @@ class Context:
     header: Path
     netlist: list
     seed: str
+    temp: float      # C, the corner's own
 
 
 def context_from_signoff():
@@ -70,18 +83,20 @@ def context_from_signoff():
     folder = Path(env["SIGNOFF_DIR"])
     return Context(corner=env["SIGNOFF_CORNER"], vdd=float(env["SIGNOFF_VDD"]), folder=folder,
                    header=Path(env["SIGNOFF_HEADER"]), netlist=[Path(env["SIGNOFF_NETLIST"])],
-                   seed=env.get("SIGNOFF_SEED", ""))
+                   seed=env.get("SIGNOFF_SEED", ""), temp=float(env["SIGNOFF_TEMP"]))
 
 
-def context_standalone(corner, vdd, folder, seed=None, core=None):
+def context_standalone(corner, vdd, folder, seed=None, core=None, temp=None):
+    """Context for a run outside signoff; temp moves the corner's models to another temperature (C)."""
     folder = kit.prepare(folder)
     header = folder / "header.spice"
-    header.write_text(kit.header(corner, vdd, mismatch=seed is not None, seed=seed or 1))
+    temp = kit.CORNERS[corner]["temp"] if temp is None else temp
+    header.write_text(kit.header(corner, vdd, mismatch=seed is not None, seed=seed or 1, temp=temp))
     core = Path(core).resolve() if core else ROOT / "circuits" / "core.spice"
     if not core.is_file():
         raise FileNotFoundError(f"no core netlist {core}")
     netlist = [ROOT / "circuits" / "ring.spice", core]
-    return Context(corner, vdd, folder, header, netlist, "" if seed is None else str(seed))
+    return Context(corner, vdd, folder, header, netlist, "" if seed is None else str(seed), temp)
 
 
 def trim_width(netlist_files):
@@ -102,6 +117,7 @@ class Stimulus:
     current: float = LOAD_A     # A
     hold_vout: float = 0.0      # output held by a source for block runs of the ring and clock generator; 0 leaves it free
     preset: bool = True         # flying caps and output start near where they settle
+    fall_s: float = 0.0         # TEG falls to 0 V over 10 us from here; 0 never
 
 
 STIMULI = {
@@ -110,6 +126,7 @@ STIMULI = {
     "noload": Stimulus(),
     "loaded": Stimulus(load="current"),
     "startup": Stimulus(ramp_s=10e-6, preset=False),
+    "one_trim": Stimulus(ramp_s=10e-6, load="current", preset=False),
 }
 LOAD_RESISTOR_V = 0.66
 
@@ -131,7 +148,12 @@ def write_deck(context, bench, stimulus):
         "",
         "* TEG behind its source resistance",
     ]
-    if stimulus.ramp_s > 0:
+    if stimulus.fall_s > 0:
+        if stimulus.fall_s <= stimulus.ramp_s:
+            raise ValueError(f"TEG falls at {stimulus.fall_s:g} s, before its rise ends")
+        rise = f"0 0 {stimulus.ramp_s:g} {vdd}" if stimulus.ramp_s > 0 else f"0 {vdd}"
+        lines.append(f"Vteg teg 0 pwl({rise} {stimulus.fall_s:.9g} {vdd} {stimulus.fall_s + 10e-6:.9g} 0)")
+    elif stimulus.ramp_s > 0:
         lines.append(f"Vteg teg 0 pwl(0 0 {stimulus.ramp_s:g} {vdd})")
     else:
         lines.append(f"Vteg teg 0 {vdd}")
@@ -222,13 +244,28 @@ class Bench:
                 break
         return result
 
-    def settled(self):
-        """Clock and settled output of the run just made."""
+    def settled(self, drift_periods=None):
+        """Clock and settled output of the run just made, the drift taken over DRIFT_S or a count of periods."""
         final = self.clock()
         if final.bounded:
             raise measure.MeasureError(f"fewer than {measure.SETTLE_PERIODS} settled periods at code {self.code}")
         t = self.session.vector("time")
-        return final, measure.output(t, self.session.vector("vout"), 1 / final.f_hz, DRIFT_S)
+        window = DRIFT_S if drift_periods is None else drift_periods / final.f_hz
+        return final, measure.output(t, self.session.vector("vout"), 1 / final.f_hz, window)
+
+    def set_temperature(self, temp):
+        """Move the loaded circuit to another temperature; the mismatch draw stays."""
+        self.session.command(f"option temp={temp:g}")
+
+    def period_from_rest(self):
+        """Last whole clock period of a run from rest, to size a run that counts periods."""
+        for length in PERIOD_WINDOWS_S:
+            self.tran(length, 2e-6, limit=length / WINDOW_STEPS)
+            rises = measure.crossings(self.session.vector("time"), self.session.vector("xdut.clk"),
+                                      self.context.vdd / 2, True)
+            if rises.size >= 3:
+                return float(rises[-1] - rises[-2])
+        raise measure.MeasureError(f"code {self.code} shows fewer than two periods in {length * 1e3:g} ms")
 
     def probe(self, code):
         """Settled clock at one code: a brief window first, which settles a fast code by itself."""
@@ -291,6 +328,39 @@ def run_trim_range(context):
     return figures
 
 
+def run_one_trim(context):
+    """Word searched at TRIM_TEMP, then the loaded circuit from rest at the corner's own temperature."""
+    b = Bench(context, "one_trim")
+    held = b.witness()
+    b.set_temperature(TRIM_TEMP)
+    result, figures = die_word(b)
+    figures["f_trim_khz"] = result.f_hz / 1e3
+    b.set_temperature(context.temp)
+    b.set_code(result.code)
+    period = b.period_from_rest()
+
+    for count in ONE_TRIM_PERIODS:
+        b.tran(count * period, 2e-6, limit=min(2e-6, period / PERIOD_STEPS))
+        final, settled = b.settled(ONE_TRIM_DRIFT_PERIODS)
+        if abs(settled.drift) <= SETTLED_V:
+            break
+    t = b.session.vector("time")
+    cross = measure.first_crossing(t, b.session.vector("vout"), CROSS_V)
+    figures.update({
+        "f_khz": final.f_hz / 1e3,
+        "vout": settled.least,
+        "ripple_mv": settled.ripple * 1e3,
+        "drift_mv": settled.drift * 1e3,
+        # a crossing that never happens is reported as the run length, which fails its row
+        "t_cross_ms": (cross if cross is not None else t[-1]) * 1e3,
+        "periods_run": count,
+    })
+    if b.witness() != held:
+        raise RuntimeError("mismatch draw changed between the search and the main run")
+    figures["cpu_s"] = max(b.cpu)
+    return figures
+
+
 def run_clock(b, result):
     b.set_code(result.code)
     final = b.settled_run(MAIN_WINDOWS_S, step=1e-6)
@@ -328,8 +398,9 @@ def run_clock(b, result):
 
 
 def run(context, bench):
-    if bench == "trim_range":
-        for name, value in run_trim_range(context).items():
+    if bench in ("trim_range", "one_trim"):
+        figures = run_trim_range(context) if bench == "trim_range" else run_one_trim(context)
+        for name, value in figures.items():
             emit(name, value)
         return
     b = Bench(context, bench)
@@ -344,7 +415,8 @@ def run(context, bench):
     else:
         b.set_code(result.code)
         stop = STARTUP_S if bench == "startup" else STEADY_S
-        b.tran(stop, 2e-6)
+        # the step is bounded by the searched period too: at 2 us a 5 kHz clock read 1% unsettled
+        b.tran(stop, 2e-6, limit=min(2e-6, 1 / (result.f_hz * PERIOD_STEPS)))
         t = b.session.vector("time")
         vout = b.session.vector("vout")
         if bench == "startup":
@@ -379,7 +451,7 @@ def run(context, bench):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("clock", "loaded", "unloaded", "startup", "noload", "trim_range"))
+    parser.add_argument("bench", choices=("clock", "loaded", "unloaded", "startup", "noload", "trim_range", "one_trim"))
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--vdd", type=float, default=0.40)
     parser.add_argument("--seed", type=int, default=None, help="mismatch sample (outside signoff)")

@@ -8,7 +8,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from parts import MET2, MET3, MET4, VIA2, VIA3, cut_array, label, mim, rect, snap, tap, via  # noqa: E402
 
-SIDE = 25.0            # capm of every unit and dummy
+SIDE = 35.0            # capm of every unit and dummy
 UNITS = 8              # units along each side of the active grid
 GAP_X = 1.6            # capm to capm across a column gap, leaving 1.46 from a plate to the next capm
 TAB = 0.45             # met3 tab past the capm edge, over a via2 row 0.15 from capm

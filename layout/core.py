@@ -85,10 +85,11 @@ def assign_stubs(terminals, track_y):
         if fixed:
             candidates = [centre]
         else:
-            steps = int((x1 - x0 - 0.4) / 0.05) + 1
-            candidates = [x0 + 0.2 + step * 0.05 for step in range(steps)]
+            steps = int((x1 - x0 - 0.4) / 0.05 + 1e-6) + 1
             if centre < 0:
-                candidates.reverse()
+                candidates = [x1 - 0.2 - step * 0.05 for step in range(steps)]
+            else:
+                candidates = [x0 + 0.2 + step * 0.05 for step in range(steps)]
         low, high = sorted((y, track_y[net]))
         for x in candidates:
             if all(abs(sx - x) >= STUB + STUB_SPACE or (other == net and abs(sx - x) < 1e-6)
@@ -168,7 +169,7 @@ def clockgen(cell, rail_top):
 # name right of the axis, name left of it, kind, w, l, drain, gate, source, body right of the axis
 SWITCHES = (
     ("MNB", "MNA", "nfet", 8, 0.5, "FLYB", "FLYA", "VIN", "VIN"),
-    ("MPB", "MPA", "pfet", 3, 2, "VOUT", "FLYA", "FLYB", "FLYA"),
+    ("MPB", "MPA", "pfet", 3, 0.7, "VOUT", "FLYA", "FLYB", "FLYA"),
 )
 FLY_TWIN = {"FLYA": "FLYB", "FLYB": "FLYA"}
 DOUBLER_TRACKS = ("VOUT", "FLYA", "FLYB")   # bottom to top
@@ -193,11 +194,15 @@ def doubler(cell, base):
                 if nets[terminal] != "VIN":
                     terminals.append((nets[terminal], getattr(device, terminal), terminal == "gate"))
             if kind == "pfet":
-                # own n-well, tapped to the gate net above the source bus
+                # Own n-well, tapped to the gate net above the source bus. The tap reaches over the
+                # gate pad so that body and gate can share one stub, since a short device leaves no
+                # room for a fourth.
                 x0, _, x1, _ = device.box
+                gx0, _, gx1, _ = device.gate
+                left, right = min(x0 + 0.2, gx0 - 0.06), max(x1 - 0.2, gx1 + 0.06)
                 top = device.source[3]
-                body_tap = tap(cell, "ntap", x0 + 0.2, top + 0.4, x1 - 0.2, top + 1.0)
-                rect(cell, NWELL, x0 - 0.3, device.diff[1] - 0.9, x1 + 0.3, top + 1.5)
+                body_tap = tap(cell, "ntap", left, top + 0.4, right, top + 1.0)
+                rect(cell, NWELL, min(x0, left) - 0.3, device.diff[1] - 0.9, max(x1, right) + 0.3, top + 1.5)
                 terminals.append((nets["body"], body_tap, False))
 
     # deep n-well around the NMOS pair: p-well and ring both on VIN

@@ -1,0 +1,193 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import bench
+import measure
+import trim
+
+ROOT = Path(__file__).resolve().parents[1]
+FINAL_V = 0.75
+
+
+def frequency(code, temp):
+    """Clock of a stand-in die: each field slows it step by step, and it runs 3.7x slower from 27 to 0 C."""
+    load = drive = 0
+    for pin in bench.FIELDS[0].pins:
+        load = load << 1 | (code >> pin & 1)
+    for pin in bench.FIELDS[1].pins:
+        drive = drive << 1 | (code >> pin & 1)
+    drive = bench.FIELDS[1].pin_value(drive)
+    return 31e3 * 3.7 ** ((temp - 27) / 27) / (1 + 0.25 * load) / 1.04 ** drive
+
+
+class Die:
+    """Stand-in for the ngspice session: a sine clock set by the trim pins and the temperature, and an
+    output that rises from rest towards FINAL_V with a time constant counted in clock periods."""
+
+    def __init__(self, tau_periods=6.0, clock=frequency):
+        self.tau_periods = tau_periods
+        self.clock = clock
+        self.temp = None
+        self.pins = {}
+        self.runs = []
+        self.vectors = {}
+
+    def load(self, deck):
+        pass
+
+    def code(self):
+        return sum(1 << pin for pin, high in self.pins.items() if high)
+
+    def command(self, text):
+        match = re.fullmatch(r"option temp=(\S+)", text)
+        if match:
+            self.temp = float(match.group(1))
+        match = re.fullmatch(r"alter vtrim(\d+) dc=(\S+)", text)
+        if match:
+            self.pins[int(match.group(1))] = float(match.group(2)) > 0
+        if text.startswith("print "):
+            return [f"{text[6:]} = 1.5e-03"]
+        return []
+
+    def tran(self, step, stop, start=0.0, uic=True, limit=None):
+        f = self.clock(self.code(), self.temp)
+        points = int(stop / min(step, limit or step)) + 1
+        t = np.linspace(0.0, stop, points)
+        self.runs.append({"temp": self.temp, "code": self.code(), "stop": stop, "limit": limit, "f": f})
+        self.vectors = {
+            "time": t,
+            "xdut.clk": 0.2 + 0.2 * np.sin(2 * math.pi * f * t),
+            "vout": FINAL_V * (1 - np.exp(-t * f / self.tau_periods)),
+        }
+        return t
+
+    def vector(self, name):
+        return self.vectors[name]
+
+
+def context(tmp_path, temp=0.0):
+    return bench.Context(corner="ss_0", vdd=0.40, folder=tmp_path, header=tmp_path / "header.spice",
+                         netlist=[ROOT / "circuits" / "ring.spice", ROOT / "circuits" / "core.spice"], seed="",
+                         temp=temp)
+
+
+def run_one_trim(tmp_path, die, temp=0.0):
+    original = bench.Bench.__init__
+
+    def with_die(self, context, name, stimulus=None, session=None):
+        original(self, context, name, stimulus, session=die)
+
+    bench.Bench.__init__ = with_die
+    try:
+        return bench.run_one_trim(context(tmp_path, temp))
+    finally:
+        bench.Bench.__init__ = original
+
+
+def test_one_trim_searches_at_27_c_and_runs_at_the_corner(tmp_path):
+    die = Die()
+    figures = run_one_trim(tmp_path, die)
+    at_27 = trim.search(bench.FIELDS, lambda code: trim.Probe(frequency(code, 27)), bench.TARGET_HZ).code
+    at_0 = trim.search(bench.FIELDS, lambda code: trim.Probe(frequency(code, 0)), bench.TARGET_HZ).code
+    assert at_27 != at_0
+    assert figures["code"] == at_27
+    assert figures["f_trim_khz"] == pytest.approx(frequency(at_27, 27) / 1e3, rel=1e-3)
+    assert figures["f_khz"] == pytest.approx(frequency(at_27, 0) / 1e3, rel=1e-3)
+    assert 3.75 < figures["f_trim_khz"] < 6.25 and figures["f_khz"] < 2.0
+
+    # every probe at 27 C, every run after them at the corner's temperature with the searched code
+    searched = [run for run in die.runs if run["temp"] == 27]
+    after = die.runs[len(searched):]
+    assert searched and after and all(run["temp"] == 0 for run in after)
+    assert all(run["code"] == at_27 for run in after)
+
+
+def test_one_trim_reads_output_drift_and_crossing_from_rest(tmp_path):
+    die = Die(tau_periods=6.0)
+    figures = run_one_trim(tmp_path, die)
+    f = frequency(figures["code"], 0)
+    assert figures["periods_run"] == bench.ONE_TRIM_PERIODS[0]
+    assert figures["vout"] == pytest.approx(FINAL_V, abs=1e-4)
+    # period means sit near mid-period values, ten periods apart
+    count = bench.ONE_TRIM_PERIODS[0]
+    drift = FINAL_V * (math.exp(-(count - 10.5) / die.tau_periods) - math.exp(-(count - 0.5) / die.tau_periods))
+    assert figures["drift_mv"] == pytest.approx(drift * 1e3, rel=0.05)
+    cross = -die.tau_periods / f * math.log(1 - bench.CROSS_V / FINAL_V)
+    assert figures["t_cross_ms"] == pytest.approx(cross * 1e3, rel=2e-3)
+
+    # the long run's step is bounded by the clock period, so a settled clock reads settled
+    main = die.runs[-1]
+    assert main["stop"] == pytest.approx(bench.ONE_TRIM_PERIODS[0] / f, rel=0.02)
+    assert main["limit"] <= 1 / (f * bench.PERIOD_STEPS) * 1.02
+
+
+def test_one_trim_repeats_a_run_whose_output_still_moves(tmp_path):
+    die = Die(tau_periods=20.0)
+    figures = run_one_trim(tmp_path, die)
+    assert figures["periods_run"] == bench.ONE_TRIM_PERIODS[1]
+    assert abs(figures["drift_mv"]) < 0.01
+
+    # the first window left 9 mV of drift over ten periods, which a factor of 2 in the window would halve
+    f = frequency(figures["code"], 0)
+    count = bench.ONE_TRIM_PERIODS[0]
+    late = FINAL_V * (math.exp(-(count - 11) / die.tau_periods) - math.exp(-(count - 1) / die.tau_periods))
+    assert late > 2 * bench.SETTLED_V
+    assert die.runs[-1]["stop"] == pytest.approx(bench.ONE_TRIM_PERIODS[1] / f, rel=0.02)
+
+
+def test_one_trim_reports_a_missed_crossing_as_the_run_length(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "CROSS_V", FINAL_V + 0.01)
+    die = Die()
+    figures = run_one_trim(tmp_path, die)
+    assert figures["t_cross_ms"] == pytest.approx(die.runs[-1]["stop"] * 1e3, rel=1e-6)
+
+
+def test_period_from_rest_takes_the_last_period_and_a_longer_window_when_needed(tmp_path):
+    die = Die(clock=lambda code, temp: 1.35e3)
+    b = bench.Bench(context(tmp_path), "one_trim", session=die)
+    assert b.period_from_rest() == pytest.approx(1 / 1.35e3, rel=1e-3)
+    assert len(die.runs) == 1
+
+    # 300 Hz shows one period in 4 ms, so the 16 ms window gives it
+    die = Die(clock=lambda code, temp: 300.0)
+    b = bench.Bench(context(tmp_path), "one_trim", session=die)
+    assert b.period_from_rest() == pytest.approx(1 / 300.0, rel=1e-3)
+    assert [run["stop"] for run in die.runs] == list(bench.PERIOD_WINDOWS_S)
+
+
+def test_period_from_rest_fails_without_a_clock(tmp_path):
+    die = Die(clock=lambda code, temp: 50.0)
+    b = bench.Bench(context(tmp_path), "one_trim", session=die)
+    with pytest.raises(measure.MeasureError):
+        b.period_from_rest()
+
+
+def test_settled_drift_counts_periods_not_the_fixed_window(tmp_path):
+    die = Die(clock=lambda code, temp: 1e3)
+    b = bench.Bench(context(tmp_path), "loaded", session=die)
+    b.tran(60e-3, 2e-6, limit=5e-6)
+    # a ramp of 1 V/s moves 10 mV in ten 1 ms periods and 2 mV in the 2 ms window
+    die.vectors["vout"] = 0.5 + die.vectors["time"]
+    _, ten = b.settled(10)
+    _, fixed = b.settled()
+    assert ten.drift == pytest.approx(10e-3, rel=1e-3)
+    assert fixed.drift == pytest.approx(bench.DRIFT_S, rel=1e-3)
+    die.vectors["vout"] = 0.5 - die.vectors["time"]
+    assert b.settled(10)[1].drift == pytest.approx(-10e-3, rel=1e-3)
+
+    die.vectors["vout"] = np.full_like(die.vectors["time"], np.nan)
+    with pytest.raises(measure.MeasureError):
+        b.settled(10)
+
+
+def test_temperature_is_set_on_the_loaded_circuit(tmp_path):
+    die = Die()
+    b = bench.Bench(context(tmp_path), "one_trim", session=die)
+    b.set_temperature(27)
+    assert die.temp == 27
+    b.set_temperature(0)
+    assert die.temp == 0
