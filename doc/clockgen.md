@@ -14,7 +14,7 @@ The clock generator turns the ring's static clock (CLK) into two non-overlapping
 
 CLK passes through two inverters, which give the true and complement clocks and sharpen a slow ring edge. These clocks feed a cross-coupled NAND2 latch. Each NAND's second input is the other phase's final-stage gate (g1a, g1b), so the two predriver stages of each phase serve as the latch's delay chain. Three inversions lie between each NAND output and its plate, a predriver pair and the final inverter, so the both-high gap at the latch outputs appears as a both-low gap at the plates.
 
-The plate load during an edge is light. The top plate is held only through a doubler switch of about 1 Mohm, so it follows the bottom plate, and the driver charges only the plate parasitics and the switch current. The final stage is therefore sized for on-resistance and leakage rather than for 40 pF:
+The plate load during an edge is light. The top plate is held only through a doubler switch of about 1 Mohm, so it follows the bottom plate, and the driver charges only the plate parasitics and the switch current. The final stage is therefore sized for on-resistance and leakage rather than for the flying capacitance (40 pF a side when it was sized, 78 pF now):
 
 - The final PMOS is 50 fingers of 1 um at L = 0.6 um and conducts about 0.85 uA at ss_0. Against the switch current of 0.3 uA just after an edge, the high plate sits 27 mV below VIN at ss_0, and 4 mV below it at the end of the half period. The driver thus adds about 70 to 90 kohm, or 7 to 9%, to the switch's resistance at ss_0. Doubling the PMOS would halve this at about 3 nA more leakage at tt_27.
 - The final NMOS is 24 fingers of 7 um at L = 0.35 um. Its leakage is negligible, so it is made strong to keep the falling plate fast.
@@ -35,7 +35,7 @@ The dead time is the time both plates spend below mid-swing at each transition. 
 
 ## Results
 
-Testbench: benches/blocks/clockgen_tran.sp. CLK comes from a 5 kHz pulse with 2 us edges through 10 kohm, and VIN through 10 ohm. Each plate carries a 40 pF cap_mim_m3_1 whose top plate returns to 0.4 V through 1 Mohm, and 1.2 pF of parasitic on both the bottom and the top plate. Figures are taken at 0.40 V in the second and third periods of a 600 us transient that starts from the CLK-low state. Delay runs from CLK at mid-swing to the plate at mid-swing, first for the plate that falls and then for the plate that rises after the dead time. A negative delay means the plate moved before CLK reached mid-swing, because the input trip point is far from mid-swing at ff_70.
+Testbench: benches/blocks/clockgen_tran.sp. CLK comes from a 5 kHz pulse with 2 us edges through 10 kohm, and VIN through 10 ohm. Each plate carries a 40 pF cap_mim_m3_1 whose top plate returns to 0.4 V through 1 Mohm, and 1.2 pF of parasitic on both the bottom and the top plate. Figures are taken at 0.40 V in the second and third periods of a 600 us transient that starts from the CLK-low state. The testbench still carries the earlier 40 pF plates and was not run again with the 78 pF array. The dead time and overlap with the present array are the clock bench's figures on the extracted core (README). Delay runs from CLK at mid-swing to the plate at mid-swing, first for the plate that falls and then for the plate that rises after the dead time. A negative delay means the plate moved before CLK reached mid-swing, because the input trip point is far from mid-swing at ff_70.
 
 | Corner | Delay, falling plate (us) | Delay, rising plate (us) | Rise 10-90% (us) | Fall 10-90% (us) | Dead time (us) | Dead time (% of 200 us) | Overlap (us) |
 |---|---|---|---|---|---|---|---|

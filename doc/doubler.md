@@ -5,9 +5,11 @@ The doubler is a cross-coupled pair of flying capacitors. While PH1 is low, FLYA
 Every switch sees about 0.4 V of drive and runs in weak inversion, and each pair is biased to suit that:
 
 - The input pair (nfet_01v8_lvt, W/L = 8/0.5) sits in one isolated p-well in deep n-well. The p-well and the deep n-well are both tied to VIN, so the source-side junction is never forward biased and the vertical NPN formed with the deep n-well stays off. With its body on the grounded substrate the same device conducts 8 times less at ss_0 (7.3 nA against 62 nA with 50 mV across). We chose L = 0.5 um because this kit's lvt NMOS shows a reverse short-channel effect, and shorter channels conduct less at ss_0.
-- The output pair (pfet_01v8_lvt, W/L = 3/2) is dynamic-threshold, with each n-well tied to its own gate. The well of the conducting device is then forward biased by about 0.35 V against its source, which lowers the threshold. The well of the off device sits at its source.
+- The output pair (pfet_01v8_lvt, W/L = 3/0.7) is dynamic-threshold, with each n-well tied to its own gate. The well of the conducting device is then forward biased by about 0.35 V against its source, which lowers the threshold. The well of the off device sits at its source.
 
-The capacitor array has two groups of 32 cap_mim_m3_1 units of 25 x 25 um, each unit its own instance so that the mismatch draws are independent. The top plate (capm, model terminal c0) is on FLYA or FLYB and the metal3 bottom plate (c1) on PH1 or PH2. caparray.spice is written by caparray.py.
+The output pair's gate drive is only the plate swing, so it runs in weak inversion and stops delivering once the high flying node has fallen a few tens of millivolts. Its charge per half period therefore grows with the flying capacitance and only with the logarithm of its width. That sets the pump's current when the clock is slow, which it is for a die trimmed at 27 C and run at 0 C (1.35 kHz at ss). The array and the pair are sized for that case: 78 pF a side and L = 0.7 um carry an ss die at 0 C from rest to 0.60 V in 15.6 ms into 470 pF and 10 nA, where 40 pF and L = 2 um reached only 0.51 V after 111 ms (one_trim bench, extracted core, failure notes).
+
+The capacitor array has two groups of 32 cap_mim_m3_1 units of 35 x 35 um (78.4 pF a side), each unit its own instance so that the mismatch draws are independent. The top plate (capm, model terminal c0) is on FLYA or FLYB and the metal3 bottom plate (c1) on PH1 or PH2. caparray.spice is written by caparray.py.
 
 ## Ports
 
@@ -27,12 +29,12 @@ The drawn core carries its wiring and well capacitance in its extraction (see th
 
 | Item | Value | Basis |
 |---|---|---|
-| Bottom plate to substrate, each array | 0.5 pF | metal3 area and fringe of 32 plates plus straps |
+| Bottom plate to substrate, each array | 0.5 pF | metal3 area and fringe of 32 plates plus straps, at the earlier 25 um units |
 | Top-plate wiring to substrate, each array | 60 fF | about 400 um of metal4 strap |
 | N-well of each PMOS to substrate | 8 fF | 5 x 6 um well |
 | Deep n-well to substrate | kit ps2dn diode, 118 um2, 45 um | the drawn deep n-well, 8.4 x 14.2 um |
 
-The extraction gives 0.53 pF on each bottom plate and 0.16 pF on each top plate, with 0.30 pF between the two top plates. The p-well to deep n-well junction is shorted by the common tie to VIN and is left out. Magic extracts no diode for the deep n-well, so its leakage is a kit diode at the top level (circuits/badstep.spice). Kit junction diodes must keep their anode on VSS. Their series resistance scales down to picoohms at these areas, and with the anode at 0.4 V ngspice resolves that conductance only to microamps, which showed up as a false input current of 5.5 uA. The results below were run before the layout existed, with a 280 um2 deep n-well diode in the doubler, and were not run again with the drawn area.
+The extraction of the present array gives 0.87 pF on each bottom plate and 0.21 pF on each top plate, with 0.42 pF between the two top plates (0.53, 0.16 and 0.30 pF with the earlier 25 um units). The p-well to deep n-well junction is shorted by the common tie to VIN and is left out. Magic extracts no diode for the deep n-well, so its leakage is a kit diode at the top level (circuits/badstep.spice). Kit junction diodes must keep their anode on VSS. Their series resistance scales down to picoohms at these areas, and with the anode at 0.4 V ngspice resolves that conductance only to microamps, which showed up as a false input current of 5.5 uA. The results below were run before the layout existed, with a 280 um2 deep n-well diode in the doubler, and were not run again with the drawn area. They were also made with the earlier array of 40 pF a side and the output pair at W/L = 3/2, and were not run again for the present sizes. The whole-circuit rows of the README hold the present sizes.
 
 ## Results
 
@@ -111,6 +113,8 @@ The output pair sets the worst loaded output, at ff_70, through the dead time. W
 | 2/2 | 0.741 | 0.758 | 14.9 |
 
 At ff_70 with 3/2, the loaded output is 0.742 V with a dead time of 0.5 us, 0.735 V at 1 us and 0.720 V at 2 us. The clock generator's dead time at ff_70 is therefore worth about 15 mV per microsecond here.
+
+The table is from the block testbench with the earlier 40 pF array, where 3/2 was chosen. The pair is now 3/0.7, because a die trimmed at 27 C runs its clock 3.7 times slower at 0 C and the start-up from rest then rests on this pair (see the start of this note). The clock generator's dead time at ff_70 is tens of nanoseconds, so the shorter pair's reverse conduction in it costs little. On the extracted core the loaded output at ff_70 is 0.772 V with 3/0.7 (loaded bench outside signoff), and the sign-off figures are in the README.
 
 ## Vertical PNP of the output pair
 

@@ -7,7 +7,8 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **False 5.5 uA input current from VIN.** The kit's junction diodes (pw2dn, ps2dn) carry a series resistance that scales down to picoohms at these areas, about 1e11 S, which ngspice resolves only to microamps when the anode sits at 0.4 V. The deep n-well is now tied to VIN together with the p-well, the shorted pw2dn junction is left out, and the kit diode that stays (ps2dn) has its anode on VSS, where it was checked clean.
 - **Loaded output only 0.724 V at ff_70 with the PMOS pair at W/L = 2/1.** While both plates are low, both dynamic-threshold PMOS devices conduct from VOUT back into the flying nodes, about 19 mV of output per microsecond of dead time at ff_70. The pair went to W/L = 3/2 (0.735 V), which moved the ss_0 start-up of the block from 9.7 ms to 12.1 ms.
 - **PMOS on-resistance read as 3.8 Mohm.** One operating point set the PMOS gate 50 mV above VIN for the NMOS test. Each device now has its own operating point.
-- **Slow start-up with the load already attached.** From rest at ss_0 with an ideal 10 nA sink, the block bench reaches only 0.574 V at 20 ms, because the PMOS is current-limited in weak inversion while VOUT is below VIN. An ideal sink draws its full 10 nA even at 0 V, which a real load does not. With the load as 66 Mohm (10 nA at 0.66 V), the whole circuit on the extracted core at ss_0 crosses 0.60 V 13.8 ms after a 10 us input step and settles at 0.755 V, and with the TEG rising over 50 ms it crosses at 58.3 ms (`make records`, start-up runs). Not fixed, since a load of that kind starts in time. The start-up row is taken into 470 pF alone, and the resistor cases are in the datasheet's start-up curve.
+- **Slow start-up with the load already attached.** From rest at ss_0 with an ideal 10 nA sink, the block bench reaches only 0.574 V at 20 ms, because the PMOS is current-limited in weak inversion while VOUT is below VIN. An ideal sink draws its full 10 nA even at 0 V, which a real load does not. With the load as 66 Mohm (10 nA at 0.66 V), the whole circuit on the extracted core at ss_0 crosses 0.60 V 13.8 ms after a 10 us input step and settles at 0.755 V, and with the TEG rising over 50 ms it crosses at 58.3 ms (`make records`, start-up runs). It was left then, since a load of that kind starts in time, and came back as the cold start below, which mends it.
+- **A die trimmed at 27 C did not start at 0 C.** An ss die keeps the word searched at 27 C (code 148) and runs 1.35 kHz at 0 C. There the 40 pF pair delivered 12.5 nA with the output held at 0.1 V, 11.6 nA at 0.6 V and 9.4 nA at 0.7 V (extracted core, output held by a source). It settles near 0.68 V when started close to it, but from rest into 470 pF and an ideal 10 nA sink it reached only 0.514 V after 111 ms, still rising 31 mV every ten periods. The output PMOS has only the plate swing as gate drive, about 0.35 V at ss and 0 C, so it runs in weak inversion and stops delivering once the high node has fallen a few tens of mV. The charge per half period therefore grows with the flying capacitance and only with the logarithm of switch width. On the schematic at the same code, three times the NMOS width changed the delivered current by -6%, twice the PMOS width by +5%, and twice the flying capacitance by +58% to +62%. The array went to 78 pF a side (35 x 35 um units on the same grid) and the PMOS pair from 3/2 to 3/0.7, which adds current while the output is low. The one_trim bench now gives 0.750 V settled and 15.6 ms from rest to 0.60 V for that die (extracted core, run outside signoff on commit 358339a's design). A 3/0.5 pair starts in 12.6 ms but takes the unloaded ratio at ff_70 from 1.97 to 1.93 (schematic).
 
 ## Clock generator
 
@@ -40,6 +41,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **PMOS source shorted to its n-tap in the first device cell.** The n-tap strip was placed over the end of the PMOS source bus, so LVS found the ports SP and VIN shorted. The tap now sits 0.4 um above the bus, and every well tap in the core is drawn clear of the device buses.
 - **No room for two stubs on a single-finger device.** The clock generator's met2 stubs were first placed from the middle of each bus outwards. On a 1.08 um bus of a single-finger NMOS (the NAND's series pair) the first stub took the middle and the second found no place 0.6 um away. Stubs are now tried from the end of the bus nearer the axis, which also keeps the two halves mirrored.
 - **Merged via2 cuts (KLayout via2.1a_b).** Two stubs of the same net landed 0.35 um apart on one track, and their via2 cuts overlapped into one oversized cut. Every stub now keeps 0.6 um from every other one, unless both sit at exactly the same x (two gate pads of one net above each other), where the cuts coincide.
+- **No room for the body stub of a short PMOS.** With the output PMOS at l = 0.7 instead of 2, its diffusion is 1.3 um narrower, and the drain, source, gate and body stubs no longer fitted 0.6 um apart over it. The PMOS's n-tap now reaches over its gate pad, so the body and the gate (one net) share the gate's stub. The left half then failed alone, because its stub positions were the right half's grid read backwards and missed the gate pad's x by 20 nm. Stub positions are now counted from the end nearer the axis on both sides, so the halves are exact mirror images.
 - **Untied substrate in the array's extraction.** The array alone had no substrate contact, so the extraction named the substrate untied_substrate and split the ground parasitics between it and VSS. A p-tap under the array's VSS end, stacked to met3, makes the substrate VSS.
 - **Whole-circuit benches four times slower on the extracted core.** Magic writes each gate of a multi-finger device as a device of its own, 262 MOS devices against the schematic's 28, and the fastest trim probe took 96 CPU seconds against 22 s. At that rate the sign-off run would pass CI's time limit. `layout/fingers.py` merges the parallel fingers of the extraction back into one device each (w, junction areas and perimeters added, nf counted), keeps every extracted capacitor, and the whole-circuit configuration simulates that netlist. The same probe then took 23 s.
 - **Dead time over 1% of the period at ss_0 on the extracted core.** The whole-circuit clock bench gave 1.01% at ss_0 and 1.10% in mismatch sample 4, against 0.78% on the schematic with estimates. A run of the extracted core with a 5 kHz clock, dropping the extracted capacitors net by net, put 0.37 us of the 0.44 us increase on the NAND outputs qa and qb, which carry about 22 fF of wiring against an estimate of 3 fF, partly coupled to nets that swing the other way. The NAND series NMOS went from 6 um to 8 um, which gives 1.68 us (0.84%) at ss_0 in the same run and leaves the least dead time at ff_70 and 0.60 V at 8 ns.
@@ -57,6 +59,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Plate run refused at ss_0 and 0.60 V.** The first sign-off run with settled readings failed clock_0v60 and plate_overlap_0v60 at ss_0 with "transient stopped at 0.00040139 s of 0.00040139 s". The plate run now starts at the first settled period, an arbitrary instant, and the session wrote its stop to ngspice with six digits, which rounded it down by more than the session's length check allows. The session now writes every time to ngspice at full precision, with a test whose stop loses 1.2e-6 of itself when rounded.
 - **Slow probes read out of order at ss_0.** A probe accepts a last window with only two to four periods, one of which can still be a start-up period. At ss_0 the code with load 8 and drive 15 read 2.05 kHz while loads 5 to 7 were bounded below 1.33 kHz (trim record at ss_0). Those codes lie far below 5 kHz, so no search was affected. It was left then, because a longer slow window costs every search at ss_0, and is now mended by the settled readings above: a code with fewer than four settled periods in 4 ms is bounded. The trim curve marks bounded points.
 - **Loaded output unsettled at a slow clock.** At tt and 0 C with the code trimmed at 27 C the clock is 1.40 kHz, and the 8 ms loaded run read 0.711 V while still falling 3.2 mV every 2 ms. The temperature records repeat a run for 32 ms when it drifts more than 1 mV. The loaded bench prints its drift, which is 0.54 mV or less at the three corners (CI run of commit 35e9414).
+- **Clock of the loaded run read 1.04% unsettled at ff_70.** The 8 ms main runs of the loaded, unloaded and no-load benches had only the 2 us print step as their bound, 1% of a 5 kHz period, and with the 3/0.7 output PMOS the loaded run at ff_70 read its last four periods 1.04% apart. The main runs now bound their step by a 200th of the searched period too, as the probes do.
 - **The trim search needs a measurable fastest code.** With 90 fF more on CLK (a fault candidate, not the design), the output inverter stops swinging CLK at the fastest code (about 200 kHz at tt_27), the search reports trim_above_range, and the bench ends in an error. On the design CLK swings at the fastest code at every corner. Not fixed: a bench that cannot run fails, which is the right outcome there.
 
 ## Model

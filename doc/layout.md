@@ -8,7 +8,7 @@ The drawn core holds the capacitor array in the middle, the clock generator belo
 
 | Block | Place | Contents |
 |---|---|---|
-| Capacitor array | centre, 270 x 287 um | 8 x 8 active units of 25 x 25 um in a checkerboard, a ring of 36 dummies |
+| Capacitor array | centre, 370 x 387 um | 8 x 8 active units of 35 x 35 um in a checkerboard, a ring of 36 dummies |
 | Clock generator | below the array, 191 x 31 um | NMOS row under the VSS rail, a met3 channel, the PMOS row in one n-well over the VIN rail |
 | Doubler | above the array, 30 x 19 um | NMOS pair in one deep n-well, an output PMOS each side in its own n-well, a met3 channel below |
 | VIN riser | left of the array | met2 from the VIN rail of the clock generator to the doubler's well strap |
@@ -21,7 +21,7 @@ The ports are labelled on metal in the top cell: VIN and VSS on the two met1 rai
 - Every active unit sees a unit on each side. The ring of dummies has both plates on VSS (a via3 outside each dummy's capm joins its met4 to its met3), so LVS drops them as shorted devices.
 - A units reach their straps below their row and B units above it. Each row channel carries a FLYA and a FLYB strap on met4, 1.2 um apart, and a PH1 or PH2 strap on met2 below the tabs. The A straps run to the collectors on the left edge and the B straps to the right edge, so the two nets never cross. The collectors, the unit geometry and every strap's length are mirror images. The A straps sit one channel lower than the B straps, since a strap that crosses the axis cannot belong to both nets.
 - The clock generator is drawn as two mirror halves about the axis: the PH1 path on the left and the PH2 path on the right, each NAND, predriver and final driver at the same distance from the axis as its twin. The input buffer sits on the axis, its first inverter left and its second right. Nets of the two phases share one channel track, one half each side.
-- The doubler pairs are mirrored too. MNA and MNB share one deep n-well and one p-tap, with their gate pads facing the axis, and MPA and MPB sit 12 um out on either side.
+- The doubler pairs are mirrored too. MNA and MNB share one deep n-well and one p-tap, with their gate pads facing the axis, and MPA and MPB sit 12 um out on either side. Each PMOS's n-tap reaches over its gate pad, so its body and gate share one stub, and the stubs of both halves are placed from the end nearer the axis, which makes the halves exact mirror images.
 
 ## Wells and junctions
 
@@ -37,13 +37,13 @@ Extracted parasitics of note (build/extracted/badstep_core.spice, written by `si
 
 | Between | Capacitance | Note |
 |---|---|---|
-| FLYA and PH1, FLYB and PH2 | 1.78 pF each | strap overlap, in parallel with the flying capacitor |
-| PH1 or PH2 and VSS | 0.53 pF each | bottom plates and straps, estimate was 0.5 pF |
-| FLYA or FLYB and VSS | 0.16 pF each | top-plate straps and the PMOS wells, estimate was 68 fF |
-| FLYA and FLYB | 0.30 pF | adjacent met4 straps, counted twice because the nodes swing in opposite directions |
-| PH1 and PH2 | 0.24 pF | |
+| FLYA and PH1, FLYB and PH2 | 3.44 pF each | strap overlap, in parallel with the flying capacitor |
+| PH1 or PH2 and VSS | 0.87 pF each | bottom plates and straps |
+| FLYA or FLYB and VSS | 0.21 pF each | top-plate straps and the PMOS wells |
+| FLYA and FLYB | 0.42 pF | adjacent met4 straps, counted twice because the nodes swing in opposite directions |
+| PH1 and PH2 | 0.33 pF | |
 
-The top-plate load, FLYA to VSS plus twice FLYA to FLYB, is 0.76 pF or 1.9% of the 40 pF array, inside the 3% of the plan's budget.
+The top-plate load, FLYA to VSS plus twice FLYA to FLYB, is 1.05 pF or 1.3% of the 78.4 pF array, inside the 3% of the plan's budget. With the earlier array of 25 um units it was 0.76 pF, or 1.9% of 40 pF.
 
 ## Sign-off figures
 
