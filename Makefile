@@ -8,14 +8,17 @@ RECORDS := build/records
 RECORD_WORK ?= build/sim/records
 RECORD_CORNERS := ss_0 tt_27 ff_70
 TEMPERATURES := 0 27 50 70
+TEMPERATURE_FILES := $(foreach corner,$(RECORD_CORNERS),$(TEMPERATURES:%=$(RECORDS)/temperature_$(corner)_%.csv))
+DROPOUT_FILES := $(RECORD_CORNERS:%=$(RECORDS)/dropout_%.csv)
 RECORD_FILES := $(RECORD_CORNERS:%=$(RECORDS)/trim_%.csv) $(RECORD_CORNERS:%=$(RECORDS)/steps_%.txt) \
 	$(foreach corner,$(RECORD_CORNERS),$(foreach case,ramp resistor capacitor,$(RECORDS)/startup_$(corner)_$(case).csv)) \
-	$(TEMPERATURES:%=$(RECORDS)/temperature_%.csv)
+	$(TEMPERATURE_FILES) $(DROPOUT_FILES)
 RECORD_INPUTS := $(VENV)/ready $(EXTRACTED) circuits/ring.spice circuits/dls_inv.spice circuits/badstep.spice \
 	benches/records.py benches/bench.py benches/kit.py benches/measure.py benches/trim.py benches/ngspice.py
 RECORD := $(PYTHON) benches/records.py --work $(RECORD_WORK) --out $(RECORDS)
 
-.PHONY: sim test pytest layout extract layout-png signoff tables spread records mismatch-records model-records curves clean
+.PHONY: sim test pytest layout extract layout-png signoff tables spread records temperature-records dropout-records \
+	mismatch-records model-records curves clean
 
 # signoff runs the benches as python3, so the environment's bin goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -45,7 +48,7 @@ extract: layout
 	$(PYTHON) layout/fingers.py build/extracted/badstep_core.spice build/extracted/badstep_core_fingers.spice
 
 layout-png: layout
-	$(PYTHON) layout/plot.py build/gds/badstep_core.gds doc/layout.png --zoom -100 -35 100 5 --zoom -25 288 25 310
+	$(PYTHON) layout/plot.py build/gds/badstep_core.gds doc/layout.png --zoom -100 -35 100 5 --zoom -25 388 25 410
 
 signoff: $(VENV)/ready
 	@for config in $(CONFIGS); do \
@@ -81,12 +84,20 @@ $(RECORDS)/startup_%_resistor.csv: $(RECORD_INPUTS)
 $(RECORDS)/startup_%_ramp.csv: $(RECORD_INPUTS)
 	$(RECORD) startup --corner $* --case ramp
 
-# trimmed once at 27 C; the other temperatures keep its code
-$(RECORDS)/temperature_27.csv: $(RECORD_INPUTS)
-	$(RECORD) temperature --temp 27
+# each die is trimmed at 27 C and kept on its word at every temperature; one file per die and temperature
+temperature-records: $(TEMPERATURE_FILES)
 
-$(RECORDS)/temperature_%.csv: $(RECORDS)/temperature_27.csv $(RECORD_INPUTS)
-	$(RECORD) temperature --temp $* --code-from $<
+define TEMPERATURE_RULE
+$(RECORDS)/temperature_$(1)_%.csv: $(RECORD_INPUTS)
+	$(RECORD) temperature --corner $(1) --temp $$*
+endef
+$(foreach corner,$(RECORD_CORNERS),$(eval $(call TEMPERATURE_RULE,$(corner))))
+
+# settled unloaded output at the corner's temperature, then the TEG falls to 0 V
+dropout-records: $(DROPOUT_FILES)
+
+$(RECORDS)/dropout_%.csv: $(RECORD_INPUTS)
+	$(RECORD) dropout --corner $*
 
 # settled clock of 30 mismatch samples at ss_0, misses kept, and the single codes that once settled slowly
 MISMATCH_SEEDS := $(shell seq 1 30)

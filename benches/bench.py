@@ -49,11 +49,15 @@ DRIFT_S = 2e-3
 # The run from rest is a count of periods at the corner's own temperature, where a die trimmed at
 # 27 C may run several times slower. The output settles in about 60 periods at ss and 0 C, and a run
 # whose last ten periods still move is repeated three times longer.
-PERIOD_WINDOWS_S = (4e-3, 16e-3)
+PERIOD_WINDOWS_S = (0.25e-3, 4e-3, 16e-3)
 ONE_TRIM_PERIODS = (80, 240)
 ONE_TRIM_DRIFT_PERIODS = 10
 SETTLED_V = 1e-3
 CROSS_V = 0.60
+# At the default reltol of 1e-3 the period mean of a settled 0.78 V output wanders by 1.5 mV over
+# hundreds of periods (ff die at 70 C), as large as the drift the run must resolve, so the run from
+# rest is made at 3e-4, where it holds to a few uV.
+ONE_TRIM_RELTOL = 3e-4
 
 # TRIM WORD
 # coarse field first; in every field a set bit slows the ring
@@ -338,6 +342,7 @@ def run_one_trim(context):
     b.set_temperature(context.temp)
     b.set_code(result.code)
     period = b.period_from_rest()
+    b.session.command(f"option reltol={ONE_TRIM_RELTOL:g}")
 
     for count in ONE_TRIM_PERIODS:
         b.tran(count * period, 2e-6, limit=min(2e-6, period / PERIOD_STEPS))

@@ -207,35 +207,52 @@ def plot_startup(folder, out):
 
 # TEMPERATURE
 
+def temperature_rows(folder):
+    """(temp, code, f_khz, vout) rows of each corner's temperature records, sorted by temperature.
+
+    Each record's name carries its temperature, and every record of a corner must carry one trim code.
+    """
+    out = {}
+    for corner in CORNERS:
+        rows = []
+        for path in sorted(Path(folder).glob(f"temperature_{corner}_*.csv")):
+            match = re.fullmatch(rf"temperature_{corner}_(-?\d+(?:\.\d+)?)\.csv", path.name)
+            if not match:
+                raise RecordError(f"{path}: no temperature in the name")
+            data = read_record(path, ("temp_c", "code", "f_khz", "vout_v"))
+            if any(temp != float(match.group(1)) for temp in data["temp_c"]):
+                raise RecordError(f"{path}: temp_c does not match the name")
+            rows += zip(data["temp_c"], data["code"], data["f_khz"], data["vout_v"])
+        if not rows:
+            print(f"curves: no temperature record at {corner}, skipped")
+            continue
+        codes = {row[1] for row in rows}
+        if len(codes) != 1:
+            raise RecordError(f"temperature records at {corner} hold {len(codes)} trim codes")
+        out[corner] = sorted(rows)
+    return out
+
+
 def plot_temperature(folder, out):
-    records = found(folder, r"temperature_(-?[\d.]+)\.csv")
+    records = temperature_rows(folder)
     if not records:
         print("curves: no temperature records, temperature.png not drawn")
         return
-    rows = []
-    for path in records.values():
-        data = read_record(path, ("temp_c", "code", "f_khz", "vout_v"))
-        rows += zip(data["temp_c"], data["code"], data["f_khz"], data["vout_v"])
-    rows.sort()
-    codes = {row[1] for row in rows}
-    if len(codes) != 1:
-        raise RecordError(f"temperature records hold {len(codes)} trim codes")
-    code = int(codes.pop())
-    temps = [row[0] for row in rows]
-    label = f"tt, code 0x{code:03x}"
-
     figure, (clock, output) = plt.subplots(1, 2, figsize=(8, 3.4))
-    clock.plot(temps, [row[2] for row in rows], "o-", color=COLORS["tt_27"], label=label)
+    for corner, rows in records.items():
+        temps = [row[0] for row in rows]
+        label = f"{corner.split('_')[0]} die, code {int(rows[0][1])}"
+        clock.plot(temps, [row[2] for row in rows], "o-", color=COLORS[corner], markersize=3.5, label=label)
+        output.plot(temps, [row[3] for row in rows], "o-", color=COLORS[corner], markersize=3.5, label=label)
     kilohertz_axis(clock)
     clock_limits(clock)
-    output.plot(temps, [row[3] for row in rows], "o-", color=COLORS["tt_27"], label=label)
     output.axhline(LOADED_V, color="gray", linewidth=0.8, linestyle="--", label="0.66 V limit")
     output.set_ylabel("VOUT at 10 nA, least (V)")
     for axis in (clock, output):
         axis.set_xlabel("Temperature (C)")
         axis.grid(True, which="both", linewidth=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle("Trimmed once at 27 C, VIN 0.40 V, 470 pF", fontsize=10)
+    figure.suptitle("Each die trimmed once at 27 C, VIN 0.40 V, 470 pF", fontsize=10)
     figure.tight_layout()
     save(figure, out / "temperature.png")
 

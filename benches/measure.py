@@ -265,3 +265,29 @@ def first_crossing(time, signal, level):
     """First time the signal rises through level, or None when it never does."""
     times = crossings(time, signal, level, True)
     return float(times[0]) if times.size else None
+
+
+def value_at(time, signal, moment):
+    """Signal interpolated at one instant inside the waveform."""
+    time, (signal,) = _check(time, signal)
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"instant {moment:g} s outside the waveform")
+    return float(np.interp(moment, time, signal))
+
+
+def discharge_current(time, voltage, capacitance, start, stop):
+    """Mean current out of a capacitor between two instants, positive while it discharges.
+
+    The mean of -C dV/dt over a window is -C times the change across it, so the waveform is not
+    differentiated point by point, which would turn each step's rounding into current.
+    """
+    try:
+        capacitance = float(capacitance)
+    except (TypeError, ValueError):
+        raise MeasureError(f"capacitance {capacitance!r} is not a number") from None
+    if not (np.isfinite(capacitance) and capacitance > 0):
+        raise MeasureError("capacitance must be positive")
+    if not stop > start:
+        raise MeasureError("window must end after it starts")
+    change = value_at(time, voltage, stop) - value_at(time, voltage, start)
+    return -capacitance * change / (stop - start)

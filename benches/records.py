@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Badstep records for the datasheet curves: one trim sweep, start-up case or temperature per process."""
+"""Badstep records for the datasheet curves: one trim sweep, start-up case, temperature or drop-out per process."""
 
 import argparse
 import csv
 import os
 import sys
+import time
 from dataclasses import replace
 from pathlib import Path
 
@@ -33,9 +34,22 @@ STARTUP = {
     "ramp": (bench.Stimulus(ramp_s=50e-3, load="resistor", preset=False), 80e-3),
 }
 
-TEMPERATURE_CORNER = "tt_27"
-TEMPERATURE_RUNS_S = (bench.STEADY_S, 4 * bench.STEADY_S)
-SETTLED_MV = 1.0
+TEMPERATURE_COLUMNS = ("temp_c", "code", "f_trim_khz", "f_khz", "vout_v", "ripple_mv", "drift_mv", "t_cross_ms",
+                       "periods_run")
+
+# INPUT DROP-OUT
+# The output settles unloaded from its preset for a count of periods of the clock at the corner's own
+# temperature, then the TEG falls and the run goes on. The reverse current out of VOUT is read from
+# the load capacitor alone, since nothing else loads VOUT.
+DROPOUT_SETTLE_PERIODS = 100
+DROPOUT_DRIFT_PERIODS = 10
+DROPOUT_AFTER_S = 20e-3
+# ngspice may end a run a rounding error short of its stop, so the run goes a little past the last read
+DROPOUT_MARGIN_S = 10e-6
+DROPOUT_READS_S = (1e-3, 5e-3, 20e-3)
+DROPOUT_WINDOWS_S = ((0.0, 0.5e-3), (4.5e-3, 5.5e-3))
+# every 10 us over the first ms, where the output falls fastest, then every 100 us
+DROPOUT_GRID_S = np.unique(np.concatenate((np.linspace(0, 1e-3, 101), np.linspace(1e-3, DROPOUT_AFTER_S, 191))))
 
 # every load unit where the first units bend the curve, then every fourth, to hold a corner near 15 CPU minutes
 LOAD_TOP = (1 << len(bench.FIELDS[0].pins)) - 1
@@ -147,23 +161,6 @@ def write_csv(path, header, rows):
     os.replace(partial, path)
 
 
-def read_code(path):
-    """Trim code of a temperature record; every row must carry the same one."""
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or "code" not in rows[0]:
-        raise ValueError(f"{path}: no code column")
-    codes = set()
-    for row in rows:
-        try:
-            codes.add(int(row["code"]))
-        except (TypeError, ValueError):
-            raise ValueError(f"{path}: code {row['code']!r} is not an integer") from None
-    if len(codes) != 1:
-        raise ValueError(f"{path}: {len(codes)} different codes")
-    return codes.pop()
-
-
 class Figures:
     """name = value lines, printed and kept beside the record."""
 
@@ -243,7 +240,7 @@ def run_trim(context, out, figures):
     figures.emit("f_fastest_khz", fastest.f_hz / 1e3)
     figures.emit("f_slowest_khz", slowest.f_hz / 1e3)
     figures.emit("f_slowest_bounded", int(slowest.bounded))
-    return b
+    return b.cpu
 
 
 def set_teg(b, ramp_s):
@@ -283,35 +280,85 @@ def run_startup(context, case, out, figures):
     grid, (vin_wave, vout_wave) = downsample(t, (vin, vout))
     rows = [[f"{a * 1e3:.6g}", f"{v:.6g}", f"{w:.6g}"] for a, v, w in zip(grid, vin_wave, vout_wave)]
     write_csv(out / f"startup_{context.corner}_{case}.csv", ["t_ms", "vin_v", "vout_v"], rows)
-    return b
+    return b.cpu
 
 
-def run_temperature(context, temp, code, out, figures):
-    b = bench.Bench(context, "loaded", bench.STIMULI["loaded"])
-    if code is None:
-        code = searched(b, figures).code
-    else:
-        figures.emit("code", code)
-    b.set_code(code)
+def temperature_row(temp, figures):
+    """Record row of one die trimmed at 27 C and run at temp."""
+    values = [figures[name] for name in ("f_trim_khz", "f_khz", "vout", "ripple_mv", "drift_mv", "t_cross_ms")]
+    return [f"{temp:g}", int(figures["code"]), *(f"{value:.6g}" for value in values), int(figures["periods_run"])]
 
-    # at 0 C the clock is slow and the output takes tens of ms to leave its preset, so an
-    # unsettled run is repeated four times longer
-    for stop in TEMPERATURE_RUNS_S:
-        b.tran(stop, 2e-6)
-        final, settled = b.settled()
-        if abs(settled.drift) * 1e3 <= SETTLED_MV:
-            break
-    figures.emit("stop_ms", stop * 1e3)
-    figures.emit("temp_c", temp)
-    figures.emit("f_khz", final.f_hz / 1e3)
-    figures.emit("vout", settled.least)
-    figures.emit("ripple_mv", settled.ripple * 1e3)
-    figures.emit("drift_mv", settled.drift * 1e3)
-    row = [f"{temp:g}", code, f"{final.f_hz / 1e3:.6g}", f"{settled.least:.6g}", f"{settled.ripple * 1e3:.6g}",
-           f"{settled.drift * 1e3:.6g}", f"{stop * 1e3:g}"]
-    write_csv(out / f"temperature_{temp:g}.csv",
-              ["temp_c", "code", "f_khz", "vout_v", "ripple_mv", "drift_mv", "stop_ms"], [row])
-    return b
+
+def run_temperature(context, out, figures):
+    result = bench.run_one_trim(context)
+    for name, value in result.items():
+        figures.emit(name, value)
+    write_csv(out / f"temperature_{context.corner}_{context.temp:g}.csv", TEMPERATURE_COLUMNS,
+              [temperature_row(context.temp, result)])
+    return []
+
+
+def decay_rows(t, vout, fall):
+    """Output and reverse current on the drop-out grid, each current over the grid step about its point."""
+    grid = fall + DROPOUT_GRID_S
+    rows = []
+    for index, moment in enumerate(grid):
+        start = grid[max(index - 1, 0)]
+        stop = grid[min(index + 1, grid.size - 1)]
+        current = measure.discharge_current(t, vout, bench.LOAD_F, start, stop)
+        rows.append([f"{(moment - fall) * 1e3:.6g}", f"{measure.value_at(t, vout, moment):.6g}",
+                     f"{current * 1e9:.6g}"])
+    return rows
+
+
+def run_dropout(context, out, figures):
+    """Output settled unloaded on the word searched at 27 C, then the TEG falls to 0 V."""
+    search = bench.Bench(context, "dropout_search", bench.STIMULI["one_trim"])
+    search.set_temperature(bench.TRIM_TEMP)
+    result, word = bench.die_word(search)
+    for name, value in word.items():
+        figures.emit(name, value)
+    figures.emit("f_trim_khz", result.f_hz / 1e3)
+    search.set_temperature(context.temp)
+    search.set_code(result.code)
+    period = search.period_from_rest()
+
+    # the fall is placed once the clock at this temperature is known, so the run is a second circuit
+    fall = DROPOUT_SETTLE_PERIODS * period
+    b = bench.Bench(context, "dropout", bench.Stimulus(preset=True, fall_s=fall), session=search.session)
+    b.set_temperature(context.temp)
+    b.set_code(result.code)
+    b.tran(fall + DROPOUT_AFTER_S + DROPOUT_MARGIN_S, 2e-6, limit=min(2e-6, period / bench.PERIOD_STEPS))
+    t = b.session.vector("time")
+    vout = b.session.vector("vout")
+    vin = b.session.vector("vin")
+    # ngspice's branch current enters the source at its positive node, so it is the current back into the TEG
+    back = b.session.vector("vteg#branch")
+
+    # settled before the fall
+    before = t <= fall
+    clock = measure.clock(t[before], b.session.vector("xdut.clk")[before], context.vdd / 2)
+    if clock.bounded:
+        raise measure.MeasureError(f"fewer than {measure.SETTLE_PERIODS} settled periods before the fall")
+    settled = measure.output(t[before], vout[before], 1 / clock.f_hz, DROPOUT_DRIFT_PERIODS / clock.f_hz)
+    figures.emit("f_khz", clock.f_hz / 1e3)
+    figures.emit("fall_ms", fall * 1e3)
+    figures.emit("drift_before_mv", settled.drift * 1e3)
+    figures.emit("vout_fall", measure.value_at(t, vout, fall))
+
+    # after the fall
+    if measure.value_at(t, vin, fall + DROPOUT_READS_S[0]) > 0.05 * context.vdd:
+        raise RuntimeError("VIN did not follow the TEG down")
+    for moment in DROPOUT_READS_S:
+        figures.emit(f"vout_{moment * 1e3:g}ms", measure.value_at(t, vout, fall + moment))
+    for start, stop in DROPOUT_WINDOWS_S:
+        window = f"{start * 1e3:g}_{stop * 1e3:g}ms"
+        reverse = measure.discharge_current(t, vout, bench.LOAD_F, fall + start, fall + stop)
+        figures.emit(f"i_reverse_{window}_na", reverse * 1e9)
+        figures.emit(f"i_teg_back_{window}_na", measure.window_mean(t, back, fall + start, fall + stop) * 1e9)
+
+    write_csv(out / f"dropout_{context.corner}.csv", ["t_ms", "vout_v", "i_reverse_na"], decay_rows(t, vout, fall))
+    return search.cpu + b.cpu
 
 
 def run_mismatch(context, seed, out, figures):
@@ -325,7 +372,7 @@ def run_mismatch(context, seed, out, figures):
     except (ngspice.SimulationError, measure.MeasureError, RuntimeError) as error:
         figures.emit("status", f"miss: {error}")
         write_csv(path, header, [[seed, f"miss: {error}", "", "", "", "", "", ""]])
-        return b
+        return b.cpu
     low, high = bench.CLOCK_LIMITS_HZ
     status = "met" if low <= clock["f_khz"] * 1e3 <= high and clock["overlap_us"] == 0 else "miss"
     figures.emit("code", result.code)
@@ -335,7 +382,7 @@ def run_mismatch(context, seed, out, figures):
     write_csv(path, header,
               [[seed, status, result.code, f"{clock['f_khz']:.6g}", f"{result.f_hz / 1e3:.6g}", clock["settled_periods"],
                 f"{clock['overlap_us']:.6g}", f"{clock['dead_pct']:.4g}"]])
-    return b
+    return b.cpu
 
 
 def run_settle(context, out, figures):
@@ -361,16 +408,15 @@ def run_settle(context, out, figures):
         figures.emit(f"code_{code}_settled_khz", reading)
         rows.append([code, reading, " ".join(f"{value:.1f}" for value in periods)])
     write_csv(out / "settle_ss_27.csv", ["code", "settled_khz", "periods_us"], rows)
-    return b
+    return b.cpu
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", choices=("trim", "startup", "temperature", "mismatch", "settle", "steps"))
+    parser.add_argument("run", choices=("trim", "startup", "temperature", "dropout", "mismatch", "settle", "steps"))
     parser.add_argument("--corner", default="tt_27", choices=("tt_27", "ss_0", "ff_70"))
     parser.add_argument("--case", choices=tuple(STARTUP), help="start-up case")
-    parser.add_argument("--temp", type=float, help="temperature run at tt (C)")
-    parser.add_argument("--code-from", help="temperature record whose trim code is kept; without it the run searches")
+    parser.add_argument("--temp", type=float, help="temperature of a die trimmed at 27 C (C)")
     parser.add_argument("--seed", type=int, help="mismatch sample")
     parser.add_argument("--vdd", type=float, default=0.40)
     parser.add_argument("--work", default="build/sim/records")
@@ -395,6 +441,7 @@ def main():
             sys.exit(1)
         figures.write()
         return
+    wall = time.monotonic()
     if args.run == "trim":
         name = f"trim_{args.corner}"
     elif args.run == "startup":
@@ -403,41 +450,45 @@ def main():
         name = f"mismatch_{args.corner}_{args.seed}"
     elif args.run == "settle":
         name = "settle_ss_27"
+    elif args.run == "dropout":
+        name = f"dropout_{args.corner}"
     else:
-        name = f"temperature_{args.temp:g}"
-    corner = {"temperature": TEMPERATURE_CORNER, "settle": SETTLE_CASE["corner"]}.get(args.run, args.corner)
+        name = f"temperature_{args.corner}_{args.temp:g}"
+    corner = SETTLE_CASE["corner"] if args.run == "settle" else args.corner
     context = bench.context_standalone(corner, args.vdd, Path(args.work).resolve() / name, core=args.core,
-                                       seed=args.seed if args.run == "mismatch" else None)
+                                       seed=args.seed if args.run == "mismatch" else None,
+                                       temp=args.temp if args.run == "temperature" else None)
     if args.run == "settle":
         context.header.write_text(kit.header(corner, args.vdd, temp=SETTLE_CASE["temp"]))
         context = replace(context, corner=f"ss at {SETTLE_CASE['temp']} C")
-    if args.run == "temperature":
-        # same models as tt_27, only the temperature moves
-        context.header.write_text(kit.header(corner, args.vdd, temp=args.temp))
-        context = replace(context, corner=f"tt at {args.temp:g} C")
 
     figures = Figures(out / f"{name}.txt")
     figures.emit("run", f"{args.run} {corner} {args.vdd:g} V" + (f" {args.case}" if args.case else "")
-                 + (f" {args.temp:g} C" if args.run == "temperature" else "")
+                 + (f" {args.temp:g} C, trimmed at {bench.TRIM_TEMP} C" if args.run == "temperature" else "")
                  + (f" at {SETTLE_CASE['temp']} C" if args.run == "settle" else "")
                  + (f" seed {args.seed}" if args.run == "mismatch" else ""))
     try:
         if args.run == "trim":
-            b = run_trim(context, out, figures)
+            cpu = run_trim(context, out, figures)
         elif args.run == "startup":
-            b = run_startup(context, args.case, out, figures)
+            cpu = run_startup(context, args.case, out, figures)
         elif args.run == "mismatch":
-            b = run_mismatch(context, args.seed, out, figures)
+            cpu = run_mismatch(context, args.seed, out, figures)
         elif args.run == "settle":
-            b = run_settle(context, out, figures)
+            cpu = run_settle(context, out, figures)
+        elif args.run == "dropout":
+            cpu = run_dropout(context, out, figures)
         else:
-            code = read_code(args.code_from) if args.code_from else None
-            b = run_temperature(context, args.temp, code, out, figures)
+            cpu = run_temperature(context, out, figures)
     except (ngspice.SimulationError, measure.MeasureError, RuntimeError, ValueError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         sys.exit(1)
-    figures.emit("cpu_s", max(b.cpu))
-    figures.emit("cpu_total_s", sum(b.cpu))
+    # the temperature run has only its longest transient, from bench.run_one_trim
+    if cpu:
+        figures.emit("cpu_s", max(cpu))
+        figures.emit("cpu_total_s", sum(cpu))
+    figures.emit("cpu_process_s", time.process_time())
+    figures.emit("wall_s", time.monotonic() - wall)
     figures.write()
 
 

@@ -6,10 +6,10 @@ requirements. R1 and R3 were confirmed then by a device run with the simulator f
 reading of the plan added C1 and C2, which were checked against the built circuit. The review of the
 first whole circuit added R11 to R13 (R12 was run with the datasheet's records), and the
 runs at the crossings of the specification's ranges are kept as X1. The review of the drawn core, the
-model and the datasheet added R14 to R19. R15 to R18 are mended in the ring and its benches, and R14 and
-R19 are still open. The table keeps each finding with its failing case, its severity, the fix and the run
+model and the datasheet added R14 to R19. R15 to R18 are mended in the ring and its benches, R14 in the
+doubler and its array with rows of its own, and R19 is given in the datasheet. The table keeps each finding with its failing case, its severity, the fix and the run
 that now covers it. Whole-circuit figures of R1 to X1 are from the CI sign-off run of commit ca0d348 on
-the extracted core, block figures from the block notes, and those of R15 to R18 name their own runs.
+the extracted core, block figures from the block notes, and those of R14 to R19 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -154,11 +154,12 @@ the extracted core, block figures from the block notes, and those of R15 to R18 
      - Trim set once at 27 C. The ring follows its natives' zero-bias current, so at tt the code searched
        at 27 C (221, 5.01 kHz) runs at 1.40 kHz at 0 C, 12.5 kHz at 50 C and 25.0 kHz at 70 C.
      - datasheet condition
-     - None in the circuit. At that code the loaded output stays above 0.66 V from 0 to 70 C (0.706 V at
-       0 C to 0.786 V at 70 C), so the datasheet states that the clock limits hold at the trim temperature.
-       The clock rows are taken after trim at each corner, as the specification sets them.
-     - ``make records`` temperature runs (tt, 0 to 70 C, 0.40 V, extracted core) and the datasheet's
-       temperature curve (``make curves``)
+     - None in the ring. The datasheet states that the clock limits hold at the trim temperature, and the
+       clock rows are taken after trim at each corner, as the specification sets them. The loaded output
+       at one trim is held by the rows of R14.
+     - ``make temperature-records`` (ss, tt and ff dies, each trimmed at 27 C, from 0 to 70 C, 0.40 V,
+       extracted core) and the datasheet's temperature curve (``make curves``); the figures above are from
+       the first tt runs on the ring of the 10-bit word
    * - R13
      - Clock budget proxies. The 10% ring-to-plate delay was a proxy. The doubler sees the balance of the
        two plate half periods and the both-low dead time, and the CLK duty reaches 0.67 at ff_70 and 0.60 V.
@@ -219,12 +220,28 @@ the extracted core, block figures from the block notes, and those of R15 to R18 
        runs 7.74 kHz at ss_0 and 4.76 kHz at ff_70; clock_0v60 4.95 and 4.76 kHz
    * - R14
      - One trim over temperature. An ss die trimmed at 27 C runs its clock far below 3.75 kHz at 0 C, and
-       its loaded output falls below 0.66 V.
+       its loaded output falls below 0.66 V. With the ring of the 11-bit word the die runs 1.35 kHz at 0 C.
+       Started near its final value it held about 0.68 V, but from rest into 470 pF and 10 nA it reached
+       only 0.514 V after 111 ms, because the output PMOS runs in weak inversion on the plate swing alone
+       and the 40 pF pair then delivers 12.5 nA at most (failure notes).
      - main function lost inside the temperature range
-     - Open. No fix yet; the rows that hold the output at one trim are not built.
-     - none yet
+     - Flying capacitors from 40 to 78 pF a side (35 x 35 um units on the same grid, core drawn again, clean
+       in DRC and LVS) and the output PMOS pair from 3/2 to 3/0.7. The ring's temperature coefficient is
+       unchanged. Run outside signoff on the extracted core, the one_trim bench gives the ss die at 0 C
+       0.7505 V settled and 15.6 ms from rest to 0.60 V, and the ff die at 70 C 0.7829 V. The locked rows
+       were rerun at their tightest corners outside signoff: no-load current 28.2 nA at tt_27, start-up
+       4.49 ms at ss_0, no overlap and 0.82% dead time at ss_0, no overlap and 8.9 ns of dead time at ff_70
+       and 0.60 V, model error 1.6 mV (ss_0) and 5.2 mV (ff_70).
+     - project rows vout_one_trim and drift_one_trim, and the stretch row startup_one_trim, on the one_trim
+       bench at ss_0 and ff_70 (word searched at 27 C on the corner's process, the circuit from rest at the
+       corner's own temperature); the datasheet's temperature records for ss, tt and ff dies from 0 to 70 C
+       (``make temperature-records``)
    * - R19
      - Input drop-out. With the TEG at 0 V the switches return the output's charge to the dead input.
      - erodes hold-up when the input fades
-     - Open. The datasheet does not give the decay yet.
-     - none yet
+     - No change in the circuit, since no mode needs to hold VOUT without an input. The datasheet gives the
+       decay and the reverse current. With 470 pF and no load the output falls from 0.79 V to 0.66 V
+       within 1 ms at every corner, with a reverse current of 108 nA (ss_0), 159 nA (tt_27) and 244 nA
+       (ff_70) over the first 0.5 ms, and 3 to 7 nA after 5 ms.
+     - the datasheet's drop-out records at ss_0, tt_27 and ff_70, each at its own temperature on the word
+       searched at 27 C (``make dropout-records``, extracted core)

@@ -34,6 +34,7 @@ class Die:
         self.temp = None
         self.pins = {}
         self.runs = []
+        self.commands = []
         self.vectors = {}
 
     def load(self, deck):
@@ -43,6 +44,7 @@ class Die:
         return sum(1 << pin for pin, high in self.pins.items() if high)
 
     def command(self, text):
+        self.commands.append(text)
         match = re.fullmatch(r"option temp=(\S+)", text)
         if match:
             self.temp = float(match.group(1))
@@ -99,6 +101,10 @@ def test_one_trim_searches_at_27_c_and_runs_at_the_corner(tmp_path):
     assert figures["f_khz"] == pytest.approx(frequency(at_27, 0) / 1e3, rel=1e-3)
     assert 3.75 < figures["f_trim_khz"] < 6.25 and figures["f_khz"] < 2.0
 
+    # the run from rest is made at the tighter tolerance, after the search
+    assert f"option reltol={bench.ONE_TRIM_RELTOL:g}" in die.commands
+    assert die.commands.index(f"option reltol={bench.ONE_TRIM_RELTOL:g}") > die.commands.index("option temp=0")
+
     # every probe at 27 C, every run after them at the corner's temperature with the searched code
     searched = [run for run in die.runs if run["temp"] == 27]
     after = die.runs[len(searched):]
@@ -150,13 +156,19 @@ def test_period_from_rest_takes_the_last_period_and_a_longer_window_when_needed(
     die = Die(clock=lambda code, temp: 1.35e3)
     b = bench.Bench(context(tmp_path), "one_trim", session=die)
     assert b.period_from_rest() == pytest.approx(1 / 1.35e3, rel=1e-3)
-    assert len(die.runs) == 1
+    assert [run["stop"] for run in die.runs] == list(bench.PERIOD_WINDOWS_S[:2])
 
     # 300 Hz shows one period in 4 ms, so the 16 ms window gives it
     die = Die(clock=lambda code, temp: 300.0)
     b = bench.Bench(context(tmp_path), "one_trim", session=die)
     assert b.period_from_rest() == pytest.approx(1 / 300.0, rel=1e-3)
     assert [run["stop"] for run in die.runs] == list(bench.PERIOD_WINDOWS_S)
+
+    # 20 kHz needs only the first window
+    die = Die(clock=lambda code, temp: 20e3)
+    b = bench.Bench(context(tmp_path), "one_trim", session=die)
+    assert b.period_from_rest() == pytest.approx(50e-6, rel=1e-3)
+    assert len(die.runs) == 1
 
 
 def test_period_from_rest_fails_without_a_clock(tmp_path):

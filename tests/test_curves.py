@@ -55,3 +55,52 @@ def test_garbled_record_stops_the_run(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         curves.main()
     assert stop.value.code != 0
+
+
+TEMPERATURE_HEADER = ("temp_c", "code", "f_trim_khz", "f_khz", "vout_v", "ripple_mv", "drift_mv", "t_cross_ms",
+                      "periods_run")
+TEMPERATURE_CODES = {"ss_0": 11, "tt_27": 639, "ff_70": 2018}
+
+
+def temperature_records(folder, corners=tuple(TEMPERATURE_CODES)):
+    for corner in corners:
+        for temp in (0, 27, 50, 70):
+            f_khz = 5.0 * 3.7 ** ((temp - 27) / 27)
+            write(folder / f"temperature_{corner}_{temp}.csv", TEMPERATURE_HEADER,
+                  [(temp, TEMPERATURE_CODES[corner], 5.0, f_khz, 0.72 + 0.001 * temp, 0.4, 0.1, 12.0, 80)])
+
+
+def test_temperature_records_are_read_per_corner(tmp_path):
+    temperature_records(tmp_path)
+    rows = curves.temperature_rows(tmp_path)
+    assert set(rows) == set(TEMPERATURE_CODES)
+    assert [row[0] for row in rows["ss_0"]] == [0, 27, 50, 70]
+    assert {row[1] for row in rows["ff_70"]} == {2018}
+    assert rows["tt_27"][1][2] == pytest.approx(5.0)
+    assert rows["tt_27"][3][3] == pytest.approx(0.79)
+
+
+def test_temperature_figure_skips_missing_corners(tmp_path, capsys):
+    temperature_records(tmp_path, ("ss_0", "tt_27"))
+    curves.plot_temperature(tmp_path, tmp_path)
+    assert "no temperature record at ff_70" in capsys.readouterr().out
+    size = (tmp_path / "temperature.png").stat().st_size
+    assert 0 < size < curves.MAX_BYTES
+
+
+@pytest.mark.parametrize("name, text", [
+    ("temperature_tt_27_50.csv", "temp_c,code,f_khz,vout_v\n50,640,12.5,0.78\n"),    # second code at tt
+    ("temperature_tt_27_50.csv", "temp_c,code,f_khz,vout_v\n70,639,12.5,0.78\n"),    # name and row disagree
+    ("temperature_tt_27_50.csv", "temp_c,code,f_khz,vout_v\n50,639,fast,0.78\n"),    # not a number
+    ("temperature_tt_27_50.csv", "temp_c,code,f_khz\n50,639,12.5\n"),                # missing column
+    ("temperature_tt_27_hot.csv", "temp_c,code,f_khz,vout_v\n50,639,12.5,0.78\n"),   # no temperature in the name
+])
+def test_garbled_temperature_record_stops_the_run(tmp_path, monkeypatch, name, text):
+    temperature_records(tmp_path)
+    (tmp_path / name).write_text(text)
+    with pytest.raises(curves.RecordError):
+        curves.temperature_rows(tmp_path)
+    monkeypatch.setattr("sys.argv", ["curves.py", str(tmp_path), str(tmp_path / "out")])
+    with pytest.raises(SystemExit) as stop:
+        curves.main()
+    assert stop.value.code != 0

@@ -286,3 +286,47 @@ def test_range_margin_rejects_a_missing_frequency():
         measure.range_margin(clock(float("nan"), 0.5, 4, False), clock(3e3, 0.5, 4, False), 5e3)
     with pytest.raises(measure.MeasureError):
         measure.range_margin(clock(6e3, 0.5, 4, False), clock(-3e3, 0.5, 4, False), 5e3)
+
+
+def decay_time(stop=20e-3, points=20001):
+    """Uneven time points, as a simulator writes them."""
+    t = np.sort(np.random.default_rng(3).uniform(0, stop, points))
+    return np.concatenate(([0.0], t, [stop]))
+
+
+def test_linear_decay_gives_a_constant_current():
+    t = decay_time()
+    slope = 20e-9 / 470e-12
+    v = 0.79 - slope * t
+    for start, stop in ((0, 0.5e-3), (4.5e-3, 5.5e-3), (1e-6, 19.9e-3)):
+        assert measure.discharge_current(t, v, 470e-12, start, stop) == pytest.approx(20e-9, rel=1e-9)
+    # a charging capacitor gives a negative current
+    assert measure.discharge_current(t, 0.2 + slope * t, 470e-12, 1e-3, 2e-3) == pytest.approx(-20e-9, rel=1e-9)
+
+
+def test_exponential_decay_gives_its_current_at_known_times():
+    t = decay_time()
+    start_v, tau = 0.79, 2e-3
+    v = start_v * np.exp(-t / tau)
+    for moment in (0.25e-3, 1e-3, 5e-3, 12e-3):
+        current = measure.discharge_current(t, v, 470e-12, moment - 10e-6, moment + 10e-6)
+        assert current == pytest.approx(470e-12 * start_v / tau * np.exp(-moment / tau), rel=1e-3)
+    # whole windows: the charge that left, over the window's length
+    exact = 470e-12 * start_v * (np.exp(-4.5e-3 / tau) - np.exp(-5.5e-3 / tau)) / 1e-3
+    assert measure.discharge_current(t, v, 470e-12, 4.5e-3, 5.5e-3) == pytest.approx(exact, rel=1e-4)
+    assert measure.value_at(t, v, 5e-3) == pytest.approx(start_v * np.exp(-2.5), rel=1e-4)
+
+
+def test_discharge_current_rejects_garbled_input():
+    t = decay_time(points=101)
+    v = 0.79 - 40 * t
+    bad = v.copy()
+    bad[50] = np.nan
+    for args in ((t, bad, 470e-12, 1e-3, 2e-3), (t, v[:-1], 470e-12, 1e-3, 2e-3), (t[::-1], v, 470e-12, 1e-3, 2e-3),
+                 (t, v, 470e-12, 1e-3, 25e-3), (t, v, 470e-12, -1e-3, 2e-3), (t, v, 470e-12, 2e-3, 1e-3),
+                 (t, v, 470e-12, 1e-3, float("nan")), (t, v, 0.0, 1e-3, 2e-3), (t, v, None, 1e-3, 2e-3),
+                 ([], [], 470e-12, 1e-3, 2e-3)):
+        with pytest.raises(measure.MeasureError):
+            measure.discharge_current(*args)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at(t, v, 21e-3)

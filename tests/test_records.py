@@ -48,18 +48,42 @@ def test_downsample_rejects_garbled_waveforms():
         records.downsample(t, (np.full_like(t, np.nan),))
 
 
-def test_code_is_read_back_from_a_temperature_record(tmp_path):
-    good = tmp_path / "temperature_27.csv"
-    records.write_csv(good, ["temp_c", "code", "f_khz"], [[27, 221, 5.01]])
-    assert records.read_code(good) == 221
-    assert not list(tmp_path.glob("*.partial"))
+def test_temperature_row_keeps_the_die_word_and_its_figures():
+    figures = {"code": 11, "f_trim_khz": 5.04, "f_khz": 1.34612, "vout": 0.750512, "ripple_mv": 0.41, "drift_mv": -0.2,
+               "t_cross_ms": 15.63, "periods_run": 80, "cpu_s": 40.0}
+    row = records.temperature_row(0.0, figures)
+    assert len(row) == len(records.TEMPERATURE_COLUMNS)
+    assert row == ["0", 11, "5.04", "1.34612", "0.750512", "0.41", "-0.2", "15.63", 80]
+    del figures["t_cross_ms"]
+    with pytest.raises(KeyError):
+        records.temperature_row(0.0, figures)
 
-    for name, text in (("no_code.csv", "temp_c,f_khz\n27,5.01\n"), ("text.csv", "temp_c,code\n27,0xdd\n"),
-                       ("empty.csv", "temp_c,code\n"), ("two.csv", "temp_c,code\n27,221\n50,222\n")):
-        path = tmp_path / name
-        path.write_text(text)
-        with pytest.raises(ValueError):
-            records.read_code(path)
+
+def test_decay_rows_start_at_the_fall_and_carry_the_reverse_current():
+    fall, tau = 6e-3, 3e-3
+    t = np.linspace(0, fall + records.DROPOUT_AFTER_S, 260001)
+    vout = np.where(t < fall, 0.79, 0.79 * np.exp(-(t - fall) / tau))
+    rows = records.decay_rows(t, vout, fall)
+    t_ms = [float(row[0]) for row in rows]
+    assert t_ms[0] == 0 and t_ms[-1] == pytest.approx(records.DROPOUT_AFTER_S * 1e3)
+    assert np.all(np.diff(t_ms) > 0)
+    by_time = {round(float(row[0]), 3): (float(row[1]), float(row[2])) for row in rows}
+    for moment in (0.5, 5.0, 12.0):
+        vout_v, current_na = by_time[moment]
+        assert vout_v == pytest.approx(0.79 * np.exp(-moment / 3), rel=1e-4)
+        assert current_na == pytest.approx(470e-12 * 0.79 / tau * np.exp(-moment / 3) * 1e9, rel=1e-2)
+
+
+def test_dropout_deck_drops_the_teg_after_the_preset(tmp_path):
+    context = records.bench.context_standalone("tt_27", 0.40, tmp_path)
+    deck, _ = records.bench.write_deck(context, "dropout", records.bench.Stimulus(fall_s=8e-3))
+    text = deck.read_text()
+    assert "Vteg teg 0 pwl(0 0.4 0.008 0.4 0.00801 0)" in text
+    assert ".ic v(vin)=0.4 v(vout)=0.7900" in text and "Iload" not in text
+    deck, _ = records.bench.write_deck(context, "rise", records.bench.Stimulus(ramp_s=10e-6, fall_s=8e-3))
+    assert "Vteg teg 0 pwl(0 0 1e-05 0.4 0.008 0.4 0.00801 0)" in deck.read_text()
+    with pytest.raises(ValueError):
+        records.bench.write_deck(context, "late", records.bench.Stimulus(ramp_s=10e-3, fall_s=8e-3))
 
 
 # drive pin levels: TOP is the fastest setting, so TOP - 1 is the next slower code

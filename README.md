@@ -2,7 +2,9 @@
 
 Badstep is the cold-start charge pump of a battery-free radio tag, on SKY130. From a 0.40 V thermoelectric input it holds at least 0.66 V at 10 nA, enough to wake the tag's main boost converter. It needs no bias current, reference or reset, and runs from its input alone.
 
-A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by an 11-bit static trim word. A clock generator of static gates turns it into two complementary phases with a both-low dead time and drives the bottom plates of two 40 pF MIM flying capacitors. A cross-coupled doubler moves their charge to the output. The doubler's switches run on about 0.4 V of gate drive, so their wells are biased: the PMOS pair is dynamic-threshold, and the NMOS pair sits in an isolated p-well at VIN.
+A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by an 11-bit static trim word. A clock generator of static gates turns it into two complementary phases with a both-low dead time and drives the bottom plates of two 78 pF MIM flying capacitors. A cross-coupled doubler moves their charge to the output. The doubler's switches run on about 0.4 V of gate drive, so their wells are biased: the PMOS pair is dynamic-threshold, and the NMOS pair sits in an isolated p-well at VIN.
+
+A die is trimmed once, at 27 C and 0.40 V input, and keeps its word. Its clock then runs 3.2 to 3.7 times slower at 0 C, and the flying capacitors and the output PMOS pair are sized so that a slow die still starts from rest and holds its output there.
 
 The core (clock generator, doubler and capacitor array) is drawn by a short gdstk script and signed off extracted, with zero DRC errors and an LVS match. The ring stays a schematic, with estimated wire loads and the bottom-plate capacitances of its trim capacitors.
 
@@ -11,7 +13,7 @@ The core (clock generator, doubler and capacitor array) is drawn by a short gdst
                       |                                                    |
                  +----v------+  CLK   +------------+ PH1,PH2 +-------------v--+  VOUT
  TRIM0..TRIM10 ->| ring      |------->| clockgen   |-------->| caparray       |----+---- 470 pF || 10 nA
-                 | 5 DLS     |        | NAND latch |         | 2 x 40 pF MIM  |
+                 | 5 DLS     |        | NAND latch |         | 2 x 78 pF MIM  |
                  | stages    |        | + drivers  |         | doubler        |
                  +-----------+        +------------+         +----------------+
                  badstep_ring         \__________ badstep_core ____________/
@@ -76,7 +78,8 @@ Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 - Badstep has no logic block: the trim word is a set of static pins, so there is no RTL, no OpenROAD flow and no logic fault.
 - The model (model/badstep.py) and its bench (benches/model_bench.py) are described in the datasheet. `make model-records` writes the model's records against load, input, clock and flying capacitance into build/records.
-- `make records` runs the datasheet's transistor records (clock against trim code with the largest step near 5 kHz, start-up cases, temperature) and `make curves` draws doc/trim.png, doc/startup.png, doc/temperature.png and doc/output.png from whatever records exist. `make mismatch-records` runs the clock bench on 30 mismatch samples at ss_0 and the settling case at ss and 27 C (ring note).
+- The one_trim bench searches the word at 27 C on the corner's process, moves the whole circuit to the corner's own temperature and runs it from rest into 470 pF and 10 nA for 80 clock periods (240 if the output still moves), at a relative tolerance of 3e-4. Its project rows hold the settled output, its drift over the last ten periods and, as a stretch, the start-up time, for the coldest slow die (ss_0) and the hottest fast one (ff_70).
+- `make records` runs the datasheet's transistor records (clock against trim code with the largest step near 5 kHz, start-up cases, each die trimmed at 27 C from 0 to 70 C with `make temperature-records`, and the input drop-out at each corner with `make dropout-records`) and `make curves` draws doc/trim.png, doc/startup.png, doc/temperature.png and doc/output.png from whatever records exist. `make mismatch-records` runs the clock bench on 30 mismatch samples at ss_0 and the settling case at ss and 27 C (ring note).
 - Four faults are planted by signoff in a copy of the project. Three are in the ring's stage and are judged on the short trim_range bench: tests/faults/footer_leg_bypass.patch wires the 16-unit footer leg past its enable (caught at ff_70, slowest code 9.18 kHz), tests/faults/header_length.patch writes the native header at l = 9 instead of 0.9 (caught at ss_0 and ff_70, fastest code under 1 kHz), and tests/faults/pulldown_width.patch writes the DLS pull-down at 20 um instead of 2 um, which the present ring does not see. The two that are caught also move the trimmed clock, a parameter of the model, because the range no longer reaches 5 kHz there. tests/faults/array_parity.patch breaks the capacitor array's checkerboard, and LVS must refuse the core.
 
 ## Pending

@@ -60,6 +60,9 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Slow probes read out of order at ss_0.** A probe accepts a last window with only two to four periods, one of which can still be a start-up period. At ss_0 the code with load 8 and drive 15 read 2.05 kHz while loads 5 to 7 were bounded below 1.33 kHz (trim record at ss_0). Those codes lie far below 5 kHz, so no search was affected. It was left then, because a longer slow window costs every search at ss_0, and is now mended by the settled readings above: a code with fewer than four settled periods in 4 ms is bounded. The trim curve marks bounded points.
 - **Loaded output unsettled at a slow clock.** At tt and 0 C with the code trimmed at 27 C the clock is 1.40 kHz, and the 8 ms loaded run read 0.711 V while still falling 3.2 mV every 2 ms. The temperature records repeat a run for 32 ms when it drifts more than 1 mV. The loaded bench prints its drift, which is 0.54 mV or less at the three corners (CI run of commit 35e9414).
 - **Clock of the loaded run read 1.04% unsettled at ff_70.** The 8 ms main runs of the loaded, unloaded and no-load benches had only the 2 us print step as their bound, 1% of a 5 kHz period, and with the 3/0.7 output PMOS the loaded run at ff_70 read its last four periods 1.04% apart. The main runs now bound their step by a 200th of the searched period too, as the probes do.
+- **Settled output wandered by 1.5 mV at ff and 70 C.** On the one_trim bench an ff die at 70 C (19.8 kHz) showed a ten-period drift of -0.97 mV after 80 periods against a bound of 1 mV. Over 400 periods its period mean wandered between 0.7840 and 0.7868 V with no trend, which is the simulator's relative tolerance (1e-3 by default, 0.8 mV at this output) accumulating on the 470 pF load. With reltol at 3e-4 the mean sits at 0.78424 V from the 60th period on, within a few uV, and at 1e-4 it is the same. The one_trim run from rest now sets reltol to 3e-4, which costs it about 1.7 times the CPU time. The other benches keep the default, since their margins are tens of millivolts.
+- **Drop-out record read past the end of its run.** The drop-out record reads the output 20 ms after the TEG falls, and ngspice may end a run a rounding error short of its stop, which the session's length check allows. The reads at ss_0 and tt_27 fell outside the waveform and the runs failed. The run now goes 10 us past its last read.
+- **Drop-out record started from an output still rising.** After 40 periods from the preset the tt_27 output still rose 1.2 mV over its last ten periods before the fall. The record now settles for 100 periods (0.46 mV).
 - **The trim search needs a measurable fastest code.** With 90 fF more on CLK (a fault candidate, not the design), the output inverter stops swinging CLK at the fastest code (about 200 kHz at tt_27), the search reports trim_above_range, and the bench ends in an error. On the design CLK swings at the fastest code at every corner. Not fixed: a bench that cannot run fails, which is the right outcome there.
 
 ## Model
