@@ -19,6 +19,8 @@ import ngspice  # noqa: E402
 import trim  # noqa: E402
 
 HOLD_DROP = 0.04              # V under 2 VIN where the clock block run holds the output
+# the ring runs near 1 kHz at ss_0 and 0.30 V, an input of the model records, so a last window is longer
+CLOCK_WINDOWS_S = (*bench.MAIN_WINDOWS_S, 16e-3)
 LEADS = (0.75, 0.875, 1.0)    # output lead over VIN at which the core is frozen, as shares of VIN
 STEP = 0.01                   # V, reference drop across a switch for its conductance
 DROPS = (0.005, 0.01, 0.02, 0.04, 0.08)
@@ -152,7 +154,7 @@ def core_parameters(session, context, vin):
 def clock_parameters(b, vin, code):
     """Trimmed clock, plate swing and mean dead time of the ring and clock generator, output held."""
     b.set_code(code)
-    clock = b.settled_run(bench.MAIN_WINDOWS_S, step=1e-6)
+    clock = b.settled_run(CLOCK_WINDOWS_S, step=1e-6)
     if clock.bounded:
         raise RuntimeError(f"fewer than {measure.SETTLE_PERIODS} settled clock periods at code {code}")
     t, _, ph1, ph2, settled = b.plate_run(clock)
@@ -218,7 +220,7 @@ def run(context, sweep=(), records=None, transient=True):
     # loaded transient of the whole circuit at the same code
     loaded = bench.Bench(context, "model_loaded", bench.STIMULI["loaded"], session=block.session)
     loaded.set_code(result.code)
-    loaded.tran(bench.STEADY_S, 2e-6)
+    loaded.tran(bench.STEADY_S, 2e-6, limit=min(2e-6, 1 / (p.f_clk * bench.PERIOD_STEPS)))
     _, settled = loaded.settled()
     emit("vout_transistors", settled.least)
     emit("ripple_transistors_mv", settled.ripple * 1e3)

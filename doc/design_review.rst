@@ -146,10 +146,17 @@ the extracted core, block figures from the block notes, and those of R14 to R19 
        12.58 kHz at ss_0_rclow, slowest 3.01 kHz at ff_70_rchigh and 0.60 V). The clock generator shows no
        overlap, with a both-low dead time from 9.0 ns to 0.77% of the period. The doubler meets its loaded,
        unloaded and start-up limits at ss_0_rclow and ff_70_rchigh, 0.40 and 0.60 V, the slowest start-up
-       being 13.9 ms at ss_0_rclow with the clock running from rest.
+       being 13.9 ms at ss_0_rclow with the clock running from rest. After the array went to 78 pF and the
+       output PMOS to 3/0.7 (R14), whole-circuit runs on the extracted core give a loaded output of
+       0.780 V at ss_70 and 0.774 V at ff_0, and a die trimmed at 27 C holds 0.7385 V at ss_0_rclow (0 C,
+       1.34 kHz) and 0.786 V at ff_70_rchigh (70 C). The ss_0_rclow die takes 20.3 ms from rest to 0.60 V
+       into 470 pF and 10 nA, just over the 20 ms of the stretch row startup_one_trim, which holds only
+       ss_0 and ff_70.
      - ``tables/spread.py --corners ss_70 ff_0 ss_0_rclow ff_70_rchigh``, ``clockgen_tran.sp`` and the
-       doubler testbenches over ``kit.py CORNER VDD``, recorded in the block notes. No trim search or
-       whole-circuit run was made at the crossings.
+       doubler testbenches over ``kit.py CORNER VDD``, recorded in the block notes; those block runs were
+       made with the 40 pF array and the 3/2 pair and were not repeated. The whole-circuit figures are from
+       ``benches/bench.py loaded`` and ``benches/bench.py one_trim`` with ``--corner`` set to each crossing,
+       at 0.40 V only, run outside signoff on the code of commit 5f573d8.
    * - R12
      - Trim set once at 27 C. The ring follows its natives' zero-bias current, so at tt the code searched
        at 27 C (221, 5.01 kHz) runs at 1.40 kHz at 0 C, 12.5 kHz at 50 C and 25.0 kHz at 70 C.

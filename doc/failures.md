@@ -71,4 +71,5 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Flying capacitance read 20% low at 0.60 V.** The plate-to-node gain was read as the real part of the node's response at 1 MHz, where at 0.60 V the strong switches still carry a fifth of the node current (gain 0.78 at tt_27 against 0.977). It is now read at 100 MHz as the inverse of the real part of 1/v, which drops the conductance term.
 - **Model fell through VIN at ss_0.** The first model used each switch's small-signal conductance at a gate drive of VOUT - VIN with two exponential settlings. At ss_0 that moved only 56% of the settled charge per half period, the output resistance rose as the output fell, and the fixed point ran down to 0.38 V at 10 nA, where the transistors hold 0.760 V. Each switch's gate is the other flying node, which at the start of a half period sits beyond VOUT or VIN by the excess and the deficit, so the drive is VOUT - VIN plus both. The model now steps through the half period with that drive, and gives 0.760 V at ss_0.
 - **Model knee early at ss_0.** With a weak-inversion drop law that saturates at a few thermal voltages, the model found no output above 17 nA at ss_0. The loaded transient at ss_0 is still at 0.705 V after 12 ms at 20 nA (falling 1.2 mV in its last 2 ms) and falls through 0.56 V at 30 nA (12 ms from 2 VIN - 60 mV at code 1, outside signoff). The switches gain current at large drops (drain-induced barrier lowering, and the NMOS body forward biased by the deficit), which that law leaves out. The model bench now measures each switch's drop law at drops of 5 to 80 mV on the frozen core, and the model gives 0.701 V at 20 nA and no output above 21.5 nA at ss_0.
+- **Model records stopped at ss_0 and 0.30 V.** On the ring with plate capacitances the trimmed code at ss_0 runs near 1 kHz at 0.30 V, an input of `make model-records`, and the model bench's clock windows of 1.5 and 4 ms held fewer than four settled periods, so the bench failed there. A 16 ms window now follows them, which a clock at 0.40 V never reaches. Its loaded transient had only the 2 us print step as its bound too, which the main benches showed can read a settled 5 kHz clock as unsettled, and it is now bounded by a 200th of the period.
 - **Model records stopped at the first point with no solution.** `model/sweeps.py` solved every input, clock and flying capacitance and ended at ff_70 and 0.60 V, where the plate swing read as zero left no output above VIN. Each point that does not solve is now printed and left out of its record, and the load sweep ends at the first load that does not solve.
