@@ -2,7 +2,7 @@
 
 Badstep is the cold-start charge pump of a battery-free radio tag on SKY130. It runs from a thermoelectric generator (TEG) alone and doubles its output. From 0.40 V it holds at least 0.66 V into 470 pF and 10 nA, enough to wake the tag's main boost converter. It needs no bias current, reference, reset or clock from outside.
 
-A ring of five dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by a static 11-bit trim word. A clock generator of static gates (cross-coupled NAND latch and tapered drivers) turns it into two complementary plate phases with a both-low dead time. They drive the bottom plates of two 40 pF MIM flying capacitors, and a cross-coupled doubler moves the charge to VOUT. The doubler's NMOS pair sits in an isolated p-well at VIN, and its PMOS pair has each n-well tied to its gate.
+A ring of five dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by a static 11-bit trim word. A clock generator of static gates (cross-coupled NAND latch and tapered drivers) turns it into two complementary plate phases with a both-low dead time. They drive the bottom plates of two 78 pF MIM flying capacitors, and a cross-coupled doubler moves the charge to VOUT. The doubler's NMOS pair sits in an isolated p-well at VIN, and its PMOS pair has each n-well tied to its gate.
 
 Every figure below names the run that made it and the netlist it ran on. "Extracted core" means the drawn clock generator, doubler and capacitor array from Magic's extraction (capacitance only) with the ring as a schematic. "Model" means model/badstep.py with its parameters from block runs of that netlist.
 
@@ -78,50 +78,82 @@ The model rows come from the model bench in the same run, which runs its own loa
 
 ![Model output against load current and input voltage](output.png)
 
-The curves are the model (`make model-records`, which runs the model bench's block runs at 0.30 to 0.60 V with the code trimmed at 0.40 V, then `model/sweeps.py`). At 10 nA they sit within 3 mV of the transistors. The curves and the figures of this section were made on the previous ring (commit 3ef6d42, 10-bit word, no plate capacitances) and were not run again on the present one. The doubler and clock generator are unchanged, and the trimmed clock at 0.40 V is within 1.2% of the earlier one at each corner.
+The curves are the model (`make model-records`, which runs the model bench's block runs at 0.30 to 0.60 V with the code trimmed at 0.40 V, then `model/sweeps.py`, extracted core). The records were made on the code of commit a7d34c5. Its tt_27 and ff_70 parameter runs started on commit 5f573d8, whose model bench differs only in a longer clock window that those runs did not need. At 10 nA and 0.40 V the model sits within a few millivolts of the transistors (model rows above). Away from that point it was not checked against transistor runs on the present array and output pair.
 
-- At tt_27 and ff_70 the output falls 2.3 to 2.5 mV per nA up to 25 nA, a little faster beyond, and reaches 0.66 V near 49 nA.
-- At ss_0 the switches run in weak inversion, and their gate drive falls with the output, so the output folds over. The model holds 0.701 V at 20 nA and finds no output above 21.5 nA. The loaded transient at ss_0 and 20 nA is still at 0.705 V after 12 ms, and at 30 nA it falls through 0.56 V (outside signoff, code 1).
-- Below 0.40 V input the ss_0 model finds no output that carries 10 nA, and the transistors at 0.35 V, 10 nA and ss_0 are still falling at 0.566 V after 12 ms (outside signoff). At tt_27 and ff_70 the model gives 0.66 V at 0.35 V input.
-- At 0.60 V the model gives 1.095 V (ff_70) to 1.175 V (ss_0) at 10 nA. The clock at the code trimmed at 0.40 V then runs at 4.8 to 9.8 kHz.
+- At tt_27 and ff_70 the output falls about 1.3 mV per nA and reaches 0.66 V near 83 nA (tt_27) and 89 nA (ff_70).
+- At ss_0 the switches run in weak inversion, and their gate drive falls with the output, so the output folds over. The model holds 0.757 V at 20 nA and 0.700 V at 40 nA, and reaches 0.66 V at 47.5 nA.
+- Below 0.40 V input the model gives 0.606 V (ss_0), 0.671 V (tt_27) and 0.668 V (ff_70) at 0.35 V and 10 nA, on the word trimmed at 0.40 V. At 0.30 V it gives 0.533 V (tt_27) and 0.565 V (ff_70), and finds no output above the input at ss_0.
+- At 0.60 V the model gives 1.112 V (ff_70) to 1.181 V (ss_0) at 10 nA. The clock at the code trimmed at 0.40 V then runs at 4.8 to 7.7 kHz.
 
 From the same records at tt_27, the loaded output against clock and flying capacitance is:
 
-| Clock (kHz) | 2.51 | 3.76 | 5.02 | 7.52 | 10.0 |
+| Clock (kHz) | 2.50 | 3.76 | 5.01 | 7.51 | 10.0 |
 |---|---|---|---|---|---|
-| Loaded output (V) | 0.743 | 0.758 | 0.766 | 0.774 | 0.778 |
+| Loaded output (V) | 0.765 | 0.774 | 0.778 | 0.782 | 0.784 |
 
-| Flying capacitance (pF) | 10 | 20 | 30 | 40 | 60 |
+| Flying capacitance (pF) | 10 | 20 | 40 | 60 | 80 |
 |---|---|---|---|---|---|
-| Loaded output (V) | 0.674 | 0.733 | 0.754 | 0.765 | 0.776 |
+| Loaded output (V) | 0.662 | 0.724 | 0.758 | 0.771 | 0.777 |
+
+At 5 kHz and room temperature the larger array adds only 19 mV against 40 pF. It is sized for the slow clock of a die trimmed at 27 C and run cold (see Temperature).
 
 ## Start-up
 
 ![Start-up into 470 pF alone, with a 66 Mohm load, and on a 50 ms input ramp](startup.png)
 
-The load for the last two cases is a 66 Mohm resistor, which draws 10 nA at 0.66 V. Each run searches the trim code first and then starts from rest (`make records`, start-up records, extracted core). These records were made on the previous ring (commit 3ef6d42) and were not run again on the present one. The start-up row of the sign-off run on the present ring is in the table above.
+The load for the last two cases is a 66 Mohm resistor, which draws 10 nA at 0.66 V. Each run searches the trim code at the corner first and then starts from rest (`make records`, start-up records, extracted core, on the code of commit a7d34c5). The start-up of a die trimmed at 27 C, from rest into an ideal 10 nA sink, is in the temperature section.
 
 | Case | ss_0 | tt_27 | ff_70 |
 |---|---|---|---|
-| 470 pF alone, 10 us input step: 0.60 V at (ms) | 11.20 | 4.49 | 2.78 |
-| 66 Mohm load, 10 us input step: 0.60 V at (ms) | 13.82 | 4.86 | 2.89 |
-| 66 Mohm load, TEG rising over 50 ms: 0.60 V at (ms) | 58.31 | 45.27 | 40.63 |
-| 66 Mohm load: settled output (V) | 0.755 | 0.764 | 0.758 |
+| 470 pF alone, 10 us input step: 0.60 V at (ms) | 4.48 | 2.28 | 1.61 |
+| 66 Mohm load, 10 us input step: 0.60 V at (ms) | 4.86 | 2.38 | 1.70 |
+| 66 Mohm load, TEG rising over 50 ms: 0.60 V at (ms) | 49.50 | 43.86 | 39.62 |
+| 66 Mohm load: settled output (V) | 0.774 | 0.778 | 0.770 |
 
-On the slow ramp the output reaches 0.60 V 8.3 ms after the input reaches 0.40 V at ss_0, and before it does at tt_27 and ff_70.
+On the slow ramp the output reaches 0.60 V before the input reaches 0.40 V at every corner.
 
 ## Temperature
 
-![Clock and loaded output from 0 to 70 C at the code trimmed at 27 C](temperature.png)
+![Clock and loaded output from 0 to 70 C, each die on the word it was trimmed to at 27 C](temperature.png)
 
-The trim is set once, at 27 C. At tt and the code searched there (221 of the previous ring's 10-bit word, commit 3ef6d42), the clock follows the natives' zero-bias current (`make records`, temperature records, extracted core, 10 nA). These records were not run again on the present ring, and they cover tt only. A slow die trimmed at 27 C runs far slower at 0 C, which design review R14 records as open:
+The word is set once on each die, at 27 C and 0.40 V input, by the search described under Trim word, and the die keeps it at every other temperature and input. The temperature run does the same on the testbench. It loads the whole circuit, searches the word at 27 C with the die's process models, moves the circuit to the temperature of the row and runs it from rest (10 us input step) into 470 pF and 10 nA. An ss die has the process, resistor and capacitor models of the ss_0 corner at every temperature, and likewise the tt and ff dies.
 
-| Temperature (C) | 0 | 27 | 50 | 70 |
-|---|---|---|---|---|
-| Clock (kHz) | 1.40 | 5.01 | 12.5 | 25.0 |
-| Loaded output (V) | 0.706 | 0.767 | 0.782 | 0.786 |
+| Die (word) | Figure | 0 C | 27 C | 50 C | 70 C |
+|---|---|---|---|---|---|
+| ss (148) | Clock (kHz) | 1.35 | 5.04 | 12.8 | 25.5 |
+| | Loaded output, least over a period (V) | 0.750 | 0.781 | 0.787 | 0.788 |
+| | Start-up to 0.60 V from rest (ms) | 15.57 | 3.28 | 1.33 | 0.71 |
+| tt (639) | Clock (kHz) | 1.44 | 5.01 | 12.0 | 22.9 |
+| | Loaded output, least over a period (V) | 0.749 | 0.778 | 0.785 | 0.787 |
+| | Start-up to 0.60 V from rest (ms) | 10.09 | 2.48 | 1.04 | 0.55 |
+| ff (1918) | Clock (kHz) | 1.58 | 4.98 | 11.1 | 19.8 |
+| | Loaded output, least over a period (V) | 0.746 | 0.774 | 0.781 | 0.783 |
+| | Start-up to 0.60 V from rest (ms) | 8.79 | 2.22 | 0.97 | 0.56 |
 
-The clock limits of 3.75 to 6.25 kHz therefore hold at the trim temperature only. At tt the loaded output stays above 0.66 V over the whole range at that code. That has not been shown for ss or ff dies.
+The figures are from `make -j3 temperature-records` (12 runs, extracted core), run on the code of commit 5f573d8. Each run is 80 clock periods long at its own temperature, at a relative tolerance of 3e-4, and would be repeated at 240 periods if the output still moved by more than 1 mV over its last ten. None needed it, and every record ends with less than 1 uV of drift over its last ten periods. The start-up case carries the 10 nA load, unlike the start-up row of the electrical characteristics. At the crossing of an ss die with the low-capacitance MIM (ss_0_rclow) the die holds 0.739 V at 0 C and takes 20.3 ms to reach 0.60 V (one_trim bench outside signoff, design review X1).
+
+The clock follows the natives' zero-bias current, so it runs 3.2 to 3.7 times slower at 0 C and 4.0 to 5.1 times faster at 70 C than at the trim temperature. The clock limits of 3.75 to 6.25 kHz therefore hold at 27 C only. The loaded output stays above 0.66 V on every die from 0 to 70 C, with the least margin at 0 C (0.746 V, ff die), and start-up takes at most 15.6 ms (ss die at 0 C).
+
+### Input drop-out
+
+When the TEG falls to 0 V the clock stops, and the output's charge flows back through the doubler to the dead input. The drop-out run searches the word at 27 C as above and moves the circuit to the corner's own temperature. It starts from the preset (flying capacitors at VIN, output at 0.79 V) with 470 pF and no load, runs 100 clock periods, then drops the TEG from 0.40 V to 0 V in 10 us and runs 20 ms more. Before the fall every output had settled to within 0.7 mV over its last ten periods.
+
+| Figure | ss_0 | tt_27 | ff_70 |
+|---|---|---|---|
+| Word, searched at 27 C | 148 | 639 | 1918 |
+| Clock before the fall (kHz) | 1.35 | 5.01 | 19.8 |
+| Output at the fall (V) | 0.792 | 0.791 | 0.787 |
+| Output 1 ms after the fall (V) | 0.656 | 0.598 | 0.496 |
+| Output 5 ms after the fall (V) | 0.607 | 0.546 | 0.406 |
+| Output 20 ms after the fall (V) | 0.563 | 0.497 | 0.245 |
+| Reverse current out of VOUT, 0 to 0.5 ms (nA) | 108 | 159 | 244 |
+| Reverse current out of VOUT, 4.5 to 5.5 ms (nA) | 2.97 | 3.04 | 6.83 |
+| Current back into the TEG, 0 to 0.5 ms (nA) | 158 | 209 | 277 |
+| Current back into the TEG, 4.5 to 5.5 ms (nA) | 3.33 | 3.25 | 6.85 |
+
+The figures are from `make -j3 dropout-records` (extracted core), also run on the working tree after commit 62e3c3e with uncommitted changes. The reverse current is 470 pF times the output's fall over the window, divided by the window's length, and is positive while VOUT discharges. The current back into the TEG is the mean current through the TEG source from VIN into its positive terminal, positive when it flows back into the TEG. About half of the first millisecond's loss happens in the first 50 us, where the reverse current reaches 2.6 uA over 20 us (ff_70). Over the first 0.5 ms the TEG takes more than the output gives, because the flying nodes and VIN discharge into it as well, and from 4.5 to 5.5 ms the two agree within 0.4 nA.
+
+Charge stored on VOUT therefore does not carry a load through a drop-out of the input. With no load at all, the output is below 0.66 V within 1 ms of the fall at every corner, and its charge goes back into the TEG.
 
 ## Model
 
