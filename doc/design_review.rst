@@ -234,11 +234,11 @@ the extracted core, block figures from the block notes, and those of R14 to R19 
      - main function lost inside the temperature range
      - Flying capacitors from 40 to 78 pF a side (35 x 35 um units on the same grid, core drawn again, clean
        in DRC and LVS) and the output PMOS pair from 3/2 to 3/0.7. The ring's temperature coefficient is
-       unchanged. Run outside signoff on the extracted core, the one_trim bench gives the ss die at 0 C
-       0.7505 V settled and 15.6 ms from rest to 0.60 V, and the ff die at 70 C 0.7829 V. The locked rows
-       were rerun at their tightest corners outside signoff: no-load current 28.2 nA at tt_27, start-up
-       4.49 ms at ss_0, no overlap and 0.82% dead time at ss_0, no overlap and 8.9 ns of dead time at ff_70
-       and 0.60 V, model error 1.6 mV (ss_0) and 5.2 mV (ff_70).
+       unchanged. In the CI run of commit 7a1f449 the ss die at 0 C holds 0.7505 V and reaches 0.60 V from
+       rest in 15.6 ms, and the ff die at 70 C holds 0.7829 V. Every locked row stays met in that run: no-load
+       current 28.2 nA at tt_27, start-up 4.49 ms at ss_0, no overlap in any of the 35 clock runs, a
+       worst dead time of 0.90% of the period (an ss_0 sample) and a least of 8.9 ns (ff_70 at 0.60 V), and
+       a model error of at most 5.4 mV (ff_70).
      - project rows vout_one_trim and drift_one_trim, and the stretch row startup_one_trim, on the one_trim
        bench at ss_0 and ff_70 (word searched at 27 C on the corner's process, the circuit from rest at the
        corner's own temperature); the datasheet's temperature records for ss, tt and ff dies from 0 to 70 C

@@ -21,33 +21,37 @@ The core (clock generator, doubler and capacitor array) is drawn by a short gdst
 
 ## Results
 
-Every figure below was printed in the CI run of 2026-12-24 on a clean clone of commit 62a87b5 (`.ci/run`, which calls `make test`). signoff/badstep_core.toml ended in SIGNOFF PASS. signoff/badstep.toml ended in SIGNOFF OPEN, with every row met and one planted fault (pulldown_width) on the pending list, because the present ring no longer moves with it (see Pending). The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the extracted core with its fingers merged (see the layout note) and the ring as a schematic. The core-alone row comes from `signoff run signoff/badstep_core.toml` on Magic's extracted netlist. All rows are at 0.40 V input after trim unless noted. Every bench searches the trim word at 0.40 V, as a die is trimmed, and every clock figure is read from settled periods (the last four or more whole periods within 1% of their mean).
+Every figure below was printed in the CI run of 2026-12-25 on a clean clone of commit 7a1f449 (`.ci/run`, which calls `make test`). signoff/badstep_core.toml ended in SIGNOFF PASS. signoff/badstep.toml ended in SIGNOFF OPEN, with every row met and one planted fault (pulldown_width) on the pending list, because the present ring no longer moves with it (see Pending). The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the extracted core with its fingers merged (see the layout note) and the ring as a schematic. The core-alone row comes from `signoff run signoff/badstep_core.toml` on Magic's extracted netlist. All rows are at 0.40 V input after trim unless noted. Every bench searches the trim word at 0.40 V, as a die is trimmed, and every clock figure is read from settled periods (the last four or more whole periods within 1% of their mean). The one-trim rows search the word at 27 C on the corner's process and run the circuit at the corner's own temperature.
 
 | Figure | Limit | ss_0 | tt_27 | ff_70 | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | 0.761 | 0.767 | 0.761 | extracted core | loaded |
-| Unloaded output over VIN | at least 1.75 | 1.976 | 1.977 | 1.962 | extracted core | unloaded |
-| Unloaded output over VIN, core alone with a 5 kHz clock | at least 1.75 | 1.975 | 1.972 | 1.958 | extracted core | core |
-| Start-up to 0.60 V (ms) | at most 20 | 11.19 | 4.50 | 2.77 | extracted core | startup |
+| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | 0.776 | 0.777 | 0.772 | extracted core | loaded |
+| Unloaded output over VIN | at least 1.75 | 1.977 | 1.973 | 1.959 | extracted core | unloaded |
+| Unloaded output over VIN, core alone with a 5 kHz clock | at least 1.75 | 1.977 | 1.973 | 1.953 | extracted core | core |
+| Start-up to 0.60 V (ms) | at most 20 | 4.49 | 2.28 | 1.61 | extracted core | startup |
 | Trimmed clock (kHz) | 3.75 to 6.25 | 5.04 | 5.01 | 5.18 | extracted core | clock |
 | Trimmed clock, 10 mismatch samples a corner (kHz) | 3.75 to 6.25 | 4.90 to 5.12 | 4.96 to 5.04 | 4.98 to 5.32 | extracted core | clock |
-| Trim range: margin of the nearer end code about 5 kHz, 0.40 V and 0.60 V (%) | at least 10 | 42.6, 100 | 100, 100 | 24.8, 27.5 | extracted core | trim_range |
+| Loaded output of a die trimmed at 27 C, from rest at its own temperature (V) | at least 0.66 (project row) | 0.7505 | | 0.7829 | extracted core | one_trim |
+| Drift of that output over its last ten periods (mV) | within 1 (project row) | 0.0001 | | -0.0008 | extracted core | one_trim |
+| Clock of that die at its own temperature (kHz) | printed | 1.35 | | 19.8 | extracted core | one_trim |
+| Start-up of that die from rest to 0.60 V, 470 pF and 10 nA (ms, stretch) | at most 20 | 15.57 | | 0.56 | extracted core | one_trim |
+| Trim range: margin of the nearer end code about 5 kHz, 0.40 V and 0.60 V (%) | at least 10 | 42.5, 100 | 100, 100 | 24.8, 27.5 | extracted core | trim_range |
 | Fastest and slowest code, 0.40 V (kHz) | printed | 7.13, under 0.5 | 93.6, under 0.5 | 1079, 3.76 | extracted core | trim_range |
 | Clock at 0.60 V input, word searched at 0.40 V (kHz) | printed | 7.74 | | 4.76 | extracted core | clock |
 | Clock that a search at 0.60 V reaches (kHz) | 3.75 to 6.25 | 4.95 | | 4.76 | extracted core | clock |
-| No-load input current (nA) | at most 40 | | 24.0 | | extracted core | noload |
+| No-load input current (nA) | at most 40 | | 28.2 | | extracted core | noload |
 | Plate overlap above mid-swing, every sample, and at 0.60 V on the 0.40 V word (us) | none (0) | 0 | 0 | 0 | extracted core | clock |
-| Both-low dead time, worst of nominal and samples (% of period) | at most 1 (plan) | 0.95 | 0.16 | 0.04 | extracted core | clock |
-| PH1 and PH2 high time, nominal (% of period) | printed | 53.1, 45.2 | 48.8, 50.9 | 51.2, 48.7 | extracted core | clock |
-| Start-up from 0.30 V to 0.45 V on the 0.40 V word (ms, stretch) | at most 20 | | 15.5 | | extracted core | startup |
-| Loaded output from the model (V) | printed | 0.7609 | 0.7662 | 0.7583 | model, extracted core | model |
-| Model against transistors (mV) | within 15 | 0.22 | 1.18 | 2.77 | model, extracted core | model |
-| Input current at 10 nA out (nA) | printed | 30.7 | 42.9 | 596 | extracted core | loaded |
-| Conversion efficiency at 10 nA (%) | printed | 61.9 | 44.7 | 3.2 | extracted core | loaded |
-| Core area (um2) | reported | 94861 | | | layout | drc |
-| Core wiring capacitance (fF) | reported | 6016 | | | extracted core | pex |
+| Both-low dead time, worst of nominal and samples (% of period) | at most 1 (plan) | 0.90 | 0.14 | 0.04 | extracted core | clock |
+| PH1 and PH2 high time, nominal (% of period) | printed | 53.2, 45.1 | 48.9, 50.9 | 51.2, 48.8 | extracted core | clock |
+| Start-up from 0.30 V to 0.45 V on the 0.40 V word (ms, stretch) | at most 20 | | 9.12 | | extracted core | startup |
+| Loaded output from the model (V) | printed | 0.7748 | 0.7779 | 0.7666 | model, extracted core | model |
+| Model against transistors (mV) | within 15 | 1.65 | 0.56 | 5.42 | model, extracted core | model |
+| Input current at 10 nA out (nA) | printed | 34.8 | 47.2 | 607 | extracted core | loaded |
+| Conversion efficiency at 10 nA (%) | printed | 55.8 | 41.3 | 3.2 | extracted core | loaded |
+| Core area (um2) | reported | 166826 | | | layout | drc |
+| Core wiring capacitance (fF) | reported | 10365 | | | extracted core | pex |
 
-The datasheet (doc/datasheet.md) holds the pins, the trim word, the operating conditions, the curves and the limitations. "Under 0.5" means that the slowest code showed fewer than four settled periods in 4 ms, which the trim_range row counts as below 5 kHz. At ff_70 the doubler's 10 nA load accounts for about 20 nA of the 596 nA input current, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only. At 0.60 V and ff_70 the plate high times are 65.9% and 34.1%, following a CLK duty of 0.66. A die trimmed at ss_0 runs at 7.74 kHz when its input rises to 0.60 V, outside the 25% band that the clock rows hold at 0.40 V. The core's DRC (KLayout and Magic) and LVS are clean, and its planted layout fault is caught by LVS. The block notes in doc/ hold the block testbenches, the device tables, the ring's range over corners, supply and the crossings of the ranges, its settling and mismatch records, and the layout. `python3 benches/bench.py BENCH --corner CORNER --core NETLIST` prints the figures of one bench at one corner.
+The datasheet (doc/datasheet.md) holds the pins, the trim word, the operating conditions, the curves and the limitations. "Under 0.5" means that the slowest code showed fewer than four settled periods in 4 ms, which the trim_range row counts as below 5 kHz. The one-trim rows hold the coldest slow die and the hottest fast one. The datasheet's temperature records give ss, tt and ff dies from 0 to 70 C at one trim (least loaded output 0.746 V, an ff die at 0 C) and the output's decay when the input falls to 0 V. At ff_70 the doubler's 10 nA load accounts for about 20 nA of the 607 nA input current, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only. At 0.60 V and ff_70 the plate high times are 65.9% and 34.1%, following a CLK duty of 0.66. A die trimmed at ss_0 runs at 7.74 kHz when its input rises to 0.60 V, outside the 25% band that the clock rows hold at 0.40 V. The core's DRC (KLayout and Magic) and LVS are clean, and its planted layout fault is caught by LVS. The block notes in doc/ hold the block testbenches, the device tables, the ring's range over corners, supply and the crossings of the ranges, its settling and mismatch records, and the layout. `python3 benches/bench.py BENCH --corner CORNER --core NETLIST` prints the figures of one bench at one corner.
 
 ## Set-up
 
@@ -86,4 +90,4 @@ Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 signoff/pending holds one entry, the planted fault pulldown_width. It was caught by clock_trimmed on the first ring. The ring now carries the capacitance of its trim capacitors' bottom plates and 4 fF of wire on every node, so ten times the pull-down's gate moves the fastest code at ss_0 only from 7.13 to 7.15 kHz and the slowest at ff_70 and 0.60 V from 3.62 to 3.55 kHz, inside the trim_range margin at every corner (fault run of the CI run above). The design is not weakened to catch it, so it stays planted as a listed miss, and header_length is the second ring fault that is caught. Every row of the specification and every project row is met.
 
-The whole CI run of commit 62a87b5 (`.ci/run` on a clean clone beside the shared files, 2026-12-24) took 1339 s on this machine's 8 cores, under the 30-minute aim. The whole-circuit rows took 1143 s, the three ring faults 148 s (each reruns the trim_range bench only), and the core's own configuration about 40 s. The longest single bench took 100 CPU seconds, the clock bench at ff_70 and 0.60 V, which searches the word twice, while eight benches shared the cores.
+The whole CI run of commit 7a1f449 (`.ci/run` on a clean clone beside the shared files, 2026-12-25) took 1169 s on this machine's 8 cores, under the 30-minute aim. The whole-circuit rows took 906 s, the three ring faults 226 s (each reruns the trim_range bench only), and the tests, the layout, its extraction and the core's own configuration the rest. The longest single transient took 75 CPU seconds (the model bench at ss_0), while eight benches shared the cores. The one_trim bench took 53 CPU seconds for its run from rest at ss_0 and 40 s at ff_70.

@@ -54,25 +54,27 @@ The corners are ss_0 (slow devices, 0 C, resistors and capacitors high), tt_27 a
 
 ## Electrical characteristics
 
-At VIN 0.40 V, 470 pF, after trim at 0.40 V, from the CI sign-off run of commit 62a87b5 on the extracted core. Every row was met; the run ended in SIGNOFF OPEN because one planted fault is listed as a miss (see the README).
+At VIN 0.40 V, 470 pF, after trim at 0.40 V, from the CI sign-off run of commit 7a1f449 on the extracted core. Every row was met; the run ended in SIGNOFF OPEN because one planted fault is listed as a miss (see the README).
 
 | Parameter | Condition | ss_0 | tt_27 | ff_70 | Limit |
 |---|---|---|---|---|---|
-| Loaded output, least over a period (V) | 10 nA | 0.760 | 0.767 | 0.761 | at least 0.66 |
-| Unloaded output over VIN | no load | 1.976 | 1.977 | 1.962 | at least 1.75 |
-| Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 11.19 | 4.50 | 2.77 | at most 20 |
+| Loaded output, least over a period (V) | 10 nA | 0.776 | 0.777 | 0.772 | at least 0.66 |
+| Unloaded output over VIN | no load | 1.977 | 1.973 | 1.959 | at least 1.75 |
+| Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 4.49 | 2.28 | 1.61 | at most 20 |
 | Trimmed clock (kHz) | | 5.04 | 5.01 | 5.18 | 3.75 to 6.25 |
 | Trimmed clock, 10 mismatch samples (kHz) | | 4.90 to 5.12 | 4.96 to 5.04 | 4.98 to 5.32 | 3.75 to 6.25 |
 | Clock at VIN 0.60 V, word searched at 0.40 V (kHz) | | 7.74 | | 4.76 | |
 | Clock that a search at VIN 0.60 V reaches (kHz) | | 4.95 | | 4.76 | 3.75 to 6.25 |
-| Input current (nA) | no load | | 24.0 | | at most 40 |
-| Start-up from 0.30 V to 0.45 V (ms) | stretch, word searched at 0.40 V | | 15.5 | | at most 20 |
-| Loaded output, model (V) | 10 nA | 0.7609 | 0.7662 | 0.7583 | |
-| Model against transistors (mV) | 10 nA | 0.22 | 1.18 | 2.77 | at most 15 |
-| Input current (nA) | 10 nA out | 30.7 | 42.9 | 596 | |
-| Conversion efficiency (%) | 10 nA out | 61.9 | 44.7 | 3.2 | |
+| Input current (nA) | no load | | 28.2 | | at most 40 |
+| Start-up from 0.30 V to 0.45 V (ms) | stretch, word searched at 0.40 V | | 9.12 | | at most 20 |
+| Loaded output, word searched at 27 C, own temperature (V) | 10 nA, from rest | 0.7505 (0 C) | | 0.7829 (70 C) | at least 0.66 (project row) |
+| Start-up of that die to 0.60 V (ms) | 10 nA, from rest | 15.57 | | 0.56 | at most 20 (stretch) |
+| Loaded output, model (V) | 10 nA | 0.7748 | 0.7779 | 0.7666 | |
+| Model against transistors (mV) | 10 nA | 1.65 | 0.56 | 5.42 | at most 15 |
+| Input current (nA) | 10 nA out | 34.8 | 47.2 | 607 | |
+| Conversion efficiency (%) | 10 nA out | 55.8 | 41.3 | 3.2 | |
 
-The model rows come from the model bench in the same run, which runs its own loaded transient at the code that its block runs found. The efficiency is the output power into the 10 nA load over the power drawn at VIN, both averaged over whole clock periods of the loaded bench's last 2 ms. About 24 nA of the input current at tt_27 is the ring and clock generator, as the no-load row shows. At ff_70 the doubler's load accounts for about 20 nA of the 596 nA, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only.
+The model rows come from the model bench in the same run, which runs its own loaded transient at the code that its block runs found. The efficiency is the output power into the 10 nA load over the power drawn at VIN, both averaged over whole clock periods of the loaded bench's last 2 ms. About 28 nA of the input current at tt_27 is drawn with no load, as the no-load row shows. At ff_70 the doubler's load accounts for about 20 nA of the 607 nA, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only.
 
 ## Output against load and input
 
@@ -167,28 +169,28 @@ model/badstep.py solves the doubler's charge balance at one corner:
 
 The model bench (`benches/model_bench.py`) measures every parameter at the corner it runs at. The trim search, the clock, the plate swing and the mean dead time come from the ring and core with VOUT held by a source. The leakage, dead-time current, switch conductances and drop laws come from the core frozen with a static clock and forced flying nodes at leads of 0.75, 0.875 and 1.0 x VIN. The capacitances come from AC runs. The bench then runs the loaded transient of the whole circuit at the same code and prints the error.
 
-| Parameter (model bench, CI sign-off run of commit 62a87b5) | ss_0 | tt_27 | ff_70 |
+| Parameter (model bench, CI sign-off run of commit 7a1f449) | ss_0 | tt_27 | ff_70 |
 |---|---|---|---|
 | Clock (kHz) | 5.04 | 5.01 | 5.18 |
-| Mean dead time (ns) | 1716 | 290 | 68 |
-| Cf, Cp (pF) | 44.9, 0.82 | 41.9, 0.86 | 37.2, 0.87 |
-| Output resistance at 10 nA (Mohm) | 2.98 | 2.34 | 2.53 |
-| Settled share of the charge | 0.73 | 1.00 | 1.00 |
-| High-side loss at the solved output (nA) | 0.002 | 0.04 | 1.59 |
-| Dead-time loss (nA) | 0.34 | 0.64 | 0.70 |
+| Mean dead time (ns) | 1640 | 266 | 62 |
+| Cf, Cp (pF) | 78.4, 1.00 | 81.9, 1.19 | 73.0, 1.17 |
+| Output resistance at 10 nA (Mohm) | 1.54 | 1.20 | 1.30 |
+| Settled share of the charge | 0.81 | 1.00 | 1.00 |
+| High-side loss at the solved output (nA) | 0.004 | 0.12 | 6.60 |
+| Dead-time loss (nA) | 1.63 | 2.54 | 2.54 |
 
 ## Layout
 
 ![Core layout: whole core, clock generator and doubler](layout.png)
 
-The drawn core is 94861 um2 (CI sign-off run of commit 62a87b5, badstep_core configuration), with 6016 fF of extracted wiring. Its floorplan and matching are described in the layout note. The ring is not drawn.
+The drawn core is 166826 um2 (CI sign-off run of commit 7a1f449, badstep_core configuration), with 10365 fF of extracted wiring. Its floorplan and matching are described in the layout note. The ring is not drawn.
 
 ## Limitations
 
-- The vertical bipolars that the kit's MOS models leave out are not simulated in any sign-off run. The NMOS pair's vertical NPN is kept off by design, because its p-well sits at VIN with the deep n-well (finding R10). The PMOS pair's vertical PNPs were run in the doubler block testbench at ff_70 alone: they cost 0.5 mV of loaded output at 0.40 V, and 9.9 mV of output, 0.021 of unloaded ratio and 7.9 nA of no-load input current at 0.60 V (finding R11). With the PNPs scaled by junction perimeter, the bound that run gives, the unloaded ratio at ff_70 and 0.60 V is 1.776 against the limit of 1.75.
+- The vertical bipolars that the kit's MOS models leave out are not simulated in any sign-off run. The NMOS pair's vertical NPN is kept off by design, because its p-well sits at VIN with the deep n-well (finding R10). The PMOS pair's vertical PNPs were run in the doubler block testbench at ff_70 alone: they cost 0.5 mV of loaded output at 0.40 V, and 9.9 mV of output, 0.021 of unloaded ratio and 7.9 nA of no-load input current at 0.60 V (finding R11). With the PNPs scaled by junction perimeter, the bound that run gives, the unloaded ratio at ff_70 and 0.60 V is 1.776 against the limit of 1.75. That block run used the earlier 40 pF array and the 3/2 output pair and was not repeated. The PMOS junction areas are unchanged, and the whole circuit on the present extracted core gives an unloaded ratio of 1.868 at ff_70 and 0.60 V without the PNPs (unloaded bench outside signoff, word searched at 0.40 V).
 - The ring stays a schematic with estimated wire loads and the bottom-plate capacitances of its trim capacitors. Its layout, and the CLK wire to the core, are not drawn or extracted.
 - The model is judged at 10 nA and 0.40 V. Near the ss_0 knee (above about 15 nA) and below 0.40 V input it was checked against single transistor runs only, as stated above.
 - Mismatch was run on the clock bench alone, 10 samples at each corner in the sign-off run and 30 at ss_0 in `make mismatch-records` (4.90 to 5.12 kHz, all met). The output rows ran at nominal devices.
 - ngspice transients carry no device noise, so the ripple and clock figures are noiseless.
-- Every row of both sign-off configurations is met in the CI run of commit 62a87b5. signoff/pending lists the planted fault pulldown_width, which the present ring does not see.
-- The input current is bounded at tt_27 only. At ff_70 it is 588 nA at 10 nA out, and the TEG must supply that at 0.40 V.
+- Every row of both sign-off configurations is met in the CI run of commit 7a1f449. signoff/pending lists the planted fault pulldown_width, which the present ring does not see.
+- The input current is bounded at tt_27 only. At ff_70 it is 607 nA at 10 nA out, and the TEG must supply that at 0.40 V.

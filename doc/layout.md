@@ -47,6 +47,6 @@ The top-plate load, FLYA to VSS plus twice FLYA to FLYB, is 1.05 pF or 1.3% of t
 
 ## Sign-off figures
 
-From `signoff run signoff/badstep_core.toml` in the CI run on a clean clone of commit ca0d348 (2026-12-24): zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, badstep_core.area_um2 = 94861 and badstep_core.wiring_fF = 6016, SIGNOFF PASS. The core alone, with a 5 kHz clock through 10 kohm and 470 pF on VOUT, gives an unloaded output of 1.958 (ff_70) to 1.975 times VIN on Magic's netlist. The extracted parasitics in the table above come from the layout before the NAND series NMOS went from 6 to 8 um, which moved the clock generator's rows by 1 um and the wiring by 5 fF in all.
+From `signoff run signoff/badstep_core.toml` in the CI run on a clean clone of commit 7a1f449 (2026-12-25): zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, badstep_core.area_um2 = 166826 and badstep_core.wiring_fF = 10365, SIGNOFF PASS. The core alone, with a 5 kHz clock through 10 kohm and 470 pF on VOUT, gives an unloaded output of 1.953 (ff_70) to 1.977 times VIN on Magic's netlist. The extracted parasitics in the table above come from `signoff extract` of the same layout, run outside CI.
 
-The planted layout fault (tests/faults/array_parity.patch) writes the checkerboard's parity with a product for the sum, so the arrays hold 48 and 16 units. In the same run LVS refused it (30000 um2 of MIM against 20000 on FLYA and PH1).
+The planted layout fault (tests/faults/array_parity.patch) writes the checkerboard's parity with a product for the sum, so the arrays hold 48 and 16 units. In the same run LVS refused it (58800 um2 of MIM against 39200 on FLYA and PH1).
