@@ -305,6 +305,11 @@ def emit(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def period_limit(period):
+    """Step bound for a run whose clock is read: the print step, or a PERIOD_STEPS-th of the period."""
+    return min(2e-6, period / PERIOD_STEPS)
+
+
 def die_word(b):
     """The word a die keeps: searched at TRIM_VDD, then the input moved back to the bench's own."""
     vdd = b.context.vdd
@@ -332,20 +337,26 @@ def run_trim_range(context):
     return figures
 
 
+def one_trim_word(b, temp):
+    """Word a die keeps, searched at TRIM_TEMP; the circuit then moves to temp at that word, and the
+    clock period there is taken from rest."""
+    b.set_temperature(TRIM_TEMP)
+    result, figures = die_word(b)
+    figures["f_trim_khz"] = result.f_hz / 1e3
+    b.set_temperature(temp)
+    b.set_code(result.code)
+    return result, figures, b.period_from_rest()
+
+
 def run_one_trim(context):
     """Word searched at TRIM_TEMP, then the loaded circuit from rest at the corner's own temperature."""
     b = Bench(context, "one_trim")
     held = b.witness()
-    b.set_temperature(TRIM_TEMP)
-    result, figures = die_word(b)
-    figures["f_trim_khz"] = result.f_hz / 1e3
-    b.set_temperature(context.temp)
-    b.set_code(result.code)
-    period = b.period_from_rest()
+    result, figures, period = one_trim_word(b, context.temp)
     b.session.command(f"option reltol={ONE_TRIM_RELTOL:g}")
 
     for count in ONE_TRIM_PERIODS:
-        b.tran(count * period, 2e-6, limit=min(2e-6, period / PERIOD_STEPS))
+        b.tran(count * period, 2e-6, limit=period_limit(period))
         final, settled = b.settled(ONE_TRIM_DRIFT_PERIODS)
         if abs(settled.drift) <= SETTLED_V:
             break
@@ -421,7 +432,7 @@ def run(context, bench):
         b.set_code(result.code)
         stop = STARTUP_S if bench == "startup" else STEADY_S
         # the step is bounded by the searched period too: at 2 us a 5 kHz clock read 1% unsettled
-        b.tran(stop, 2e-6, limit=min(2e-6, 1 / (result.f_hz * PERIOD_STEPS)))
+        b.tran(stop, 2e-6, limit=period_limit(1 / result.f_hz))
         t = b.session.vector("time")
         vout = b.session.vector("vout")
         if bench == "startup":

@@ -220,7 +220,7 @@ def run(context, sweep=(), records=None, transient=True):
     # loaded transient of the whole circuit at the same code
     loaded = bench.Bench(context, "model_loaded", bench.STIMULI["loaded"], session=block.session)
     loaded.set_code(result.code)
-    loaded.tran(bench.STEADY_S, 2e-6, limit=min(2e-6, 1 / (p.f_clk * bench.PERIOD_STEPS)))
+    loaded.tran(bench.STEADY_S, 2e-6, limit=bench.period_limit(1 / p.f_clk))
     _, settled = loaded.settled()
     emit("vout_transistors", settled.least)
     emit("ripple_transistors_mv", settled.ripple * 1e3)

@@ -314,21 +314,16 @@ def decay_rows(t, vout, fall):
 def run_dropout(context, out, figures):
     """Output settled unloaded on the word searched at 27 C, then the TEG falls to 0 V."""
     search = bench.Bench(context, "dropout_search", bench.STIMULI["one_trim"])
-    search.set_temperature(bench.TRIM_TEMP)
-    result, word = bench.die_word(search)
+    result, word, period = bench.one_trim_word(search, context.temp)
     for name, value in word.items():
         figures.emit(name, value)
-    figures.emit("f_trim_khz", result.f_hz / 1e3)
-    search.set_temperature(context.temp)
-    search.set_code(result.code)
-    period = search.period_from_rest()
 
     # the fall is placed once the clock at this temperature is known, so the run is a second circuit
     fall = DROPOUT_SETTLE_PERIODS * period
     b = bench.Bench(context, "dropout", bench.Stimulus(preset=True, fall_s=fall), session=search.session)
     b.set_temperature(context.temp)
     b.set_code(result.code)
-    b.tran(fall + DROPOUT_AFTER_S + DROPOUT_MARGIN_S, 2e-6, limit=min(2e-6, period / bench.PERIOD_STEPS))
+    b.tran(fall + DROPOUT_AFTER_S + DROPOUT_MARGIN_S, 2e-6, limit=bench.period_limit(period))
     t = b.session.vector("time")
     vout = b.session.vector("vout")
     vin = b.session.vector("vin")
