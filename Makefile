@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_27
 WORK ?= build/sim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-EXTRACTED := build/extracted/badstep_core_fingers.spice
+EXTRACTED := build/extracted/badstep_core_fingers.spice build/extracted/badstep_ring_fingers.spice
 RECORDS := build/records
 RECORD_WORK ?= build/sim/records
 RECORD_CORNERS := ss_0 tt_27 ff_70
@@ -13,12 +13,14 @@ DROPOUT_FILES := $(RECORD_CORNERS:%=$(RECORDS)/dropout_%.csv)
 RECORD_FILES := $(RECORD_CORNERS:%=$(RECORDS)/trim_%.csv) $(RECORD_CORNERS:%=$(RECORDS)/steps_%.txt) \
 	$(foreach corner,$(RECORD_CORNERS),$(foreach case,ramp resistor capacitor,$(RECORDS)/startup_$(corner)_$(case).csv)) \
 	$(TEMPERATURE_FILES) $(DROPOUT_FILES)
-RECORD_INPUTS := $(VENV)/ready $(EXTRACTED) circuits/ring.spice circuits/dls_inv.spice circuits/badstep.spice \
+RECORD_INPUTS := $(VENV)/ready $(EXTRACTED) benches/top.spice \
 	benches/records.py benches/bench.py benches/kit.py benches/measure.py benches/trim.py benches/ngspice.py
 RECORD := $(PYTHON) benches/records.py --work $(RECORD_WORK) --out $(RECORDS)
 
-.PHONY: sim test pytest layout extract layout-png signoff tables spread records temperature-records dropout-records \
-	mismatch-records model-records curves clean
+.PHONY: sim test pytest layout layout-core layout-ring layout-macro extract extract-core extract-ring extract-macro \
+	layout-png signoff tables spread records temperature-records dropout-records mismatch-records model-records \
+	ring-caps-records curves \
+	clean
 
 # signoff runs the benches as python3, so the environment's bin goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -28,27 +30,46 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-# whole circuit at one corner on the extracted core: trim search, then the loaded output
+# whole circuit at one corner on the extracted ring and core: trim search, then the loaded output
 sim: extract
-	$(PYTHON) benches/bench.py clock --corner $(CORNER) --work $(WORK) --core build/extracted/badstep_core_fingers.spice
-	$(PYTHON) benches/bench.py loaded --corner $(CORNER) --work $(WORK) --core build/extracted/badstep_core_fingers.spice
+	$(PYTHON) benches/bench.py clock --corner $(CORNER) --work $(WORK)
+	$(PYTHON) benches/bench.py loaded --corner $(CORNER) --work $(WORK)
 
 test: pytest extract signoff
 
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# the drawn core; signoff reads build/gds/badstep_core.gds
-layout: $(VENV)/ready
+# the drawn blocks and the macro; signoff reads build/gds/CELL.gds
+layout: layout-core layout-ring layout-macro
+
+layout-core: $(VENV)/ready
 	$(PYTHON) layout/core.py --out build/gds/badstep_core.gds
 
-# Magic's netlist of the core, then its fingers merged, which the benches simulate
-extract: layout
-	signoff extract signoff/badstep_core.toml badstep_core
+layout-ring: $(VENV)/ready
+	$(PYTHON) layout/ring.py --out build/gds/badstep_ring.gds
+
+layout-macro: $(VENV)/ready
+	$(PYTHON) layout/macro.py --out build/gds/badstep.gds
+
+# Magic's netlist of each block and of the macro, then their fingers merged, which the benches simulate
+extract: extract-core extract-ring extract-macro
+
+extract-core: layout-core
+	signoff extract layout/extract.toml badstep_core
 	$(PYTHON) layout/fingers.py build/extracted/badstep_core.spice build/extracted/badstep_core_fingers.spice
+
+extract-ring: layout-ring
+	signoff extract layout/extract.toml badstep_ring
+	$(PYTHON) layout/fingers.py build/extracted/badstep_ring.spice build/extracted/badstep_ring_fingers.spice
+
+extract-macro: layout-macro
+	signoff extract layout/extract.toml badstep
+	$(PYTHON) layout/fingers.py build/extracted/badstep.spice build/extracted/badstep_fingers.spice
 
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/badstep_core.gds doc/layout.png --zoom -100 -35 100 5 --zoom -25 388 25 410
+	$(PYTHON) layout/plot.py build/gds/badstep.gds doc/macro.png --zoom -195 -300 -60 -200
 
 signoff: $(VENV)/ready
 	@for config in $(CONFIGS); do \
@@ -66,7 +87,7 @@ spread: $(VENV)/ready
 records: $(RECORD_FILES)
 
 $(EXTRACTED):
-	$(MAKE) extract
+	$(MAKE) extract-core extract-ring
 
 $(RECORDS)/trim_%.csv: $(RECORD_INPUTS)
 	$(RECORD) trim --corner $*
@@ -123,8 +144,23 @@ model-records: $(MODEL_PARAMETERS)
 	$(PYTHON) model/sweeps.py $(RECORDS)
 
 $(RECORDS)/model_params_%_0.40.json: $(VENV)/ready $(EXTRACTED) benches/model_bench.py model/badstep.py
-	$(PYTHON) benches/model_bench.py --corner $* --work $(RECORD_WORK) --core $(EXTRACTED) \
+	$(PYTHON) benches/model_bench.py --corner $* --work $(RECORD_WORK) \
 		--sweep $(MODEL_INPUTS) --records $(RECORDS) --no-transient
+
+# the drawn ring's range with Magic's high- and low-capacitance extraction styles where each binds,
+# and the nominal style beside them
+RING_CAPS_CASES := ss_0_high ss_0_nominal ff_70_low ff_70_nominal
+RING_CAPS_FILES := $(foreach case,$(RING_CAPS_CASES),$(foreach vdd,0.40 0.60,$(RECORDS)/ring_caps_$(case)_$(vdd).txt))
+
+ring-caps-records: $(RING_CAPS_FILES)
+
+# the stem is corner_temp_style_vdd, for example ss_0_high_0.40
+$(RECORDS)/ring_caps_%.txt: $(VENV)/ready build/gds/badstep_ring.gds benches/ring_caps.py benches/bench.py
+	$(PYTHON) benches/ring_caps.py --corner $(word 1,$(subst _, ,$*))_$(word 2,$(subst _, ,$*)) \
+		--style $(word 3,$(subst _, ,$*)) --vdd $(word 4,$(subst _, ,$*)) --work $(RECORD_WORK) --out $(RECORDS)
+
+build/gds/badstep_ring.gds:
+	$(MAKE) layout-ring
 
 # datasheet figures from whatever records exist
 curves: $(VENV)/ready

@@ -66,9 +66,19 @@ FIELDS = (
     trim.Field("drive", (4, 3, 2, 1, 0), speeds=True),
 )
 
-# one mismatch-carrying device, read before the search and after the main run; it sits in the
-# ring, which stays a schematic, because the extracted core's devices are renumbered
-WITNESS = "@m.xdut.xring.x0.xpd.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+# one mismatch-carrying device of the ring, read before the search and after the main run
+WITNESS_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
+
+# drawn blocks extracted one by one are joined by the benches' own top level; the macro's extraction
+# is one flat subcircuit whose inner nets are named like xcore_flya
+TOP = ROOT / "benches" / "top.spice"
+RING = ROOT / "build" / "extracted" / "badstep_ring_fingers.spice"
+CORE = ROOT / "build" / "extracted" / "badstep_core_fingers.spice"
+
+# The core's deep n-well over the substrate (8.4 x 14.2 um, on VIN). Magic extracts its capacitance
+# but no diode, so its leakage is added to every deck. The kit diode keeps its anode on VSS: with the
+# anode at any other voltage ngspice resolves its series conductance only to microamps.
+DEEP_WELL = "XDDN 0 vin sky130_fd_pr__model__parasitic__diode_ps2dn area=118 perim=45"
 
 
 @dataclass
@@ -90,28 +100,56 @@ def context_from_signoff():
                    seed=env.get("SIGNOFF_SEED", ""), temp=float(env["SIGNOFF_TEMP"]))
 
 
-def context_standalone(corner, vdd, folder, seed=None, core=None, temp=None):
-    """Context for a run outside signoff; temp moves the corner's models to another temperature (C)."""
+def context_standalone(corner, vdd, folder, seed=None, core=None, temp=None, ring=None):
+    """Context for a run outside signoff on the extracted blocks (make extract); core=False leaves the
+    ring alone, and temp moves the corner's models to another temperature (C)."""
     folder = kit.prepare(folder)
     header = folder / "header.spice"
     temp = kit.CORNERS[corner]["temp"] if temp is None else temp
     header.write_text(kit.header(corner, vdd, mismatch=seed is not None, seed=seed or 1, temp=temp))
-    core = Path(core).resolve() if core else ROOT / "circuits" / "core.spice"
-    if not core.is_file():
-        raise FileNotFoundError(f"no core netlist {core}")
-    netlist = [ROOT / "circuits" / "ring.spice", core]
+    netlist = [Path(ring or RING).resolve()] + ([] if core is False else [Path(core or CORE).resolve()])
+    for path in netlist:
+        if not path.is_file():
+            raise FileNotFoundError(f"no netlist {path} (make extract)")
     return Context(corner, vdd, folder, header, netlist, "" if seed is None else str(seed), temp)
 
 
-def trim_width(netlist_files):
-    """Number of trim pins on badstep_ring, read from the netlist that is simulated."""
+def subcircuit(netlist_files, name):
+    """Ports and body lines of a subcircuit in the netlist that is simulated, or None."""
     for path in netlist_files:
-        text = Path(path).read_text()
-        match = re.search(r"^\.subckt\s+badstep_ring\s+([^\n]*(?:\n\+[^\n]*)*)", text, re.MULTILINE | re.IGNORECASE)
+        text = Path(path).read_text().replace("\n+", " ")
+        match = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text,
+                          re.MULTILINE | re.IGNORECASE | re.DOTALL)
         if match:
-            ports = match.group(1).replace("\n+", " ").split()
-            return sum(1 for port in ports if re.fullmatch(r"TRIM\d+", port, re.IGNORECASE))
-    raise RuntimeError("badstep_ring not found in the netlist")
+            return match.group(1).split(), match.group(2).splitlines()
+    return None
+
+
+def is_macro(netlist_files):
+    """True where the whole macro is one extracted subcircuit rather than its blocks."""
+    return subcircuit(netlist_files, "badstep") is not None
+
+
+def trim_width(netlist_files):
+    """Number of trim pins on badstep_ring, or on the macro, read from the netlist that is simulated."""
+    found = subcircuit(netlist_files, "badstep_ring") or subcircuit(netlist_files, "badstep")
+    if found is None:
+        raise RuntimeError("neither badstep_ring nor badstep is in the netlist")
+    return sum(1 for port in found[0] if re.fullmatch(r"TRIM\d+", port, re.IGNORECASE))
+
+
+def witness_path(netlist_files):
+    """Instance path of the first lvt MOS written directly in the ring or in the extracted macro."""
+    macro = is_macro(netlist_files)
+    name, prefix = ("badstep", "xdut") if macro else ("badstep_ring", "xdut.xring")
+    found = subcircuit(netlist_files, name)
+    if found is None:
+        raise RuntimeError(f"{name} not found in the netlist")
+    for line in found[1]:
+        words = [word for word in line.split() if "=" not in word]
+        if words and words[0][0] in "Xx" and words[-1] in WITNESS_MODELS:
+            return f"@m.{prefix}.{words[0].lower()}.m{words[-1]}[delvto]"
+    raise RuntimeError(f"no lvt MOS directly in {name}")
 
 
 @dataclass(frozen=True)
@@ -131,6 +169,7 @@ STIMULI = {
     "loaded": Stimulus(load="current"),
     "startup": Stimulus(ramp_s=10e-6, preset=False),
     "one_trim": Stimulus(ramp_s=10e-6, load="current", preset=False),
+    "ring_range": Stimulus(preset=False),
 }
 LOAD_RESISTOR_V = 0.66
 
@@ -143,12 +182,13 @@ def write_deck(context, bench, stimulus):
     if stimulus.load not in ("none", "current", "resistor"):
         raise ValueError(f"unknown load {stimulus.load!r}")
     vdd = context.vdd
+    macro = is_macro(context.netlist)
     trims = " ".join(f"trim{i}" for i in range(width))
     lines = [
         f"* Badstep {bench} bench, {context.corner}, VIN {vdd} V",
         f".include {context.header}",
         *(f".include {path}" for path in context.netlist),
-        f".include {ROOT / 'circuits' / 'badstep.spice'}",
+        *([] if macro else [f".include {TOP}"]),
         "",
         "* TEG behind its source resistance",
     ]
@@ -173,15 +213,57 @@ def write_deck(context, bench, stimulus):
             lines.append(f"Iload vout 0 {stimulus.current:g}")
         elif stimulus.load == "resistor":
             lines.append(f"Rload vout 0 {LOAD_RESISTOR_V / stimulus.current:g}")
-    lines += ["", f"Xdut vin vout 0 {trims} badstep", ""]
+    lines += ["", f"Xdut vin vout 0 {trims} {'badstep' if macro else 'badstep_bench'}", DEEP_WELL, ""]
     if stimulus.preset:
         # flying caps charged to VIN with both plates low, output near where it settles
         start = stimulus.hold_vout or 2 * vdd - (0.06 if stimulus.load != "none" else 0.01)
-        lines.append(f".ic v(vin)={vdd} v(vout)={start:.4f} v(xdut.xcore.flya)={vdd} v(xdut.xcore.flyb)={vdd}")
+        flying = [node_path("xcore.fly" + side, macro) for side in "ab"]
+        lines.append(f".ic v(vin)={vdd} v(vout)={start:.4f} v({flying[0]})={vdd} v({flying[1]})={vdd}")
     lines += [".end", ""]
     deck = context.folder / f"{bench}.sp"
     deck.write_text("\n".join(lines))
     return deck, width
+
+
+def write_ring_deck(context, bench, stimulus):
+    """The ring alone, its CLK loaded by the core's input stage over the CLK wire of the top level."""
+    width = trim_width(context.netlist)
+    pins = " ".join(f"TRIM{i}" for i in range(width))
+    lines = [
+        f"* Badstep {bench} bench, ring alone, {context.corner}, VIN {context.vdd} V",
+        f".include {context.header}",
+        *(f".include {path}" for path in context.netlist),
+        f".include {ROOT / 'circuits' / 'clockgen.spice'}",
+        f".include {TOP}",
+        "",
+        f".subckt ring_alone VIN VSS {pins}",
+        f"Xring VIN VSS {pins} CLK badstep_ring",
+        "Xload VIN VSS CLK PH1 PH2 clockgen",
+        f"Cwire_clk CLK VSS {clock_wire()}",
+        ".ends ring_alone",
+        "",
+        f"Vteg teg 0 {context.vdd}",
+        f"Rteg teg vin {SOURCE_OHM}",
+    ]
+    for i in range(width):
+        lines += [f"Vtrim{i} store{i} 0 0", f"Rtrim{i} store{i} trim{i} {TRIM_OHM:g}"]
+    lines += [f"Xdut vin 0 {' '.join(f'trim{i}' for i in range(width))} ring_alone", ".end", ""]
+    deck = context.folder / f"{bench}.sp"
+    deck.write_text("\n".join(lines))
+    return deck, width
+
+
+def clock_wire():
+    """Value of the CLK wire capacitor of the benches' top level, as written there."""
+    match = re.search(r"^Cwire_clk\s+\S+\s+\S+\s+(\S+)", TOP.read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise RuntimeError(f"no Cwire_clk in {TOP}")
+    return match.group(1)
+
+
+def node_path(path, macro):
+    """ngspice name of a net of the circuit under test, given as a path below the macro."""
+    return "xdut." + (path.replace(".", "_") if macro else path)
 
 
 class Bench:
@@ -190,7 +272,10 @@ class Bench:
         self.context = context
         self.bench = bench
         self.stimulus = stimulus or STIMULI[bench]
-        self.deck, self.width = write_deck(context, bench, self.stimulus)
+        writer = write_ring_deck if bench == "ring_range" else write_deck
+        self.deck, self.width = writer(context, bench, self.stimulus)
+        self.macro = is_macro(context.netlist)
+        self.witness_name = witness_path(context.netlist)
         if session is None:
             init = [line for line in kit.SPICEINIT.splitlines() if line.strip()]
             session = ngspice.Session(context.folder / f"{bench}.ngspice.log", init)
@@ -289,16 +374,19 @@ class Bench:
         # plate edges at ff_70 last tens of ns, so the phases come from a short run with a bounded step
         self.tran(start + PLATE_PERIODS / clock.f_hz, 1e-6, limit=PLATE_STEP_S)
         t = self.session.vector("time")
-        waves = [self.session.vector(name) for name in ("xdut.clk", "xdut.xcore.ph1", "xdut.xcore.ph2")]
+        waves = [self.session.vector(self.node(name)) for name in ("clk", "xcore.ph1", "xcore.ph2")]
         return (t, *waves, t > start)
 
+    def node(self, path):
+        return node_path(path, self.macro)
+
     def witness(self):
-        lines = self.session.command(f"print {WITNESS}")
+        lines = self.session.command(f"print {self.witness_name}")
         for line in lines:
             match = re.search(r"=\s*([-+0-9.eE]+)\s*$", line)
             if match:
                 return float(match.group(1))
-        raise RuntimeError(f"no value for {WITNESS}")
+        raise RuntimeError(f"no value for {self.witness_name}")
 
 
 def emit(name, value):
@@ -322,9 +410,13 @@ def die_word(b):
                     "trim_below_range": int(result.flag == "below_range")}
 
 
-def run_trim_range(context):
-    """Settled clock at the two end codes of the word, the output held near where it settles."""
-    b = Bench(context, "trim_range", Stimulus(hold_vout=2 * context.vdd - 0.06))
+def run_trim_range(context, bench="trim_range"):
+    """Settled clock at the two end codes of the word, the output held near where it settles, or
+    of the ring alone."""
+    if bench == "ring_range":
+        b = Bench(context, bench)
+    else:
+        b = Bench(context, bench, Stimulus(hold_vout=2 * context.vdd - 0.06))
     figures = {}
     ends = {}
     for name, code in (("fastest", trim.fastest_code(FIELDS)), ("slowest", trim.slowest_code(FIELDS))):
@@ -388,7 +480,7 @@ def run_clock(b, result):
     # plate half periods from the settled main run; the plate run below restarts the ring
     late = t >= final.start
     for plate in ("ph1", "ph2"):
-        wave = b.session.vector(f"xdut.xcore.{plate}")
+        wave = b.session.vector(b.node(f"xcore.{plate}"))
         figures[f"{plate}_high_pct"] = 100 * measure.high_time(t[late], wave[late], b.context.vdd / 2) * final.f_hz
 
     t, clk, ph1, ph2, settled = b.plate_run(final)
@@ -414,8 +506,8 @@ def run_clock(b, result):
 
 
 def run(context, bench):
-    if bench in ("trim_range", "one_trim"):
-        figures = run_trim_range(context) if bench == "trim_range" else run_one_trim(context)
+    if bench in ("trim_range", "ring_range", "one_trim"):
+        figures = run_one_trim(context) if bench == "one_trim" else run_trim_range(context, bench)
         for name, value in figures.items():
             emit(name, value)
         return
@@ -467,16 +559,19 @@ def run(context, bench):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=("clock", "loaded", "unloaded", "startup", "noload", "trim_range", "one_trim"))
+    parser.add_argument("bench", choices=("clock", "loaded", "unloaded", "startup", "noload", "trim_range", "ring_range",
+                                          "one_trim"))
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--vdd", type=float, default=0.40)
     parser.add_argument("--seed", type=int, default=None, help="mismatch sample (outside signoff)")
     parser.add_argument("--work", default="build/sim")
-    parser.add_argument("--core", help="netlist of badstep_core (default: the schematic)")
+    parser.add_argument("--core", help=f"netlist of badstep_core (default: {CORE.relative_to(ROOT)})")
+    parser.add_argument("--ring", help=f"netlist of badstep_ring (default: {RING.relative_to(ROOT)})")
     args = parser.parse_args()
     if args.corner:
+        core = False if args.bench == "ring_range" else args.core
         context = context_standalone(args.corner, args.vdd, Path(args.work) / f"{args.bench}_{args.corner}", args.seed,
-                                     args.core)
+                                     core, ring=args.ring)
     else:
         context = context_from_signoff()
     try:

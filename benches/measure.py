@@ -67,18 +67,20 @@ def spread(periods):
 def clock(time, signal, level, count=SETTLE_PERIODS, tolerance=SETTLE_TOLERANCE):
     """Frequency and duty of the settled periods at the end of the waveform.
 
-    The settled run is the longest tail of whole periods within tolerance of its own mean, at
-    least count long. With fewer than count whole periods the clock is bounded and not measured.
-    With enough periods that do not settle, Unsettled is raised.
+    The first whole period is taken as a start-up period and never counts. The settled run is the
+    longest tail of the other whole periods within tolerance of its own mean, at least count long.
+    With fewer than count of them the clock is bounded and not measured. With enough periods that
+    do not settle, Unsettled is raised.
     """
     if count < 2 or not 0 < tolerance < 1:
         raise MeasureError("settling needs two or more periods and a tolerance between 0 and 1")
     time, (signal,) = _check(time, signal)
-    rises = crossings(time, signal, level, True)
+    every_rise = crossings(time, signal, level, True)
+    rises = every_rise[1:]
     falls = crossings(time, signal, level, False)
     whole = max(rises.size - 1, 0)
     if whole < count:
-        rate = max(whole + 1, 2) / (time[-1] - time[0])
+        rate = max(every_rise.size, 2) / (time[-1] - time[0])
         return Clock(f_hz=rate, duty=float("nan"), periods=whole, bounded=True)
 
     lengths = np.diff(rises)

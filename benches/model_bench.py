@@ -233,7 +233,7 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--vdd", type=float, default=0.40)
     parser.add_argument("--work", default="build/sim")
-    parser.add_argument("--core", help="netlist of badstep_core (default: the schematic)")
+    parser.add_argument("--core", help="netlist of badstep_core (default: the extracted core)")
     parser.add_argument("--sweep", default="", help="more inputs for model records, comma-separated (outside signoff)")
     parser.add_argument("--records", help="folder for the parameter files of every input")
     parser.add_argument("--no-transient", action="store_true", help="parameters and model only")

@@ -20,7 +20,6 @@ import measure  # noqa: E402
 import ngspice  # noqa: E402
 import trim  # noqa: E402
 
-CORE = ROOT / "build" / "extracted" / "badstep_core_fingers.spice"
 RECORDS = ROOT / "build" / "records"
 CROSS_V = 0.60
 WAVE_POINTS = 400
@@ -416,7 +415,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=0.40)
     parser.add_argument("--work", default="build/sim/records")
     parser.add_argument("--out", default=str(RECORDS))
-    parser.add_argument("--core", default=str(CORE))
+    parser.add_argument("--core", default=str(bench.CORE))
     args = parser.parse_args()
 
     if args.run == "startup" and not args.case:

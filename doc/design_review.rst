@@ -7,9 +7,11 @@ reading of the plan added C1 and C2, which were checked against the built circui
 first whole circuit added R11 to R13 (R12 was run with the datasheet's records), and the
 runs at the crossings of the specification's ranges are kept as X1. The review of the drawn core, the
 model and the datasheet added R14 to R19. R15 to R18 are mended in the ring and its benches, R14 in the
-doubler and its array with rows of its own, and R19 is given in the datasheet. The table keeps each finding with its failing case, its severity, the fix and the run
-that now covers it. Whole-circuit figures of R1 to X1 are from the CI sign-off run of commit ca0d348 on
-the extracted core, block figures from the block notes, and those of R14 to R19 name their own runs.
+doubler and its array with rows of its own, and R19 is given in the datasheet. The review of the ring as a
+die runs it added R20, which is shown on the drawn ring. The table keeps each finding with its failing case,
+its severity, the fix and the run that now covers it. Whole-circuit figures of R1 to X1 are from the CI
+sign-off run of commit ca0d348 on the extracted core, block figures from the block notes, and those of R14
+to R20 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +254,16 @@ the extracted core, block figures from the block notes, and those of R14 to R19 
        (ff_70) over the first 0.5 ms, and 3 to 7 nA after 5 ms.
      - the datasheet's drop-out records at ss_0, tt_27 and ff_70, each at its own temperature on the word
        searched at 27 C (``make dropout-records``, extracted core)
+   * - R20
+     - Ring parasitics at one extraction style. The extraction uses the kit's nominal capacitance figures at
+       every corner. At the high figures the schematic's fastest code at ss_0 and 0.40 V fell from 7.13 to
+       6.12 kHz.
+     - erodes margin
+     - The ring is drawn and every row simulates it extracted. The drawn ring was extracted again with the
+       kit's high-capacitance style at ss_0 and its low-capacitance style at ff_70 and run alone. At ss_0 the
+       fastest code runs 6.09 kHz at the high figures against 7.00 kHz at the nominal ones (margin 21.9%
+       against 40.0%) at 0.40 V, and 9.62 against 11.01 kHz at 0.60 V. At ff_70 the slowest code runs 3.80
+       and 3.67 kHz at the low figures against 3.81 and 3.68 kHz, because the MIM units set it. No change to
+       the circuit is needed.
+     - ``make ring-caps-records`` (``benches/ring_caps.py``, Magic styles ngspice(hrhc), ngspice(lrlc) and
+       the nominal one, ring alone with CLK on the clock generator), recorded in the ring note

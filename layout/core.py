@@ -230,8 +230,11 @@ RISER = 2.0        # VIN riser on met2, outside the array's left spines
 RISER_CLEAR = 4.0
 
 
-def core(cell, units=caparray.UNITS):
-    """Array centred on x = 0, clock generator below, doubler above, joined by straight wires."""
+def core(cell, units=caparray.UNITS, labels=True):
+    """Array centred on x = 0, clock generator below, doubler above, joined by straight wires.
+
+    Without labels the core is drawn for the macro, which labels its own pins.
+    """
     half = caparray.draw(gdstk.Cell("probe"), 0.0, 0.0, units)["axis"]
     array = caparray.draw(cell, -half, 0.0, units)
     x0, y0, x1, y1 = array["box"]
@@ -275,6 +278,8 @@ def core(cell, units=caparray.UNITS):
     via(cell, "m1", "m2", -0.5, strap[3] - 0.8, 0.5, strap[3])
 
     # PORTS
+    if not labels:
+        return array, below, above
     label(cell, "m1", "VIN", (vin[0] + vin[2]) / 2, (vin[1] + vin[3]) / 2)
     label(cell, "m1", "VSS", (rail[0] + rail[2]) / 2, (rail[1] + rail[3]) / 2)
     lo, hi = above["ends"]["VOUT"]

@@ -17,7 +17,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
 from measure import crossings  # noqa: E402
 
-RING = ROOT / "circuits" / "ring.spice"
+# the drawn ring as extracted (make extract); the legs table edits the schematic, which has no
+# plate or wire capacitances
+RING = ROOT / "build" / "extracted" / "badstep_ring_fingers.spice"
+SCHEMATIC = ROOT / "circuits" / "ring.spice"
 STAGE = ROOT / "circuits" / "dls_inv.spice"
 DOC = ROOT / "doc" / "ring.md"
 
@@ -31,8 +34,22 @@ SUPPLIES = (0.40, 0.60)
 CLK_LOAD = 5e-15  # first static gate of the clock generator
 CLK_WIRE = 2e-15  # wire estimate
 TARGET = 5.0e3
-# supply current of the output interface, taken at its two PMOS devices
-INTERFACE = " ".join(f"@m.x1.{name}.msky130_fd_pr__pfet_01v8_lvt[id]" for name in ("xi1p", "xi2p"))
+# supply current of the output interface, taken at its two PMOS devices: the one gated by N0 and the
+# one gated by S1, found by their gates since the extraction renames them
+INTERFACE_GATES = ("n0", "s1")
+
+
+def interface_probes(ring):
+    names = {}
+    for line in Path(ring).read_text().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) == 6 and words[0][0] in "Xx" and words[-1] == "sky130_fd_pr__pfet_01v8_lvt":
+            gate = words[2].lower()
+            if gate in INTERFACE_GATES:
+                names.setdefault(gate, words[0].lower())
+    if len(names) != len(INTERFACE_GATES):
+        raise SystemExit(f"{ring}: no interface PMOS gated by {', '.join(INTERFACE_GATES)}")
+    return " ".join(f"@m.x1.{names[gate]}.msky130_fd_pr__pfet_01v8_lvt[id]" for gate in INTERFACE_GATES)
 
 
 def word(drive, load):
@@ -51,10 +68,11 @@ def deck(corner, vdd, drive, load, tstop, name, seed=1, mismatch=False, floors=N
               f"Cclk clk 0 {CLK_LOAD}", f"Cwire clk 0 {CLK_WIRE}", ""]
     # alternate start so the ring needs no noise to begin; the plates start at 0, as from rest
     start = " ".join(f"v(x1.n{k})={vdd if k % 2 else 0}" for k in range(5))
+    probes = interface_probes(ring)
     lines += [f".ic {start} v(vin)={vdd} v(clk)=0 v(x1.s1)={vdd}",
-              f".save v(clk) v(x1.n0) i(Vsrc) {INTERFACE}",
+              f".save v(clk) v(x1.n0) i(Vsrc) {probes}",
               f".tran {tstop / 4000:.4g} {tstop:.4g} uic",
-              ".control", "run", f"wrdata {name}.txt v(clk) v(x1.n0) i(Vsrc) {INTERFACE}", ".endc", ".end"]
+              ".control", "run", f"wrdata {name}.txt v(clk) v(x1.n0) i(Vsrc) {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -283,9 +301,10 @@ def open_ring(folder, drive):
         stage.append(line)
     name = f"open{drive:x}"
     (folder / f"dls_inv_{name}.spice").write_text("\n".join(stage) + "\n")
-    ring = RING.read_text().replace(".include dls_inv.spice", f".include dls_inv_{name}.spice")
-    if ring == RING.read_text():
-        raise SystemExit(f"{RING}: stage include not found")
+    ring = SCHEMATIC.read_text().replace(".include dls_inv.spice", f".include dls_inv_{name}.spice")
+    ring = ring.replace(".include load_field.spice", f".include {ROOT / 'circuits' / 'load_field.spice'}")
+    if ring == SCHEMATIC.read_text():
+        raise SystemExit(f"{SCHEMATIC}: stage include not found")
     path = folder / f"ring_{name}.spice"
     path.write_text(ring)
     return path

@@ -203,3 +203,62 @@ def test_temperature_is_set_on_the_loaded_circuit(tmp_path):
     assert die.temp == 27
     b.set_temperature(0)
     assert die.temp == 0
+
+
+# NETLIST READERS
+
+def test_blocks_and_macro_netlists_are_told_apart():
+    blocks = [ROOT / "circuits" / "ring.spice", ROOT / "circuits" / "core.spice"]
+    macro = [ROOT / "tests" / "cases" / "macro_flat.spice"]
+    assert not bench.is_macro(blocks) and bench.is_macro(macro)
+    assert bench.trim_width(blocks) == 11
+    assert bench.trim_width(macro) == 11
+    assert bench.node_path("xcore.flya", False) == "xdut.xcore.flya"
+    assert bench.node_path("xcore.flya", True) == "xdut.xcore_flya"
+
+
+def test_witness_is_the_first_lvt_device_written_in_the_ring_or_macro():
+    blocks = [ROOT / "circuits" / "ring.spice", ROOT / "circuits" / "core.spice"]
+    # the schematic ring holds its stages as subcircuits, so the first lvt device of its own is a load-bit inverter
+    assert bench.witness_path(blocks) == "@m.xdut.xring.xkp0.msky130_fd_pr__pfet_01v8_lvt[delvto]"
+    macro = [ROOT / "tests" / "cases" / "macro_flat.spice"]
+    assert bench.witness_path(macro) == "@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt[delvto]"
+
+
+def test_netlist_without_ring_or_macro_fails():
+    core = [ROOT / "circuits" / "core.spice"]
+    with pytest.raises(RuntimeError):
+        bench.trim_width(core)
+    with pytest.raises(RuntimeError):
+        bench.witness_path(core)
+
+
+def test_macro_deck_uses_flat_names_and_no_top_level(tmp_path):
+    context = bench.Context(corner="tt_27", vdd=0.40, folder=tmp_path, header=tmp_path / "header.spice",
+                            netlist=[ROOT / "tests" / "cases" / "macro_flat.spice"], seed="", temp=27.0)
+    deck, width = bench.write_deck(context, "unloaded", bench.STIMULI["unloaded"])
+    text = deck.read_text()
+    assert width == 11
+    assert "trim9 trim10 badstep\n" in text and str(bench.TOP) not in text
+    assert "v(xdut.xcore_flya)=0.4" in text and bench.DEEP_WELL in text
+
+
+def test_ring_deck_loads_clk_with_the_clock_generator(tmp_path):
+    context = bench.Context(corner="tt_27", vdd=0.40, folder=tmp_path, header=tmp_path / "header.spice",
+                            netlist=[ROOT / "circuits" / "ring.spice"], seed="", temp=27.0)
+    deck, width = bench.write_ring_deck(context, "ring_range", bench.STIMULI["ring_range"])
+    text = deck.read_text()
+    assert width == 11
+    assert "Xload VIN VSS CLK PH1 PH2 clockgen" in text
+    assert f"Cwire_clk CLK VSS {bench.clock_wire()}" in text
+    assert "Xdut vin 0 trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 ring_alone" in text
+
+
+def test_clock_wire_is_read_from_the_top_level(tmp_path, monkeypatch):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt badstep_bench VIN VOUT VSS\nCwire_clk CLK VSS 17.5f\n.ends\n")
+    monkeypatch.setattr(bench, "TOP", top)
+    assert bench.clock_wire() == "17.5f"
+    top.write_text(".subckt badstep_bench VIN VOUT VSS\nCwire CLK VSS 17.5f\n.ends\n")
+    with pytest.raises(RuntimeError):
+        bench.clock_wire()

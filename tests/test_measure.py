@@ -255,9 +255,10 @@ def test_clock_that_never_settles_fails():
 
 
 def test_clock_with_fewer_than_the_settling_periods_is_bounded():
+    # the first whole period is a start-up period, so four edges leave two that count
     t, v = edges_to_clock(np.arange(4) * 200e-6)
     result = measure.clock(t, v, 0.2)
-    assert result.bounded and result.periods == 3
+    assert result.bounded and result.periods == 2
     with pytest.raises(measure.MeasureError):
         measure.clock(t, v, 0.2, count=1)
     with pytest.raises(measure.MeasureError):
@@ -330,3 +331,19 @@ def test_discharge_current_rejects_garbled_input():
             measure.discharge_current(*args)
     with pytest.raises(measure.MeasureError):
         measure.value_at(t, v, 21e-3)
+
+
+def test_start_up_period_never_counts_as_settled():
+    # a short first period from rest and four settled ones: measured from the settled four
+    rises = np.cumsum([0.0, 511e-6, 649e-6, 649e-6, 649e-6, 649e-6])
+    t, v = edges_to_clock(rises)
+    result = measure.clock(t, v, 0.2)
+    assert not result.bounded and result.periods == 4
+    assert result.f_hz == pytest.approx(1 / 649e-6, rel=1e-3)
+    # the same start with only three settled periods is bounded, not unsettled
+    t, v = edges_to_clock(rises[:-1])
+    assert measure.clock(t, v, 0.2).bounded
+    # a late period that moves still fails
+    t, v = edges_to_clock(np.cumsum([0.0, 511e-6, 649e-6, 649e-6, 649e-6, 700e-6]))
+    with pytest.raises(measure.Unsettled):
+        measure.clock(t, v, 0.2)

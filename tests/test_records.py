@@ -6,6 +6,8 @@ import pytest
 
 import measure
 
+ROOT = Path(__file__).resolve().parents[1]
+
 # model/records.py comes first on the test path, so this one is loaded from its file
 SPEC = importlib.util.spec_from_file_location("bench_records", Path(__file__).resolve().parents[1] / "benches" / "records.py")
 records = importlib.util.module_from_spec(SPEC)
@@ -75,7 +77,8 @@ def test_decay_rows_start_at_the_fall_and_carry_the_reverse_current():
 
 
 def test_dropout_deck_drops_the_teg_after_the_preset(tmp_path):
-    context = records.bench.context_standalone("tt_27", 0.40, tmp_path)
+    context = records.bench.context_standalone("tt_27", 0.40, tmp_path, ring=ROOT / "circuits" / "ring.spice",
+                                                core=ROOT / "circuits" / "core.spice")
     deck, _ = records.bench.write_deck(context, "dropout", records.bench.Stimulus(fall_s=8e-3))
     text = deck.read_text()
     assert "Vteg teg 0 pwl(0 0.4 0.008 0.4 0.00801 0)" in text

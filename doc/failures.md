@@ -45,6 +45,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Untied substrate in the array's extraction.** The array alone had no substrate contact, so the extraction named the substrate untied_substrate and split the ground parasitics between it and VSS. A p-tap under the array's VSS end, stacked to met3, makes the substrate VSS.
 - **Whole-circuit benches four times slower on the extracted core.** Magic writes each gate of a multi-finger device as a device of its own, 262 MOS devices against the schematic's 28, and the fastest trim probe took 96 CPU seconds against 22 s. At that rate the sign-off run would pass CI's time limit. `layout/fingers.py` merges the parallel fingers of the extraction back into one device each (w, junction areas and perimeters added, nf counted), keeps every extracted capacitor, and the whole-circuit configuration simulates that netlist. The same probe then took 23 s.
 - **Dead time over 1% of the period at ss_0 on the extracted core.** The whole-circuit clock bench gave 1.01% at ss_0 and 1.10% in mismatch sample 4, against 0.78% on the schematic with estimates. A run of the extracted core with a 5 kHz clock, dropping the extracted capacitors net by net, put 0.37 us of the 0.44 us increase on the NAND outputs qa and qb, which carry about 22 fF of wiring against an estimate of 3 fF, partly coupled to nets that swing the other way. The NAND series NMOS went from 6 um to 8 um, which gives 1.68 us (0.84%) at ss_0 in the same run and leaves the least dead time at ff_70 and 0.60 V at 8 ns.
+- **Drawn ring too slow at ss_0 in its first cut.** The first drawn ring put stages and load fields in 62 um cells, so each ring node ran across a whole stage head (A or Y on met3) and along a met4 track over bare substrate through its field. Extracted, a node carried 15.4 fF to VSS and 19.3 fF to its own bottom plates, against the schematic's 4 fF wire estimate, and the fastest code at ss_0 and 0.40 V ran 4.76 kHz against the 5.5 kHz that trim_range needs (ring alone, `python3 benches/bench.py ring_range --corner ss_0`). Dropping capacitors from the extracted netlist put the loss on the node's capacitance to VSS: without the node-to-plate couplings the code ran 4.99 kHz, with every node capacitor halved 6.06 kHz. The cells went to a 32 um pitch, with a narrow stage head and the field's node carried by the largest unit's own top plate, so the node's wire to VSS is a few micrometres of met4.
 - **Core testbench measures found nothing.** The measures in the deck's control block named .param values (tstop, period), which a control block cannot see. The measure windows are now written out in seconds.
 
 ## Benches

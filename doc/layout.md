@@ -1,10 +1,42 @@
-# Core layout (badstep_core)
+# Layout
 
-The drawn core holds the capacitor array in the middle, the clock generator below it and the doubler above it, all on one vertical axis. `layout/core.py` draws it with gdstk from chosen coordinates and straight wires, using the device helpers in `layout/parts.py` (a multi-finger lvt MOS, a MIM unit, taps and contact stacks) and the array in `layout/caparray.py`. `make layout` writes build/gds/badstep_core.gds, and `make layout-png` draws the picture below from that file with `layout/plot.py`. The ring stays a schematic.
+Badstep is drawn whole. `layout/macro.py` places the drawn core (`layout/core.py`) with the drawn ring (`layout/ring.py`) below it, draws CLK, VIN and VSS between them, and labels every pin on metal at the macro's edge. Every script is a short gdstk program over the device helpers in `layout/parts.py`. `make layout` writes build/gds/badstep_core.gds, badstep_ring.gds and badstep.gds, and `make extract` extracts all three and merges their fingers.
+
+![Macro layout: whole macro, and the ring's interface with its first stage](macro.png)
+
+## Macro
+
+| Block | Place | Size |
+|---|---|---|
+| Core | top, on the macro's axis | 376 x 443 um |
+| Ring | below the core, its risers on the macro's left edge | 210 x 501 um |
+| CLK | the ring's outermost bus line, up left of the clock generator, along its CLK track | 52.0 fF in all |
+| VIN | two met2 straps from the ring's VIN line into the clock generator's VIN rail | |
+| VSS | the ring's VSS line carried right past the clock generator, up into its VSS rail | |
+
+The macro is 376 x 947 um (356290 um2, signoff's figure for badstep). The space right of the ring is empty, because the ring is narrower than the core and its pins must reach the left edge.
+
+| Pin | Metal | Edge |
+|---|---|---|
+| VIN, VSS | met3 | left |
+| TRIM0..TRIM10 | met3 | left |
+| VOUT | met4 | top |
+
+The macro's own configuration (signoff/badstep_macro.toml) runs DRC, LVS and extraction on the whole cell, so what the assembly draws between the blocks is checked as well as the blocks. The rows of the specification simulate the two blocks each extracted on its own, joined by `benches/top.spice`, whose CLK wire (17.4 fF) is the macro's CLK capacitance less what the ring's and the core's own extractions carry on it (28.2 and 6.4 fF).
+
+The deep n-well of the doubler's NMOS pair has no diode in Magic's extraction, so no layout can show its junction to LVS. We keep that junction in the benches: every deck adds the kit's ps2dn diode (118 um2, 45 um) between VSS and VIN. The macro's schematic, circuits/badstep.spice, holds the two blocks alone and matches the drawn macro.
+
+## Ring
+
+The ring's floorplan, its matching and its extracted capacitance against the estimates it replaced are in the ring note. In short, stage and field cells 32 um wide alternate along a band between two folded rows, one stage cell and one field cell are placed ten times, every node is one field and one stage crossing long, and the trim lines run as shared buses above and below the rows.
+
+## Core
+
+The drawn core holds the capacitor array in the middle, the clock generator below it and the doubler above it, all on one vertical axis. `layout/core.py` draws it from chosen coordinates and straight wires, using the device helpers (a multi-finger lvt MOS, a MIM unit, taps and contact stacks) and the array in `layout/caparray.py`. `make layout-png` draws the pictures from the GDS files with `layout/plot.py`.
 
 ![Core layout: whole core, clock generator, doubler](layout.png)
 
-## Floorplan
+### Floorplan
 
 | Block | Place | Contents |
 |---|---|---|
@@ -15,7 +47,7 @@ The drawn core holds the capacitor array in the middle, the clock generator belo
 
 The ports are labelled on metal in the top cell: VIN and VSS on the two met1 rails of the clock generator, CLK on its met3 channel track and VOUT on the doubler's channel track.
 
-## Matching
+### Matching
 
 - Arrays A (FLYA, PH1) and B (FLYB, PH2) are interleaved as a checkerboard, so both have their centroid at the centre of the array, and mirroring about the vertical axis turns every A unit into a B unit.
 - Every active unit sees a unit on each side. The ring of dummies has both plates on VSS (a via3 outside each dummy's capm joins its met4 to its met3), so LVS drops them as shorted devices.
@@ -23,17 +55,17 @@ The ports are labelled on metal in the top cell: VIN and VSS on the two met1 rai
 - The clock generator is drawn as two mirror halves about the axis: the PH1 path on the left and the PH2 path on the right, each NAND, predriver and final driver at the same distance from the axis as its twin. The input buffer sits on the axis, its first inverter left and its second right. Nets of the two phases share one channel track, one half each side.
 - The doubler pairs are mirrored too. MNA and MNB share one deep n-well and one p-tap, with their gate pads facing the axis, and MPA and MPB sit 12 um out on either side. Each PMOS's n-tap reaches over its gate pad, so its body and gate share one stub, and the stubs of both halves are placed from the end nearer the axis, which makes the halves exact mirror images.
 
-## Wells and junctions
+### Wells and junctions
 
 - The NMOS pair sits in one isolated p-well inside a deep n-well. A contacted n-tap in the ring over the deep n-well edge and a p-tap in the p-well both connect to VIN through the met1 strap over the pair's sources, so no junction of the pair is forward biased in steady state.
 - Each output PMOS has its own n-well with a contacted n-tap on its gate net (FLYB for MPA, FLYA for MPB), 4.5 um or more from the deep n-well.
-- Magic extracts the capacitance of these wells to the substrate but no diode. The deep n-well junction's leakage is therefore a kit diode (ps2dn, 118 um2, 45 um) at the top level in `circuits/badstep.spice`, which is never drawn. The n-wells of the PMOS pair have no kit diode, so only their capacitance is simulated. The block testbenches in benches/blocks add the former wire and well estimates themselves, because the doubler and the array lost them.
+- Magic extracts the capacitance of these wells to the substrate but no diode. The deep n-well junction's leakage is therefore a kit diode (ps2dn, 118 um2, 45 um) that every bench deck adds (section Macro). The n-wells of the PMOS pair have no kit diode, so only their capacitance is simulated. The block testbenches in benches/blocks add the former wire and well estimates themselves, because the doubler and the array lost them.
 
-## Extraction
+### Extraction
 
-Magic writes every gate of a multi-finger device as a device of its own, 262 MOS devices for the 28 of the schematic, and ngspice then ran the whole-circuit benches about four times slower (a 96 s probe against 22 s). `make extract` therefore runs `signoff extract` and then `layout/fingers.py`, which merges parallel fingers back into one device with w and the junction areas added and nf set to the finger count. Every capacitor of the extraction is kept. signoff/badstep.toml simulates that netlist (its `extracted` key). signoff checks that it matches the schematic and carries at least half of Magic's capacitance. The core's own configuration, signoff/badstep_core.toml, simulates Magic's netlist unchanged.
+Magic writes every gate of a multi-finger device as a device of its own, 262 MOS devices for the 28 of the schematic, and ngspice then ran the whole-circuit benches about four times slower (a 96 s probe against 22 s). `make extract` therefore runs `signoff extract` (on layout/extract.toml, whose cells name no merged netlist, since a configuration that names one cannot extract before it exists) and then `layout/fingers.py`, which merges parallel fingers back into one device with w and the junction areas added and nf set to the finger count. Every capacitor of the extraction is kept. signoff/badstep.toml simulates that netlist of the core and of the ring, and signoff/badstep_ring.toml and signoff/badstep_macro.toml their own (each an `extracted` key). signoff checks that it matches the schematic and carries at least half of Magic's capacitance. The core's own configuration, signoff/badstep_core.toml, simulates Magic's netlist unchanged.
 
-Extracted parasitics of note (build/extracted/badstep_core.spice, written by `signoff extract signoff/badstep_core.toml badstep_core`):
+Extracted parasitics of note (build/extracted/badstep_core.spice, written by `signoff extract layout/extract.toml badstep_core`):
 
 | Between | Capacitance | Note |
 |---|---|---|
