@@ -86,7 +86,8 @@ spread: $(VENV)/ready
 # datasheet records, one ngspice process each, so make -j3 runs three at once; the longest go first
 records: $(RECORD_FILES)
 
-$(EXTRACTED):
+# one recipe makes both, so a parallel make runs it once
+$(EXTRACTED) &:
 	$(MAKE) extract-core extract-ring
 
 $(RECORDS)/trim_%.csv: $(RECORD_INPUTS)

@@ -153,7 +153,10 @@ to R20 name their own runs.
        0.780 V at ss_70 and 0.774 V at ff_0, and a die trimmed at 27 C holds 0.7385 V at ss_0_rclow (0 C,
        1.34 kHz) and 0.786 V at ff_70_rchigh (70 C). The ss_0_rclow die takes 20.3 ms from rest to 0.60 V
        into 470 pF and 10 nA, just over the 20 ms of the stretch row startup_one_trim, which holds only
-       ss_0 and ff_70.
+       ss_0 and ff_70. Once the ring was drawn its end codes were run again alone on its extraction: the
+       range covers 5 kHz at every crossing and both supplies (slowest fastest code 7.01 kHz at
+       ss_0_rclow, fastest slowest code 2.85 kHz at ff_70_rchigh and 0.60 V, ``make spread`` with the
+       crossings, ring note).
      - ``tables/spread.py --corners ss_70 ff_0 ss_0_rclow ff_70_rchigh``, ``clockgen_tran.sp`` and the
        doubler testbenches over ``kit.py CORNER VDD``, recorded in the block notes; those block runs were
        made with the 40 pF array and the 3/2 pair and were not repeated. The whole-circuit figures are from

@@ -270,8 +270,8 @@ def format_spread(table, corners=CORNERS):
     for vdd in SUPPLIES:
         fast_ss = table[("ss_0", vdd, FASTEST)].get("f", 0)
         slow_ff = table[("ff_70", vdd, SLOWEST)].get("f", float("inf"))
-        checks.append(f"At {vdd:.2f} V the fastest code at ss_0 runs at {fast_ss / 1e3:.2f} kHz (at least 4.5 needed) "
-                      f"and the slowest code at ff_70 at {slow_ff / 1e3:.2f} kHz (at most 5.5 allowed).")
+        checks.append(f"At {vdd:.2f} V the fastest code at ss_0 runs at {fast_ss / 1e3:.2f} kHz (at least 5.5 needed) "
+                      f"and the slowest code at ff_70 at {slow_ff / 1e3:.2f} kHz (at most 4.5 allowed).")
     return "\n".join(rows) + "\n\n" + "\n".join(checks) + "\n"
 
 
@@ -284,8 +284,8 @@ def cover_checks(table, corners):
         f_fast = table[(fast, vdd, FASTEST)].get("f", 0)
         f_slow = table[(slow, vdd, SLOWEST)].get("f", float("inf"))
         verdict = "covered" if f_fast >= 4.5e3 and f_slow <= 5.5e3 else "NOT covered"
-        checks.append(f"At {vdd:.2f} V the slowest fastest code is {f_fast / 1e3:.2f} kHz at {fast} (at least 4.5 needed) "
-                      f"and the fastest slowest code {f_slow / 1e3:.2f} kHz at {slow} (at most 5.5 allowed): 5 kHz is {verdict}.")
+        checks.append(f"At {vdd:.2f} V the slowest fastest code is {f_fast / 1e3:.2f} kHz at {fast} (at least 5.5 needed) "
+                      f"and the fastest slowest code {f_slow / 1e3:.2f} kHz at {slow} (at most 4.5 allowed): 5 kHz is {verdict}.")
     return "\n".join(checks)
 
 

@@ -4,7 +4,7 @@ Badstep is the cold-start charge pump of a battery-free radio tag on SKY130. It 
 
 A ring of five dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by a static 11-bit trim word. A clock generator of static gates (cross-coupled NAND latch and tapered drivers) turns it into two complementary plate phases with a both-low dead time. They drive the bottom plates of two 78 pF MIM flying capacitors, and a cross-coupled doubler moves the charge to VOUT. The doubler's NMOS pair sits in an isolated p-well at VIN, and its PMOS pair has each n-well tied to its gate.
 
-Every figure below names the run that made it and the netlist it ran on. "Extracted core" means the drawn clock generator, doubler and capacitor array from Magic's extraction (capacitance only) with the ring as a schematic. "Model" means model/badstep.py with its parameters from block runs of that netlist.
+Every figure below names the run that made it and the netlist it ran on. "Extracted" means the drawn ring and core, each from Magic's extraction (capacitance only), joined by the CLK wire that the macro's extraction gives. "Extracted core" marks records made before the ring was drawn, with the drawn core and the ring as a schematic with its plate and wire estimates. "Model" means model/badstep.py with its parameters from block runs of the netlist named.
 
 ## Pins
 
@@ -16,7 +16,7 @@ Every figure below names the run that made it and the netlist it ran on. "Extrac
 | TRIM10 to TRIM5 | static input | load field of the trim word (a set bit adds load, slower clock) |
 | TRIM4 to TRIM0 | static input | drive field of the trim word (a set bit adds footer drive, faster clock) |
 
-The clock (CLK) and the plates (PH1, PH2) are internal. CLK is the one net between the ring and the drawn core.
+The clock (CLK) and the plates (PH1, PH2) are internal. CLK is the one signal between the ring and the core inside the macro. Every pin is labelled on metal at the macro's edge, ready for a router: VIN, VSS and TRIM0 to TRIM10 on met3 at the left edge, VOUT on met4 at the top edge.
 
 ## Trim word
 
@@ -181,14 +181,23 @@ The model bench (`benches/model_bench.py`) measures every parameter at the corne
 
 ## Layout
 
-![Core layout: whole core, clock generator and doubler](layout.png)
+![Macro layout: whole macro, and the ring's interface with its first stage](macro.png)
 
-The drawn core is 166826 um2 (CI sign-off run of commit 7a1f449, badstep_core configuration), with 10365 fF of extracted wiring. Its floorplan and matching are described in the layout note. The ring is not drawn.
+The whole macro is drawn: the core (clock generator, doubler and capacitor array) on top and the ring below it, joined by CLK, VIN and VSS. Its floorplan, the matching of each block and the extracted capacitances are described in the layout and ring notes.
+
+| Cell | Size (um) | Area (um2) | Extracted wiring (fF) |
+|---|---|---|---|
+| badstep (macro) | 376 x 947 | MACRO_AREA | MACRO_WIRING |
+| badstep_core | 376 x 443 | 166826 | 10365 |
+| badstep_ring | 210 x 501 | RING_AREA | RING_WIRING |
+
+Areas and wiring are signoff's figures in the CI run of commit CI_COMMIT (badstep_macro, badstep_core and badstep_ring configurations).
 
 ## Limitations
 
 - The vertical bipolars that the kit's MOS models leave out are not simulated in any sign-off run. The NMOS pair's vertical NPN is kept off by design, because its p-well sits at VIN with the deep n-well (finding R10). The PMOS pair's vertical PNPs were run in the doubler block testbench at ff_70 alone: they cost 0.5 mV of loaded output at 0.40 V, and 9.9 mV of output, 0.021 of unloaded ratio and 7.9 nA of no-load input current at 0.60 V (finding R11). With the PNPs scaled by junction perimeter, the bound that run gives, the unloaded ratio at ff_70 and 0.60 V is 1.776 against the limit of 1.75. That block run used the earlier 40 pF array and the 3/2 output pair and was not repeated. The PMOS junction areas are unchanged, and the whole circuit on the present extracted core gives an unloaded ratio of 1.868 at ff_70 and 0.60 V without the PNPs (unloaded bench outside signoff, word searched at 0.40 V).
-- The ring stays a schematic with estimated wire loads and the bottom-plate capacitances of its trim capacitors. Its layout, and the CLK wire to the core, are not drawn or extracted.
+- The extraction uses the kit's nominal capacitance figures at every corner. With the drawn ring extracted at the kit's high figures the fastest code at ss_0 runs 6.09 kHz against 7.00 kHz, still 21.9% above the 5.5 kHz that the trim range needs (ring note).
+- The deep n-well junction of the doubler's NMOS pair has no device in the kit's extraction. The benches add it as the kit's ps2dn diode between VSS and VIN, and the macro's LVS does not see it.
 - The model is judged at 10 nA and 0.40 V. Near the ss_0 knee (above about 15 nA) and below 0.40 V input it was checked against single transistor runs only, as stated above.
 - Mismatch was run on the clock bench alone, 10 samples at each corner in the sign-off run and 30 at ss_0 in `make mismatch-records` (4.90 to 5.12 kHz, all met). The output rows ran at nominal devices.
 - ngspice transients carry no device noise, so the ripple and clock figures are noiseless.

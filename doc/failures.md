@@ -45,7 +45,11 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Untied substrate in the array's extraction.** The array alone had no substrate contact, so the extraction named the substrate untied_substrate and split the ground parasitics between it and VSS. A p-tap under the array's VSS end, stacked to met3, makes the substrate VSS.
 - **Whole-circuit benches four times slower on the extracted core.** Magic writes each gate of a multi-finger device as a device of its own, 262 MOS devices against the schematic's 28, and the fastest trim probe took 96 CPU seconds against 22 s. At that rate the sign-off run would pass CI's time limit. `layout/fingers.py` merges the parallel fingers of the extraction back into one device each (w, junction areas and perimeters added, nf counted), keeps every extracted capacitor, and the whole-circuit configuration simulates that netlist. The same probe then took 23 s.
 - **Dead time over 1% of the period at ss_0 on the extracted core.** The whole-circuit clock bench gave 1.01% at ss_0 and 1.10% in mismatch sample 4, against 0.78% on the schematic with estimates. A run of the extracted core with a 5 kHz clock, dropping the extracted capacitors net by net, put 0.37 us of the 0.44 us increase on the NAND outputs qa and qb, which carry about 22 fF of wiring against an estimate of 3 fF, partly coupled to nets that swing the other way. The NAND series NMOS went from 6 um to 8 um, which gives 1.68 us (0.84%) at ss_0 in the same run and leaves the least dead time at ff_70 and 0.60 V at 8 ns.
-- **Drawn ring too slow at ss_0 in its first cut.** The first drawn ring put stages and load fields in 62 um cells, so each ring node ran across a whole stage head (A or Y on met3) and along a met4 track over bare substrate through its field. Extracted, a node carried 15.4 fF to VSS and 19.3 fF to its own bottom plates, against the schematic's 4 fF wire estimate, and the fastest code at ss_0 and 0.40 V ran 4.76 kHz against the 5.5 kHz that trim_range needs (ring alone, `python3 benches/bench.py ring_range --corner ss_0`). Dropping capacitors from the extracted netlist put the loss on the node's capacitance to VSS: without the node-to-plate couplings the code ran 4.99 kHz, with every node capacitor halved 6.06 kHz. The cells went to a 32 um pitch, with a narrow stage head and the field's node carried by the largest unit's own top plate, so the node's wire to VSS is a few micrometres of met4.
+- **Drawn ring too slow at ss_0 in its first cut.** The first drawn ring put stages and load fields in 62 um cells, so each ring node ran across a whole stage head (A or Y on met3) and along a met4 track over bare substrate through its field. Extracted, a node carried 15.4 fF to VSS and 19.3 fF to its own bottom plates, against the schematic's 4 fF wire estimate, and the fastest code at ss_0 and 0.40 V ran 4.76 kHz against the 5.5 kHz that trim_range needs (ring alone, `python3 benches/bench.py ring_range --corner ss_0`). Dropping capacitors from the extracted netlist put the loss on the node's capacitance to VSS: without the node-to-plate couplings the code ran 4.99 kHz, with every node capacitor halved 6.06 kHz. The cells went to a 32 um pitch, with a narrow stage head and the field's node carried by the largest unit's own top plate. A node now carries 4.3 to 5.3 fF to VSS and the fastest code runs 7.00 kHz (same bench).
+- **The ring's configuration could not extract its own cell.** `signoff extract` on a configuration whose cell names a merged netlist (`extracted`) refuses to run until that file exists, and `make extract` writes it from the extraction. Extraction now reads layout/extract.toml, which lists the three drawn cells without a merged netlist and is not a sign-off configuration.
+- **CLK coupled 12.7 fF into a load-bit line.** In the first assembled macro the CLK bus line ran beside K5 along the ring's bus and on to the core, and K5 is held only by an inverter whose PMOS is 4 um long. CLK is now the outermost bus line, beside VIN alone, and its stub in the interface cell keeps two pitches from K5's, which leaves 5.4 fF along the stubs' 226 um.
+- **Macro LVS split VSS after the ring narrowed.** With 32 um cells the ring ended left of the strap that carries its VSS line up into the clock generator's rail, so the ring's VSS and the core's were two nets. The macro script now carries the ring's VSS line out to the strap.
+- **Plate high times 16 points apart at ss_0 on the drawn macro.** The drawn CLK route carries 52 fF (the interface's stub up the 226 um cell, the ring's bus and the wire to the core) against about 17 fF in the schematic with its estimates. With the CLK inverter at w = 0.84 and 1, its slow edges at ss_0 left PH1 high 57.3% and PH2 41.1% of the period, a ring-to-plate delay of 15.9% and a worst dead time of 1.07% of the period in one mismatch sample (CI run of commit 899f525). The inverter went to twice its width (PMOS 1.68/0.8, NMOS 2/0.15), which gave 46.9% and 51.5%, a delay of 10.1% and a dead time of 0.79% at ss_0 on the same bench outside signoff.
 - **Core testbench measures found nothing.** The measures in the deck's control block named .param values (tstop, period), which a control block cannot see. The measure windows are now written out in seconds.
 
 ## Benches
@@ -62,6 +66,8 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Loaded output unsettled at a slow clock.** At tt and 0 C with the code trimmed at 27 C the clock is 1.40 kHz, and the 8 ms loaded run read 0.711 V while still falling 3.2 mV every 2 ms. The temperature records repeat a run for 32 ms when it drifts more than 1 mV. The loaded bench prints its drift, which is 0.54 mV or less at the three corners (CI run of commit 35e9414).
 - **Clock of the loaded run read 1.04% unsettled at ff_70.** The 8 ms main runs of the loaded, unloaded and no-load benches had only the 2 us print step as their bound, 1% of a 5 kHz period, and with the 3/0.7 output PMOS the loaded run at ff_70 read its last four periods 1.04% apart. The main runs now bound their step by a 200th of the searched period too, as the probes do.
 - **Settled output wandered by 1.5 mV at ff and 70 C.** On the one_trim bench an ff die at 70 C (19.8 kHz) showed a ten-period drift of -0.97 mV after 80 periods against a bound of 1 mV. Over 400 periods its period mean wandered between 0.7840 and 0.7868 V with no trend, which is the simulator's relative tolerance (1e-3 by default, 0.8 mV at this output) accumulating on the 470 pF load. With reltol at 3e-4 the mean sits at 0.78424 V from the 60th period on, within a few uV, and at 1e-4 it is the same. The one_trim run from rest now sets reltol to 3e-4, which costs it about 1.7 times the CPU time. The other benches keep the default, since their margins are tens of millivolts.
+- **Loaded bench failed at ss_0 on the drawn ring.** A slow probe (code 159, 1.54 kHz) held exactly four whole periods in its last 4 ms window, the first of them a start-up period of 511 us against 649 us, so its last four periods read 22% apart and the bench stopped as unsettled. The first whole period from rest is now never counted, so such a probe is bounded, and a test holds both cases.
+- **Ring tables stopped on the extracted ring.** `tables/spread.py` read the interface's supply current from its PMOS devices by their schematic names, which the extraction renames. It now finds them by their gates (N0 and S1). Its text also had the range limits swapped (at least 4.5 kHz needed, at most 5.5 allowed) and now gives 5.5 and 4.5.
 - **Drop-out record read past the end of its run.** The drop-out record reads the output 20 ms after the TEG falls, and ngspice may end a run a rounding error short of its stop, which the session's length check allows. The reads at ss_0 and tt_27 fell outside the waveform and the runs failed. The run now goes 10 us past its last read.
 - **Drop-out record started from an output still rising.** After 40 periods from the preset the tt_27 output still rose 1.2 mV over its last ten periods before the fall. The record now settles for 100 periods (0.46 mV).
 - **The trim search needs a measurable fastest code.** With 90 fF more on CLK (a fault candidate, not the design), the output inverter stops swinging CLK at the fastest code (about 200 kHz at tt_27), the search reports trim_above_range, and the bench ends in an error. On the design CLK swings at the fastest code at every corner. Not fixed: a bench that cannot run fails, which is the right outcome there.

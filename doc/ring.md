@@ -1,6 +1,6 @@
 # Ring oscillator (badstep_ring)
 
-The ring is five `dls_inv` stages in a loop, each node loaded by a binary field of switched MIM capacitors, followed by two static inverters that turn the slow ring edge into the full-swing clock CLK. Every stage draws its drive from native transistors held at zero gate bias, so the frequency follows their zero-bias current, which moves about 50x from ss_0 to ff_70 at the widths and lengths used. An 11-bit static trim word sets the footer drive and the node load.
+The ring is five `dls_inv` stages in a loop, each node loaded by a binary field of switched MIM capacitors (`load_field`), followed by two static inverters that turn the slow ring edge into the full-swing clock CLK. It is drawn by `layout/ring.py` and every figure below comes from its extraction unless a section says otherwise. Every stage draws its drive from native transistors held at zero gate bias, so the frequency follows their zero-bias current, which moves about 50x from ss_0 to ff_70 at the widths and lengths used. An 11-bit static trim word sets the footer drive and the node load.
 
 ## Ports
 
@@ -79,44 +79,96 @@ Each node carries six MIM units of 1, 2, 4, 8, 16 and 32 times the smallest, who
 
 - XS, an lvt NMOS (l = 0.8) from the met3 bottom plate to VSS, gated by the load bit, which enables the unit. Its width is 0.42 for the four small units, 0.84 and 1.68 for the two large ones, so the switch time constant stays under 2 us at ss_0.
 - XP, an lvt NMOS (w = 0.42, l = 0.5) from the plate to the ring node, gated by K, the load bit inverted. It pins a disabled plate to its node.
-- CP, the capacitance of the bottom plate to the substrate, which the kit's MIM model leaves out. The plate is the capm size plus the 0.14 um met3 enclosure on every side, at 12.37 aF/um2 of area and 40.99 aF/um of edge (metal3 in the nominal extraction style of the kit's Magic technology file; the low and high styles give 10.2 and 36.05, and 16.3 and 47.38). The six plates add 21.6 fF to a node.
+- The capacitance of the bottom plate to the substrate, which the kit's MIM model leaves out. The schematic carried it as a capacitor per unit (the capm size plus the 0.14 um met3 enclosure, at the nominal metal3 figures of the kit's Magic technology file, 21.6 fF a node). The drawn ring takes it from its extraction, 18.6 to 19.0 fF a node (section Layout).
 
 XS and XP share the plate diffusion, and pairs of pins share a node diffusion. One static inverter per load bit (lvt, PMOS at l = 4) makes K0..K5 from the trim bits for all five nodes. Its long PMOS leaks about 0.1 nA at ff_70 with the bit set, and still passes 170 pA into K at ss_0.
 
 A disabled plate follows its node through the MIM, so the plate's substrate capacitance is always on the node. The pin keeps the plate at its node's level. Without it a plate that starts at the wrong level is driven below VSS, where XS turns on with source and drain swapped, and the plate's mean level then creeps back at subthreshold currents over many periods.
 
-## Floorplan and wire estimate
+## Layout
 
-The ring is placed as two rows of five cells, folded so that every node runs from its driving stage across its own load field to the next stage:
+`layout/ring.py` draws the ring with gdstk from three cells: the stage (`layout/dls.py`), the load field and the interface (`layout/loadfield.py`). `make layout-ring` writes build/gds/badstep_ring.gds, and `make extract-ring` extracts it and merges its fingers.
+
+### Floorplan
+
+Stage and field cells are 32 um wide and alternate along a band between two rows, folded so that every node runs from its driving stage through its own field into the next stage:
 
 ```
-S0  F0  S1  F1  S2
-F4  S4  F3  S3  F2
+ IO  S0  F1  S1  F2  S2        row 1, left to right
+     F0  S4  F4  S3  F3        row 2, rotated by 180 degrees
 ```
 
-A load field is about 34 x 32 um of met3 plates (the 32-unit plate of 29.31 x 14.87 um above the 16-unit plate and a column of the four small ones, 1.2 um apart). The node runs as a met4 spine of about 32 um over its field, to which every top plate connects, and a stub of about 7 um at each end to the stage pins, so about 46 um a node. At 0.3 um width met2 and met4 come to about 0.08 fF/um (17.5 and 8.4 aF/um2, 37.8 and 36.7 aF/um of edge in the same file), so 3.7 fF, and 4 fF is used for every node. N0 also feeds the output interface, placed next to F0, with about 1 fF more.
+- A stage cell (32 x 226 um) holds its head at the band edge (the PMOS, the native header and the pull-down, single fingers) and its footer above it in four tiers of vertical native stripes, 18, 18, 18 and 16 stripes of w = 1.05, with the enables in two channels between the tiers. A is met4 from the cell's left edge to the gates, Y met4 from the drains to its right edge, both 0.3 um wide over nothing else.
+- A field cell (32 um wide, its devices within 46 um of the band) holds the 32-unit MIM at the band edge, whose top plate carries the node from one side of the cell to the other, the other five units stacked above it and joined by short met4 links, and three switch groups, each with one N strip for two pins.
+- The interface cell (25 um wide) sits left of the first stage. Its first inverter takes N0 from the jog where N0 changes rows, with 2.5 um of wire.
+- The 17 trim and load-bit lines, VSS, VIN and CLK run as met3 buses above row 1 and below row 2, and met2 risers left of the interface join the two rows. Every cell reaches the buses by met2 stubs from its top edge.
+
+The ring is 210 x 501 um (104350 um2 drawn, signoff's figure). N0 and N3 change rows through a met4 jog at each end of the band, about 3 um long.
+
+### Matching
+
+- One stage cell and one field cell are drawn and placed ten times, so the five stages and the five fields are identical. The second row is the same cells rotated, not mirrored.
+- Every node is one field and one stage crossing, so the nodes have the same wire. N0 and N3 carry the short jog, and N0 the interface's input as well.
+- The drive and load lines are shared by every stage and field of a row, and the risers join the two rows at one end.
+
+### Extracted capacitance against the estimates
+
+The schematic carried every node's plate capacitances (21.6 fF) and a node wire of 4 fF (5 fF on N0). From `signoff extract` of the drawn ring (build/extracted/badstep_ring.spice, nominal extraction style), node by node in fF:
+
+| Node | To VSS | To VIN and other nets | To its own bottom plates | Bottom plates to VSS | Estimate, wire and plates |
+|---|---|---|---|---|---|
+| N0 | 5.28 | 1.57 | 2.78 | 18.96 | 5 and 21.6 |
+| N1 | 4.28 | 1.38 | 2.65 | 19.04 | 4 and 21.6 |
+| N2 | 4.28 | 1.38 | 2.65 | 19.04 | 4 and 21.6 |
+| N3 | 4.50 | 1.15 | 2.77 | 18.63 | 4 and 21.6 |
+| N4 | 4.28 | 1.38 | 2.65 | 19.04 | 4 and 21.6 |
+
+- N1, N2 and N4 are the same to 0.01 fF. N3 has the jog and N0 the jog and the interface's input, which the schematic counted as 1 fF more.
+- The node-to-plate couplings sit in parallel with the MIM units and cost nothing at the fastest code, where every plate is pinned to its node.
+- The wire to VSS and other nets is 5.7 to 6.9 fF a node against the 4 to 5 fF estimate, and the plates are 12% under their estimate, so the fastest code at ss_0 and 0.40 V runs 7.00 kHz drawn against 7.13 kHz on the schematic.
+
+The first cut of the layout used 62 um cells and put 15.4 fF on every node, so the fastest code ran 4.76 kHz at ss_0 (see the failure notes).
+
+### Capacitance corners (R20)
+
+Magic's extraction, and so every row, uses the kit's nominal capacitance figures at every corner. `make ring-caps-records` extracts the drawn ring again with the kit's high-capacitance style at ss_0, where the fastest code binds, and with its low-capacitance style at ff_70, where the slowest code binds (`benches/ring_caps.py`, Magic styles ngspice(hrhc) and ngspice(lrlc), metal3 16.3 and 10.2 aF/um2 against 12.37), and runs the ring alone on each. The nominal style in the same script reproduces the sign-off extraction (3356 fF in all, 7.00 kHz).
+
+| Corner | Supply | Style | Fastest code (kHz) | Slowest code (kHz) | trim_range margin |
+|---|---|---|---|---|---|
+| ss_0 | 0.40 V | nominal | 7.00 | under 0.5 | 40.0% |
+| ss_0 | 0.40 V | high | 6.09 | under 0.5 | 21.9% |
+| ss_0 | 0.60 V | nominal | 11.01 | under 0.5 | 100% |
+| ss_0 | 0.60 V | high | 9.62 | under 0.5 | 92.3% |
+| ff_70 | 0.40 V | nominal | 1055 | 3.81 | 23.9% |
+| ff_70 | 0.40 V | low | 1153 | 3.80 | 24.0% |
+| ff_70 | 0.60 V | nominal | 1269 | 3.68 | 26.4% |
+| ff_70 | 0.60 V | low | 1382 | 3.67 | 26.5% |
+
+The high style costs the fastest code at ss_0 13% (7.00 to 6.09 kHz at 0.40 V), close to the review's schematic estimate of 6.12 kHz, and leaves a margin of 21.9% against the row's 10%. At ff_70 the low style moves the slowest code by under 0.3%, because the MIM units set it. The records are build/records/ring_caps_*.txt of the commit that the README names, run outside CI.
 
 ## Results
 
+The range tables and the trimmed clock below come from the drawn ring. The sections on settling, mismatch at ss_0, trim steps, disabled drive legs and simulator floors were run on the ring as a schematic with its plate and wire estimates, before it was drawn, and were not repeated on the drawn ring. "Extracted core" in them means that schematic ring beside the extracted core.
+
 ### Range against corner and supply
 
-Fastest (0x01f) and slowest (0x7e0) codes of the ring alone, CLK loaded with 5 fF and a 2 fF wire estimate, VIN through 10 ohm, trim pins through 10 kohm. The ring nodes start alternately at 0 and VIN and every plate starts at 0, so the plates of the odd nodes start at the wrong level. Every figure is read from the last four whole periods, which lie within 1% of their mean (0.4% or better in every run below). The decks were written by a scratch copy of the testbench of `tables/spread.py`, without its plate initial conditions and with the 11-bit word.
+Fastest (0x01f) and slowest (0x7e0) codes of the drawn ring alone (its extraction with the fingers merged), CLK loaded with 5 fF and a 2 fF wire estimate, VIN through 10 ohm, trim pins through 10 kohm. The ring nodes start alternately at 0 and VIN and every plate starts at 0, so the plates of the odd nodes start at the wrong level. Every figure is read from the last four whole periods, which lie within 1% of their mean. Reproduced by `make spread` (`tables/spread.py`, on the code of the commit that the README names). The sign-off row ring_trim_range runs the same end codes with CLK on the clock generator instead (README).
 
 <!-- spread begin -->
 | Supply | Corner | Fastest code (kHz) | Slowest code (kHz) | Range |
 |---|---|---|---|---|
-| 0.40 V | ss_0 | 7.13 | 0.034 | 210x |
-| 0.40 V | tt_27 | 93.69 | 0.348 | 269x |
-| 0.40 V | ff_70 | 1078.86 | 3.76 | 287x |
-| 0.60 V | ss_0 | 11.17 | 0.035 | 319x |
-| 0.60 V | tt_27 | 125.25 | 0.322 | 389x |
-| 0.60 V | ff_70 | 1299.94 | 3.62 | 359x |
+| 0.40 V | ss_0 | 6.99 | 0.03 | 205x |
+| 0.40 V | tt_27 | 91.40 | 0.35 | 262x |
+| 0.40 V | ff_70 | 1050.57 | 3.81 | 276x |
+| 0.60 V | ss_0 | 11.01 | 0.03 | 316x |
+| 0.60 V | tt_27 | 122.30 | 0.33 | 375x |
+| 0.60 V | ff_70 | 1256.54 | 3.68 | 341x |
 
-At 0.40 V the fastest code at ss_0 runs at 7.13 kHz (at least 5.5 needed) and the slowest code at ff_70 at 3.76 kHz (at most 4.5 allowed).
-At 0.60 V the fastest code at ss_0 runs at 11.17 kHz (at least 5.5 needed) and the slowest code at ff_70 at 3.62 kHz (at most 4.5 allowed).
+At 0.40 V the fastest code at ss_0 runs at 6.99 kHz (at least 5.5 needed) and the slowest code at ff_70 at 3.81 kHz (at most 4.5 allowed).
+At 0.60 V the fastest code at ss_0 runs at 11.01 kHz (at least 5.5 needed) and the slowest code at ff_70 at 3.68 kHz (at most 4.5 allowed).
 <!-- spread end -->
 
-The binding cases are the fastest code at ss_0 and 0.40 V and the slowest code at ff_70 and 0.60 V, as expected. Both keep a margin for mismatch: 30% above 5.5 kHz and 20% under 4.5 kHz. Note that the frequency at ss_0 rises with supply, because the switching point of each stage moves with VIN while the native currents barely do.
+The binding cases are the fastest code at ss_0 and 0.40 V and the slowest code at ff_70 and 0.60 V, as expected. Both keep a margin for mismatch: 27% above 5.5 kHz and 18% under 4.5 kHz. Note that the frequency at ss_0 rises with supply, because the switching point of each stage moves with VIN while the native currents barely do.
 
 ### Crossings of the ranges
 
@@ -125,21 +177,22 @@ The same end codes at the crossing corners of the kit script, with the same load
 <!-- crossings begin -->
 | Supply | Corner | Fastest code (kHz) | Slowest code (kHz) | Range |
 |---|---|---|---|---|
-| 0.40 V | ss_70 | 140.36 | 0.653 | 215x |
-| 0.40 V | ff_0 | 89.55 | 0.298 | 301x |
-| 0.40 V | ss_0_rclow | 7.15 | 0.044 | 162x |
-| 0.40 V | ff_70_rchigh | 1075.95 | 2.92 | 369x |
-| 0.60 V | ss_70 | 257.71 | 0.634 | 406x |
-| 0.60 V | ff_0 | 113.44 | 0.272 | 417x |
-| 0.60 V | ss_0_rclow | 11.20 | 0.045 | 249x |
-| 0.60 V | ff_70_rchigh | 1297.07 | 2.81 | 461x |
+| 0.40 V | ss_70 | 136.18 | 0.65 | 209x |
+| 0.40 V | ff_0 | 87.71 | 0.30 | 292x |
+| 0.40 V | ss_0_rclow | 7.01 | 0.04 | 159x |
+| 0.40 V | ff_70_rchigh | 1047.82 | 2.94 | 356x |
+| 0.60 V | ss_70 | 250.53 | 0.64 | 392x |
+| 0.60 V | ff_0 | 108.69 | 0.28 | 392x |
+| 0.60 V | ss_0_rclow | 11.03 | 0.04 | 245x |
+| 0.60 V | ff_70_rchigh | 1267.40 | 2.85 | 445x |
 
-At 0.40 V the slowest fastest code is 7.13 kHz at ss_0 and the fastest slowest code 3.76 kHz at ff_70. At 0.60 V they are 11.17 kHz at ss_0 and 3.62 kHz at ff_70. No crossing narrows the range.
+At 0.40 V the slowest fastest code is 7.01 kHz at ss_0_rclow (at least 5.5 needed) and the fastest slowest code 2.94 kHz at ff_70_rchigh (at most 4.5 allowed): 5 kHz is covered.
+At 0.60 V the slowest fastest code is 11.03 kHz at ss_0_rclow (at least 5.5 needed) and the fastest slowest code 2.85 kHz at ff_70_rchigh (at most 4.5 allowed): 5 kHz is covered.
 <!-- crossings end -->
 
-- The capacitor corner matters at the slowest code, where the MIM units are most of the node load. ff_70_rchigh runs 22% slower than ff_70 there (2.92 against 3.76 kHz at 0.40 V). The plate capacitances are nominal in every corner, so the capacitor corner does not move them.
-- At the fastest code the plates and the stage, not the MIM, set the node load, and ss_0_rclow moves it by 0.3% (7.15 against 7.13 kHz).
-- No trim search and no whole-circuit run was made at the crossings.
+- The capacitor corner matters at the slowest code, where the MIM units are most of the node load. ff_70_rchigh runs 23% slower than ff_70 there (2.94 against 3.81 kHz at 0.40 V). The extracted capacitances are nominal in every corner, so the capacitor corner moves only the MIM units (the section Layout shows the high and low extraction styles).
+- At the fastest code the plates and the wiring, not the MIM, set the node load, and ss_0_rclow moves it by 0.3% (7.01 against 6.99 kHz).
+- No trim search and no whole-circuit run was made at the crossings on the drawn ring. The whole-circuit crossings in the design review (X1) ran with the ring as a schematic with estimates.
 
 ### Settling
 
@@ -310,5 +363,5 @@ At ss_0 the fastest code (7.13 kHz) leaves the search in the drive field at load
 - The PMOS leakage sets the weakest code at ff_70 and 0.60 V. Six mismatch samples (seeds 1 to 6) of the slowest code there settled at 3.42 to 3.75 kHz, but a w = 0.84 PMOS stalled the nominal ring, so the stage PMOS must not grow.
 - At ff_70 and 0.60 V with drive 0 and no load (code 0x000 of the first circuit) the ring runs at about 700 kHz with its nodes swinging only between 0.43 and 0.59 V, and CLK stays high. The search at ff_70 never ends there, but a probe of that code sees no clock.
 - At the crossings (ss_70, ff_0, ss_0_rclow, ff_70_rchigh) only the end codes of the ring alone were run.
-- The plate capacitances are plain capacitors at the nominal extraction figures. Once the ring is drawn, they and the wire estimates give way to the extraction.
+- The extraction, and so every row, uses the kit's nominal capacitance figures at every corner. The section Layout shows the range at the high and low figures.
 - At ff_70 and 0.60 V the whole-circuit clock bench trims to 4.85 kHz with a CLK duty of 0.67, against 0.52 at 0.40 V. The doubler's half periods are then unequal, which no row bounds yet.
