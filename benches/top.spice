@@ -4,7 +4,7 @@
 .subckt badstep_bench VIN VOUT VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10
 Xring VIN VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 CLK badstep_ring
 Xcore VIN VOUT VSS CLK badstep_core
-* CLK between the blocks: 52.4 fF on CLK in the macro's extraction, less the ring's 28.6 fF and the
+* CLK between the blocks: 52.0 fF on CLK in the macro's extraction, less the ring's 28.2 fF and the
 * core's 6.4 fF that their own extractions carry (make extract)
 Cwire_clk CLK VSS 17.4f
 .ends badstep_bench

@@ -41,11 +41,11 @@ XL4 N4 VSS TRIM5 TRIM6 TRIM7 TRIM8 TRIM9 TRIM10 K0 K1 K2 K3 K4 K5 load_field
 * OUTPUT INTERFACE
 * The first inverter is kept narrow so that its crowbar current on the slow ring edge stays small.
 * Both PMOS devices are at l = 0.8 because an lvt PMOS at l = 0.35 leaks enough at ff_70 to hold CLK up.
-* The second drives the 52 fF of the drawn CLK route, and at half this width its slow edges at ss_0
-* put the plates' high times 16 points apart.
+* The second stays at this width although the drawn CLK route carries 52 fF: at twice the width its
+* input load kept the narrow first inverter from pulling S1 low in a mismatch sample at ss_0.
 XI1P S1 N0 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1N S1 N0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2P CLK S1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XI2N CLK S1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI2P CLK S1 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N CLK S1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends badstep_ring

@@ -261,8 +261,8 @@ LOAD_P = (0.42, 4.0)          # load-bit inverter, w and l
 LOAD_N = (0.42, 0.8)
 FIRST_P = (0.42, 0.8)         # XI1, driven by N0
 FIRST_N = (0.42, 0.15)
-SECOND_P = (1.68, 0.8)        # XI2, driving CLK
-SECOND_N = (2.0, 0.15)
+SECOND_P = (0.84, 0.8)        # XI2, driving CLK
+SECOND_N = (1.0, 0.15)
 SUPPLY_X = {"VSS": 1.6, "VIN": 3.0}
 
 

@@ -6,7 +6,7 @@ A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, 
 
 A die is trimmed once, at 27 C and 0.40 V input, and keeps its word. Its clock then runs 3.2 to 3.7 times slower at 0 C, and the flying capacitors and the output PMOS pair are sized so that a slow die still starts from rest and holds its output there.
 
-The core (clock generator, doubler and capacitor array) is drawn by a short gdstk script and signed off extracted, with zero DRC errors and an LVS match. The ring stays a schematic, with estimated wire loads and the bottom-plate capacitances of its trim capacitors.
+The whole macro is drawn. The core (clock generator, doubler and capacitor array) and the ring (five identical stages, five identical load fields and their interface) are each drawn by a short gdstk script, and a third script assembles them into the macro badstep with every pin on metal at its edge. Each block and the macro are signed off extracted, with zero DRC errors and an LVS match, and every row of the specification simulates both blocks extracted.
 
 ```
  TEG 0.40 V --10 ohm--+-- VIN ---------------------------------------------+
@@ -17,6 +17,7 @@ The core (clock generator, doubler and capacitor array) is drawn by a short gdst
                  | stages    |        | + drivers  |         | doubler        |
                  +-----------+        +------------+         +----------------+
                  badstep_ring         \__________ badstep_core ____________/
+                 \_______________________ badstep (drawn macro) __________________/
 ```
 
 ## Results

@@ -49,7 +49,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **The ring's configuration could not extract its own cell.** `signoff extract` on a configuration whose cell names a merged netlist (`extracted`) refuses to run until that file exists, and `make extract` writes it from the extraction. Extraction now reads layout/extract.toml, which lists the three drawn cells without a merged netlist and is not a sign-off configuration.
 - **CLK coupled 12.7 fF into a load-bit line.** In the first assembled macro the CLK bus line ran beside K5 along the ring's bus and on to the core, and K5 is held only by an inverter whose PMOS is 4 um long. CLK is now the outermost bus line, beside VIN alone, and its stub in the interface cell keeps two pitches from K5's, which leaves 5.4 fF along the stubs' 226 um.
 - **Macro LVS split VSS after the ring narrowed.** With 32 um cells the ring ended left of the strap that carries its VSS line up into the clock generator's rail, so the ring's VSS and the core's were two nets. The macro script now carries the ring's VSS line out to the strap.
-- **Plate high times 16 points apart at ss_0 on the drawn macro.** The drawn CLK route carries 52 fF (the interface's stub up the 226 um cell, the ring's bus and the wire to the core) against about 17 fF in the schematic with its estimates. With the CLK inverter at w = 0.84 and 1, its slow edges at ss_0 left PH1 high 57.3% and PH2 41.1% of the period, a ring-to-plate delay of 15.9% and a worst dead time of 1.07% of the period in one mismatch sample (CI run of commit 899f525). The inverter went to twice its width (PMOS 1.68/0.8, NMOS 2/0.15), which gave 46.9% and 51.5%, a delay of 10.1% and a dead time of 0.79% at ss_0 on the same bench outside signoff.
+- **Plate high times 16 points apart at ss_0 on the drawn macro.** The drawn CLK route carries 52 fF (the interface's stub up the 226 um cell, the ring's bus and the wire to the core) against about 17 fF in the schematic with its estimates. With the CLK inverter at w = 0.84 and 1, its slow edges at ss_0 left PH1 high 57.3% and PH2 41.1% of the period, a ring-to-plate delay of 15.9% and a worst dead time of 1.07% of the period in one mismatch sample (CI run of commit 899f525). At twice its width (PMOS 1.68/0.8, NMOS 2/0.15) the nominal ss_0 clock bench gave 46.9% and 51.5%, a delay of 10.1% and a dead time of 0.79% (outside signoff), but in the next CI run (commit 0b5c6dd) mismatch sample 3 at ss_0 lost its clock at the fastest code: the ring ran, while S1 swung only from 0.154 to 0.412 V, because the narrow first inverter could no longer pull the doubled load low, and CLK stayed under 0.06 V. The inverter is back at its first width and the imbalance stands, written in the README and the datasheet. Widening the first inverter as well would load N0 and raise its crowbar current, and was not tried.
 - **Core testbench measures found nothing.** The measures in the deck's control block named .param values (tstop, period), which a control block cannot see. The measure windows are now written out in seconds.
 
 ## Benches

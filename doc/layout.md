@@ -10,7 +10,7 @@ Badstep is drawn whole. `layout/macro.py` places the drawn core (`layout/core.py
 |---|---|---|
 | Core | top, on the macro's axis | 376 x 443 um |
 | Ring | below the core, its risers on the macro's left edge | 210 x 501 um |
-| CLK | the ring's outermost bus line, up left of the clock generator, along its CLK track | 52.4 fF in all |
+| CLK | the ring's outermost bus line, up left of the clock generator, along its CLK track | 52.0 fF in all |
 | VIN | two met2 straps from the ring's VIN line into the clock generator's VIN rail | |
 | VSS | the ring's VSS line carried right past the clock generator, up into its VSS rail | |
 
@@ -22,7 +22,7 @@ The macro is 376 x 947 um (356290 um2, signoff's figure for badstep). The space 
 | TRIM0..TRIM10 | met3 | left |
 | VOUT | met4 | top |
 
-The macro's own configuration (signoff/badstep_macro.toml) runs DRC, LVS and extraction on the whole cell, so what the assembly draws between the blocks is checked as well as the blocks. The rows of the specification simulate the two blocks each extracted on its own, joined by `benches/top.spice`, whose CLK wire (17.4 fF) is the macro's CLK capacitance less what the ring's and the core's own extractions carry on it (28.6 and 6.4 fF).
+The macro's own configuration (signoff/badstep_macro.toml) runs DRC, LVS and extraction on the whole cell, so what the assembly draws between the blocks is checked as well as the blocks. The rows of the specification simulate the two blocks each extracted on its own, joined by `benches/top.spice`, whose CLK wire (17.4 fF) is the macro's CLK capacitance less what the ring's and the core's own extractions carry on it (28.2 and 6.4 fF).
 
 The deep n-well of the doubler's NMOS pair has no diode in Magic's extraction, so no layout can show its junction to LVS. We keep that junction in the benches: every deck adds the kit's ps2dn diode (118 um2, 45 um) between VSS and VIN. The macro's schematic, circuits/badstep.spice, holds the two blocks alone and matches the drawn macro.
 

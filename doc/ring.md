@@ -100,7 +100,7 @@ Stage and field cells are 32 um wide and alternate along a band between two rows
 
 - A stage cell (32 x 226 um) holds its head at the band edge (the PMOS, the native header and the pull-down, single fingers) and its footer above it in four tiers of vertical native stripes, 18, 18, 18 and 16 stripes of w = 1.05, with the enables in two channels between the tiers. A is met4 from the cell's left edge to the gates, Y met4 from the drains to its right edge, both 0.3 um wide over nothing else.
 - A field cell (32 um wide, its devices within 46 um of the band) holds the 32-unit MIM at the band edge, whose top plate carries the node from one side of the cell to the other, the other five units stacked above it and joined by short met4 links, and three switch groups, each with one N strip for two pins.
-- The interface cell (25 um wide) sits left of the first stage. Its first inverter takes N0 from the jog where N0 changes rows, with 2.5 um of wire.
+- The interface cell (23.7 um wide) sits left of the first stage. Its first inverter takes N0 from the jog where N0 changes rows, with 2.5 um of wire.
 - The 17 trim and load-bit lines, VSS, VIN and CLK run as met3 buses above row 1 and below row 2, and met2 risers left of the interface join the two rows. Every cell reaches the buses by met2 stubs from its top edge.
 
 The ring is 210 x 501 um (104350 um2 drawn, signoff's figure). N0 and N3 change rows through a met4 jog at each end of the band, about 3 um long.
