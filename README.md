@@ -4,7 +4,7 @@ Badstep is the cold-start charge pump of a battery-free radio tag, on SKY130. Fr
 
 A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by an 11-bit static trim word. A clock generator of static gates turns it into two complementary phases with a both-low dead time and drives the bottom plates of two 78 pF MIM flying capacitors. A cross-coupled doubler moves their charge to the output. The doubler's switches run on about 0.4 V of gate drive, so their wells are biased: the PMOS pair is dynamic-threshold, and the NMOS pair sits in an isolated p-well at VIN.
 
-A die is trimmed once, at 27 C and 0.40 V input, and keeps its word. Its clock then runs 3.2 to 3.7 times slower at 0 C, and the flying capacitors and the output PMOS pair are sized so that a slow die still starts from rest and holds its output there.
+A die is trimmed once, at 27 C and 0.40 V input, and keeps its word. Its clock then runs 3.2 to 3.8 times slower at 0 C, and the flying capacitors and the output PMOS pair are sized so that a slow die still starts from rest and holds its output there.
 
 The whole macro is drawn. The core (clock generator, doubler and capacitor array) and the ring (five identical stages, five identical load fields and their interface) are each drawn by a short gdstk script, and a third script assembles them into the macro badstep with every pin on metal at its edge. Each block and the macro are signed off extracted, with zero DRC errors and an LVS match, and every row of the specification simulates both blocks extracted.
 
@@ -22,48 +22,51 @@ The whole macro is drawn. The core (clock generator, doubler and capacitor array
 
 ## Results
 
-Every figure below was printed in the CI run of 2026-12-25 on a clean clone of commit 7a1f449 (`.ci/run`, which calls `make test`). signoff/badstep_core.toml ended in SIGNOFF PASS. signoff/badstep.toml ended in SIGNOFF OPEN, with every row met and one planted fault (pulldown_width) on the pending list, because the present ring no longer moves with it (see Pending). The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the extracted core with its fingers merged (see the layout note) and the ring as a schematic. The core-alone row comes from `signoff run signoff/badstep_core.toml` on Magic's extracted netlist. All rows are at 0.40 V input after trim unless noted. Every bench searches the trim word at 0.40 V, as a die is trimmed, and every clock figure is read from settled periods (the last four or more whole periods within 1% of their mean). The one-trim rows search the word at 27 C on the corner's process and run the circuit at the corner's own temperature.
+Every figure below was printed in the CI run of 2026-12-25 on a clean clone of commit fc7785f (`.ci/run`, which calls `make test`). signoff/badstep_core.toml, signoff/badstep_ring.toml and signoff/badstep_macro.toml ended in SIGNOFF PASS. signoff/badstep.toml ended in SIGNOFF OPEN, with every row met and one planted fault (pulldown_width) on the pending list, because the drawn ring does not move with it (see Pending). The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the drawn ring and the drawn core, each extracted with its fingers merged (see the layout note), joined by the CLK wire of the macro's extraction. The block rows come from the blocks' own configurations and the macro row from the whole macro's extraction. All rows are at 0.40 V input after trim unless noted. Every bench searches the trim word at 0.40 V, as a die is trimmed, and every clock figure is read from settled periods (the last four or more whole periods within 1% of their mean, the first period from rest never counted). The one-trim rows search the word at 27 C on the corner's process and run the circuit at the corner's own temperature.
 
 | Figure | Limit | ss_0 | tt_27 | ff_70 | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | 0.776 | 0.777 | 0.772 | extracted core | loaded |
-| Unloaded output over VIN | at least 1.75 | 1.977 | 1.973 | 1.959 | extracted core | unloaded |
+| Loaded output, 470 pF and 10 nA (V) | at least 0.66 | 0.776 | 0.777 | 0.772 | extracted ring and core | loaded |
+| Unloaded output over VIN | at least 1.75 | 1.977 | 1.972 | 1.959 | extracted ring and core | unloaded |
+| Unloaded output over VIN, whole macro extracted | at least 1.75 (project row) | 1.977 | 1.972 | 1.959 | extracted macro | macro |
 | Unloaded output over VIN, core alone with a 5 kHz clock | at least 1.75 | 1.977 | 1.973 | 1.953 | extracted core | core |
-| Start-up to 0.60 V (ms) | at most 20 | 4.49 | 2.28 | 1.61 | extracted core | startup |
-| Trimmed clock (kHz) | 3.75 to 6.25 | 5.04 | 5.01 | 5.18 | extracted core | clock |
-| Trimmed clock, 10 mismatch samples a corner (kHz) | 3.75 to 6.25 | 4.90 to 5.12 | 4.96 to 5.04 | 4.98 to 5.32 | extracted core | clock |
-| Loaded output of a die trimmed at 27 C, from rest at its own temperature (V) | at least 0.66 (project row) | 0.7505 | | 0.7829 | extracted core | one_trim |
-| Drift of that output over its last ten periods (mV) | within 1 (project row) | 0.0001 | | -0.0008 | extracted core | one_trim |
-| Clock of that die at its own temperature (kHz) | printed | 1.35 | | 19.8 | extracted core | one_trim |
-| Start-up of that die from rest to 0.60 V, 470 pF and 10 nA (ms, stretch) | at most 20 | 15.57 | | 0.56 | extracted core | one_trim |
-| Trim range: margin of the nearer end code about 5 kHz, 0.40 V and 0.60 V (%) | at least 10 | 42.5, 100 | 100, 100 | 24.8, 27.5 | extracted core | trim_range |
-| Fastest and slowest code, 0.40 V (kHz) | printed | 7.13, under 0.5 | 93.6, under 0.5 | 1079, 3.76 | extracted core | trim_range |
-| Clock at 0.60 V input, word searched at 0.40 V (kHz) | printed | 7.74 | | 4.76 | extracted core | clock |
-| Clock that a search at 0.60 V reaches (kHz) | 3.75 to 6.25 | 4.95 | | 4.76 | extracted core | clock |
-| No-load input current (nA) | at most 40 | | 28.2 | | extracted core | noload |
-| Plate overlap above mid-swing, every sample, and at 0.60 V on the 0.40 V word (us) | none (0) | 0 | 0 | 0 | extracted core | clock |
-| Both-low dead time, worst of nominal and samples (% of period) | at most 1 (plan) | 0.90 | 0.14 | 0.04 | extracted core | clock |
-| PH1 and PH2 high time, nominal (% of period) | printed | 53.2, 45.1 | 48.9, 50.9 | 51.2, 48.8 | extracted core | clock |
-| Start-up from 0.30 V to 0.45 V on the 0.40 V word (ms, stretch) | at most 20 | | 9.12 | | extracted core | startup |
-| Loaded output from the model (V) | printed | 0.7748 | 0.7779 | 0.7666 | model, extracted core | model |
-| Model against transistors (mV) | within 15 | 1.65 | 0.56 | 5.42 | model, extracted core | model |
-| Input current at 10 nA out (nA) | printed | 34.8 | 47.2 | 607 | extracted core | loaded |
-| Conversion efficiency at 10 nA (%) | printed | 55.8 | 41.3 | 3.2 | extracted core | loaded |
-| Core area (um2) | reported | 166826 | | | layout | drc |
-| Core wiring capacitance (fF) | reported | 10365 | | | extracted core | pex |
+| Start-up to 0.60 V (ms) | at most 20 | 4.53 | 2.29 | 1.60 | extracted ring and core | startup |
+| Trimmed clock (kHz) | 3.75 to 6.25 | 4.97 | 4.97 | 5.23 | extracted ring and core | clock |
+| Trimmed clock, 10 mismatch samples a corner (kHz) | 3.75 to 6.25 | 4.90 to 5.06 | 4.96 to 5.02 | 5.07 to 5.30 | extracted ring and core | clock |
+| Loaded output of a die trimmed at 27 C, from rest at its own temperature (V) | at least 0.66 (project row) | 0.7499 | | 0.7829 | extracted ring and core | one_trim |
+| Drift of that output over its last ten periods (mV) | within 1 (project row) | 0.0002 | | 0.0003 | extracted ring and core | one_trim |
+| Clock of that die at its own temperature (kHz) | printed | 1.33 | | 19.8 | extracted ring and core | one_trim |
+| Start-up of that die from rest to 0.60 V, 470 pF and 10 nA (ms, stretch) | at most 20 | 15.67 | | 0.54 | extracted ring and core | one_trim |
+| Trim range: margin of the nearer end code about 5 kHz, 0.40 V and 0.60 V (%) | at least 10 | 39.9, 100 | 100, 100 | 23.8, 26.4 | extracted ring and core | trim_range |
+| Fastest and slowest code, 0.40 V (kHz) | printed | 6.99, under 0.5 | 91.4, under 0.5 | 1055, 3.81 | extracted ring and core | trim_range |
+| Trim range of the ring alone, CLK on the clock generator, 0.40 V and 0.60 V (%) | at least 10 (project row) | 40.0, 100 | 100, 100 | 23.8, 26.4 | extracted ring | ring_range |
+| Clock at 0.60 V input, word searched at 0.40 V (kHz) | printed | 8.60 | | 4.85 | extracted ring and core | clock |
+| Clock that a search at 0.60 V reaches (kHz) | 3.75 to 6.25 | 5.00 | | 4.84 | extracted ring and core | clock |
+| No-load input current (nA) | at most 40 | | 27.9 | | extracted ring and core | noload |
+| Plate overlap above mid-swing, every sample, and at 0.60 V on the 0.40 V word (us) | none (0) | 0 | 0 | 0 | extracted ring and core | clock |
+| Both-low dead time, worst of nominal and samples (% of period) | at most 1 (plan) | 1.07 (a sample), 0.87 nominal | 0.15 | 0.04 | extracted ring and core | clock |
+| PH1 and PH2 high time, nominal (% of period) | printed | 57.3, 41.1 | 49.1, 50.7 | 51.1, 48.9 | extracted ring and core | clock |
+| Start-up from 0.30 V to 0.45 V on the 0.40 V word (ms, stretch) | at most 20 | | 8.88 | | extracted ring and core | startup |
+| Loaded output from the model (V) | printed | 0.7746 | 0.7778 | 0.7667 | model, extracted ring and core | model |
+| Model against transistors (mV) | within 15 | 1.37 | 0.50 | 4.68 | model, extracted ring and core | model |
+| Input current at 10 nA out (nA) | printed | 34.8 | 47.9 | 607 | extracted ring and core | loaded |
+| Conversion efficiency at 10 nA (%) | printed | 55.8 | 40.6 | 3.2 | extracted ring and core | loaded |
+| Macro area (um2) | reported | 356288 | | | layout | drc |
+| Core and ring area (um2) | reported | 166826, 104352 | | | layout | drc |
+| Wiring capacitance of the macro, core and ring (fF) | reported | 13765, 10365, 3356 | | | extracted | pex |
 
-The datasheet (doc/datasheet.md) holds the pins, the trim word, the operating conditions, the curves and the limitations. "Under 0.5" means that the slowest code showed fewer than four settled periods in 4 ms, which the trim_range row counts as below 5 kHz. The one-trim rows hold the coldest slow die and the hottest fast one. The datasheet's temperature records give ss, tt and ff dies from 0 to 70 C at one trim (least loaded output 0.746 V, an ff die at 0 C) and the output's decay when the input falls to 0 V. At ff_70 the doubler's 10 nA load accounts for about 20 nA of the 607 nA input current, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only. At 0.60 V and ff_70 the plate high times are 65.9% and 34.1%, following a CLK duty of 0.66. A die trimmed at ss_0 runs at 7.74 kHz when its input rises to 0.60 V, outside the 25% band that the clock rows hold at 0.40 V. The core's DRC (KLayout and Magic) and LVS are clean, and its planted layout fault is caught by LVS. The block notes in doc/ hold the block testbenches, the device tables, the ring's range over corners, supply and the crossings of the ranges, its settling and mismatch records, and the layout. `python3 benches/bench.py BENCH --corner CORNER --core NETLIST` prints the figures of one bench at one corner.
+The datasheet (doc/datasheet.md) holds the pins, the trim word, the operating conditions, the curves and the limitations. "Under 0.5" means that the slowest code showed fewer than four settled periods in 4 ms, which the trim_range row counts as below 5 kHz. The one-trim rows hold the coldest slow die and the hottest fast one. The drawn CLK route carries 52 fF, against about 17 fF in the schematic with its estimates, so at ss_0 the CLK inverter's slow edges leave the plates' high times unequal and the ring-to-plate delay at 15.9% of the period. The dead time exceeds the plan's 1% of the period in one of the ten mismatch samples at ss_0 (worst 1.07 (a sample), 0.87 nominal). No row bounds either, and the output rows are met with them. A CLK inverter of twice the width evened the plates but lost the clock in one mismatch sample at ss_0 (failure notes). At tt_27 the loaded run's output still rose 1.0 mV over its last 2 ms, so its settled value lies slightly above the figure. At ff_70 the doubler's 10 nA load accounts for about 20 nA of the 607 nA input current, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only. At 0.60 V and ff_70 the plate high times are 66.4% and 33.6%, following the CLK duty. A die trimmed at ss_0 runs at 8.60 kHz when its input rises to 0.60 V, outside the 25% band that the clock rows hold at 0.40 V. Every drawn cell's DRC (KLayout and Magic) and LVS are clean, the core's planted layout fault and the ring's are caught by LVS, and the macro's configuration checks what the assembly draws between the blocks. The block notes in doc/ hold the block testbenches, the device tables, the ring's range over corners, supply and the crossings of the ranges, its layout and extracted capacitances, and the layout. `python3 benches/bench.py BENCH --corner CORNER` prints the figures of one bench at one corner on the extracted blocks.
 
 ## Set-up
 
 Two commands set up a fresh machine and run the project:
 
 ```
-make sim     # the whole circuit at tt_27 on the extracted core: trim search, clock, then the loaded output
-make test    # pytest, the layout and its extraction, then signoff run on every configuration in signoff/
+make sim     # the whole circuit at tt_27 on the extracted ring and core: trim search, clock, then the loaded output
+make test    # pytest, the layouts and their extraction, then signoff run on every configuration in signoff/
 ```
 
-`make sim CORNER=ss_0` runs another corner. `make layout` writes build/gds/badstep_core.gds, `make extract` extracts it and merges its fingers, and `make layout-png` draws doc/layout.png. `make tables` writes the device tables (doc/tables.md), and `make spread` the ring's range over corners and supply (doc/ring.md). Each target first builds a virtual environment in build/venv from requirements.txt. CI runs `.ci/run`, which calls `make test` with an empty HOME.
+`make sim CORNER=ss_0` runs another corner. `make layout` writes build/gds/badstep_core.gds, badstep_ring.gds and badstep.gds, `make extract` extracts the three and merges their fingers, and `make layout-png` draws doc/layout.png and doc/macro.png. `make tables` writes the device tables (doc/tables.md), and `make spread` the ring's range over corners and supply (doc/ring.md). Each target first builds a virtual environment in build/venv from requirements.txt. CI runs `.ci/run`, which calls `make test` with an empty HOME.
 
 ## Tools
 
@@ -73,7 +76,7 @@ make test    # pytest, the layout and its extraction, then signoff run on every 
 | SKY130 under PDK_ROOT (sky130A) | device models, read from libs.tech/combined |
 | signoff | the project's sign-off; it runs every bench at every corner and sample and judges each row |
 | Python 3.11 with numpy and pytest | benches, measurements, tables and tests |
-| gdstk, matplotlib and pillow (PyPI) | the core's layout, its picture and the datasheet curves |
+| gdstk, matplotlib and pillow (PyPI) | the layouts of the core, the ring and the macro, their pictures and the datasheet curves |
 | Magic, netgen and KLayout | DRC, LVS and extraction, run by signoff |
 | GNU make | the targets above |
 
@@ -85,10 +88,11 @@ Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 - The model (model/badstep.py) and its bench (benches/model_bench.py) are described in the datasheet. `make model-records` writes the model's records against load, input, clock and flying capacitance into build/records.
 - The one_trim bench searches the word at 27 C on the corner's process, moves the whole circuit to the corner's own temperature and runs it from rest into 470 pF and 10 nA for 80 clock periods (240 if the output still moves), at a relative tolerance of 3e-4. Its project rows hold the settled output, its drift over the last ten periods and, as a stretch, the start-up time, for the coldest slow die (ss_0) and the hottest fast one (ff_70).
 - `make records` runs the datasheet's transistor records (clock against trim code with the largest step near 5 kHz, start-up cases, each die trimmed at 27 C from 0 to 70 C with `make temperature-records`, and the input drop-out at each corner with `make dropout-records`) and `make curves` draws doc/trim.png, doc/startup.png, doc/temperature.png and doc/output.png from whatever records exist. `make mismatch-records` runs the clock bench on 30 mismatch samples at ss_0 and the settling case at ss and 27 C (ring note).
-- Four faults are planted by signoff in a copy of the project. Three are in the ring's stage and are judged on the short trim_range bench: tests/faults/footer_leg_bypass.patch wires the 16-unit footer leg past its enable (caught at ff_70, slowest code 9.18 kHz), tests/faults/header_length.patch writes the native header at l = 9 instead of 0.9 (caught at ss_0 and ff_70, fastest code under 1 kHz), and tests/faults/pulldown_width.patch writes the DLS pull-down at 20 um instead of 2 um, which the present ring does not see. The two that are caught also move the trimmed clock, a parameter of the model, because the range no longer reaches 5 kHz there. tests/faults/array_parity.patch breaks the capacitor array's checkerboard, and LVS must refuse the core.
+- Five faults are planted by signoff in a copy of the project. Three are in the ring's stage, each patching its netlist and the device table of its drawing alike, so the ring is drawn and extracted again and judged on the short trim_range bench: tests/faults/footer_leg_bypass.patch wires the 16-unit footer leg past its enable (caught at ff_70, slowest code 9.25 kHz), tests/faults/header_length.patch writes the native header at l = 9 instead of 0.9 (caught at ss_0 and ff_70), and tests/faults/pulldown_width.patch writes the DLS pull-down at 20 um instead of 2 um, which the drawn ring does not see. The two that are caught also move the trimmed clock, a parameter of the model, because the range no longer reaches 5 kHz there. Two are in layouts and LVS must refuse them: tests/faults/array_parity.patch breaks the capacitor array's checkerboard, and tests/faults/enable_trim_line.patch draws the 16-unit leg's enable on the 8-unit leg's trim line.
+- `make ring-caps-records` extracts the drawn ring again with the kit's high- and low-capacitance styles and runs its range alone where each binds (design review R20, ring note).
 
 ## Pending
 
-signoff/pending holds one entry, the planted fault pulldown_width. It was caught by clock_trimmed on the first ring. The ring now carries the capacitance of its trim capacitors' bottom plates and 4 fF of wire on every node, so ten times the pull-down's gate moves the fastest code at ss_0 only from 7.13 to 7.15 kHz and the slowest at ff_70 and 0.60 V from 3.62 to 3.55 kHz, inside the trim_range margin at every corner (fault run of the CI run above). The design is not weakened to catch it, so it stays planted as a listed miss, and header_length is the second ring fault that is caught. Every row of the specification and every project row is met.
+signoff/pending holds one entry, the planted fault pulldown_width. It was caught by clock_trimmed on the first ring. On the drawn ring ten times the pull-down's gate moves the fastest code at ss_0 from 6.99 to 6.34 kHz and the slowest at ff_70 and 0.60 V from 3.68 to 3.60 kHz (fault run of the CI run above, the ring drawn and extracted from the patched copy), inside the trim_range margin at every corner, because the plates and the node wiring outweigh the pull-down's gate and its stronger drive offsets the rest. The design is not weakened to catch it, so it stays planted as a listed miss, and header_length is the second ring fault that is caught. Every row of the specification and every project row is met.
 
-The whole CI run of commit 7a1f449 (`.ci/run` on a clean clone beside the shared files, 2026-12-25) took 1169 s on this machine's 8 cores, under the 30-minute aim. The whole-circuit rows took 906 s, the three ring faults 226 s (each reruns the trim_range bench only), and the tests, the layout, its extraction and the core's own configuration the rest. The longest single transient took 75 CPU seconds (the model bench at ss_0), while eight benches shared the cores. The one_trim bench took 53 CPU seconds for its run from rest at ss_0 and 40 s at ff_70.
+The whole CI run of commit fc7785f (`.ci/run` on a clean clone beside the shared files, 2026-12-25) took 1633 s on this machine's 8 cores, under the 30-minute aim. The whole-circuit rows took 1156 s, the three ring faults 243 s (each draws and extracts the ring again and reruns the trim_range bench only), the macro's configuration 175 s, and the tests, the layouts, their extraction and the core's and the ring's configurations the rest. The longest single transient took 99 CPU seconds (the model bench at ss_0), while eight benches shared the cores. Every clock bench reads overlap and dead time from one settled period at a 10 ns step, which with the drawn ring was most of its time.

@@ -30,13 +30,13 @@ The word is set once on each die, by straps to VIN or VSS (metal option or fuse)
 
 | Corner | Code | Trimmed clock (kHz) | Fastest code (kHz) | Slowest code (kHz) | Largest step near 5 kHz |
 |---|---|---|---|---|---|
-| ss_0 | 11 | 5.04 | 7.13 | under 0.5 | 1.085x |
-| tt_27 | 639 | 5.01 | 93.6 | under 0.5 | 1.034x |
-| ff_70 | 2018 | 5.18 | 1079 | 3.76 | 1.190x |
+| ss_0 | 10 | 4.97 | 6.99 | under 0.5 | 1.085x |
+| tt_27 | 603 | 4.97 | 91.4 | under 0.5 | 1.034x |
+| ff_70 | 2018 | 5.23 | 1055 | 3.81 | 1.190x |
 
-Codes, trimmed clocks and range ends are from the CI sign-off run of commit 62a87b5 (clock and trim_range benches, extracted core, settled readings). "Under 0.5" means fewer than four settled periods in 4 ms. The steps are the largest ratio between a code and the next slower one, among the codes whose clocks reach into 3.75 to 6.25 kHz, from `make records` (trim records, extracted core, settled probes of up to 4 ms). The clock is read only once the ring has settled, and from rest every code settles within its first periods (ring note).
+Codes, trimmed clocks and range ends are from the CI sign-off run of commit fc7785f (clock and trim_range benches, extracted, settled readings). "Under 0.5" means fewer than four settled periods in 4 ms. The steps are the largest ratio between a code and the next slower one, among the codes whose clocks reach into 3.75 to 6.25 kHz, from `make records` (trim records, extracted core, settled probes of up to 4 ms), which were not repeated on the drawn ring. The clock is read only once the ring has settled, and from rest every code settles within its first periods (ring note).
 
-A die keeps its word when its input moves. At 0.60 V the word searched at 0.40 V runs 7.74 kHz at ss_0 and 4.76 kHz at ff_70 (clock bench, same run), so the clock limits hold at the trim input only.
+A die keeps its word when its input moves. At 0.60 V the word searched at 0.40 V runs 8.60 kHz at ss_0 and 4.85 kHz at ff_70 (clock bench, same run), so the clock limits hold at the trim input only.
 
 ![Clock against trim code at the three corners](trim.png)
 
@@ -54,25 +54,26 @@ The corners are ss_0 (slow devices, 0 C, resistors and capacitors high), tt_27 a
 
 ## Electrical characteristics
 
-At VIN 0.40 V, 470 pF, after trim at 0.40 V, from the CI sign-off run of commit 7a1f449 on the extracted core. Every row was met; the run ended in SIGNOFF OPEN because one planted fault is listed as a miss (see the README).
+At VIN 0.40 V, 470 pF, after trim at 0.40 V, from the CI sign-off run of commit fc7785f on the extracted ring and core. Every row was met; the run ended in SIGNOFF OPEN because one planted fault is listed as a miss (see the README).
 
 | Parameter | Condition | ss_0 | tt_27 | ff_70 | Limit |
 |---|---|---|---|---|---|
 | Loaded output, least over a period (V) | 10 nA | 0.776 | 0.777 | 0.772 | at least 0.66 |
-| Unloaded output over VIN | no load | 1.977 | 1.973 | 1.959 | at least 1.75 |
-| Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 4.49 | 2.28 | 1.61 | at most 20 |
-| Trimmed clock (kHz) | | 5.04 | 5.01 | 5.18 | 3.75 to 6.25 |
-| Trimmed clock, 10 mismatch samples (kHz) | | 4.90 to 5.12 | 4.96 to 5.04 | 4.98 to 5.32 | 3.75 to 6.25 |
-| Clock at VIN 0.60 V, word searched at 0.40 V (kHz) | | 7.74 | | 4.76 | |
-| Clock that a search at VIN 0.60 V reaches (kHz) | | 4.95 | | 4.76 | 3.75 to 6.25 |
-| Input current (nA) | no load | | 28.2 | | at most 40 |
-| Start-up from 0.30 V to 0.45 V (ms) | stretch, word searched at 0.40 V | | 9.12 | | at most 20 |
-| Loaded output, word searched at 27 C, own temperature (V) | 10 nA, from rest | 0.7505 (0 C) | | 0.7829 (70 C) | at least 0.66 (project row) |
-| Start-up of that die to 0.60 V (ms) | 10 nA, from rest | 15.57 | | 0.56 | at most 20 (stretch) |
-| Loaded output, model (V) | 10 nA | 0.7748 | 0.7779 | 0.7666 | |
-| Model against transistors (mV) | 10 nA | 1.65 | 0.56 | 5.42 | at most 15 |
-| Input current (nA) | 10 nA out | 34.8 | 47.2 | 607 | |
-| Conversion efficiency (%) | 10 nA out | 55.8 | 41.3 | 3.2 | |
+| Unloaded output over VIN | no load | 1.977 | 1.972 | 1.959 | at least 1.75 |
+| Unloaded output over VIN, whole macro extracted | no load | 1.977 | 1.972 | 1.959 | at least 1.75 |
+| Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 4.53 | 2.29 | 1.60 | at most 20 |
+| Trimmed clock (kHz) | | 4.97 | 4.97 | 5.23 | 3.75 to 6.25 |
+| Trimmed clock, 10 mismatch samples (kHz) | | 4.90 to 5.06 | 4.96 to 5.02 | 5.07 to 5.30 | 3.75 to 6.25 |
+| Clock at VIN 0.60 V, word searched at 0.40 V (kHz) | | 8.60 | | 4.85 | |
+| Clock that a search at VIN 0.60 V reaches (kHz) | | 5.00 | | 4.84 | 3.75 to 6.25 |
+| Input current (nA) | no load | | 27.9 | | at most 40 |
+| Start-up from 0.30 V to 0.45 V (ms) | stretch, word searched at 0.40 V | | 8.88 | | at most 20 |
+| Loaded output, word searched at 27 C, own temperature (V) | 10 nA, from rest | 0.7499 (0 C) | | 0.7829 (70 C) | at least 0.66 (project row) |
+| Start-up of that die to 0.60 V (ms) | 10 nA, from rest | 15.67 | | 0.54 | at most 20 (stretch) |
+| Loaded output, model (V) | 10 nA | 0.7746 | 0.7778 | 0.7667 | |
+| Model against transistors (mV) | 10 nA | 1.37 | 0.50 | 4.68 | at most 15 |
+| Input current (nA) | 10 nA out | 34.8 | 47.9 | 607 | |
+| Conversion efficiency (%) | 10 nA out | 55.8 | 40.6 | 3.2 | |
 
 The model rows come from the model bench in the same run, which runs its own loaded transient at the code that its block runs found. The efficiency is the output power into the 10 nA load over the power drawn at VIN, both averaged over whole clock periods of the loaded bench's last 2 ms. About 28 nA of the input current at tt_27 is drawn with no load, as the no-load row shows. At ff_70 the doubler's load accounts for about 20 nA of the 607 nA, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only.
 
@@ -103,14 +104,14 @@ At 5 kHz and room temperature the larger array adds only 19 mV against 40 pF. It
 
 ![Start-up into 470 pF alone, with a 66 Mohm load, and on a 50 ms input ramp](startup.png)
 
-The load for the last two cases is a 66 Mohm resistor, which draws 10 nA at 0.66 V. Each run searches the trim code at the corner first and then starts from rest (`make records`, start-up records, extracted core, on the code of commit a7d34c5). The start-up of a die trimmed at 27 C, from rest into an ideal 10 nA sink, is in the temperature section.
+The load for the last two cases is a 66 Mohm resistor, which draws 10 nA at 0.66 V. Each run searches the trim code at the corner first and then starts from rest (`make records`, start-up records, extracted ring and core, on the code of commit fc7785f). The start-up of a die trimmed at 27 C, from rest into an ideal 10 nA sink, is in the temperature section.
 
 | Case | ss_0 | tt_27 | ff_70 |
 |---|---|---|---|
-| 470 pF alone, 10 us input step: 0.60 V at (ms) | 4.48 | 2.28 | 1.61 |
-| 66 Mohm load, 10 us input step: 0.60 V at (ms) | 4.86 | 2.38 | 1.70 |
-| 66 Mohm load, TEG rising over 50 ms: 0.60 V at (ms) | 49.50 | 43.86 | 39.62 |
-| 66 Mohm load: settled output (V) | 0.774 | 0.778 | 0.770 |
+| 470 pF alone, 10 us input step: 0.60 V at (ms) | 4.53 | 2.29 | 1.61 |
+| 66 Mohm load, 10 us input step: 0.60 V at (ms) | 4.92 | 2.39 | 1.62 |
+| 66 Mohm load, TEG rising over 50 ms: 0.60 V at (ms) | 49.68 | 43.81 | 39.66 |
+| 66 Mohm load: settled output (V) | 0.773 | 0.777 | 0.770 |
 
 On the slow ramp the output reaches 0.60 V before the input reaches 0.40 V at every corner.
 
@@ -122,38 +123,38 @@ The word is set once on each die, at 27 C and 0.40 V input, by the search descri
 
 | Die (word) | Figure | 0 C | 27 C | 50 C | 70 C |
 |---|---|---|---|---|---|
-| ss (148) | Clock (kHz) | 1.35 | 5.04 | 12.8 | 25.5 |
-| | Loaded output, least over a period (V) | 0.750 | 0.781 | 0.787 | 0.788 |
-| | Start-up to 0.60 V from rest (ms) | 15.57 | 3.28 | 1.33 | 0.71 |
-| tt (639) | Clock (kHz) | 1.44 | 5.01 | 12.0 | 22.9 |
-| | Loaded output, least over a period (V) | 0.749 | 0.778 | 0.785 | 0.787 |
-| | Start-up to 0.60 V from rest (ms) | 10.09 | 2.48 | 1.04 | 0.55 |
-| ff (1918) | Clock (kHz) | 1.58 | 4.98 | 11.1 | 19.8 |
+| ss (148) | Clock (kHz) | 1.33 | 4.99 | 12.6 | 25.2 |
+| | Loaded output, least over a period (V) | 0.750 | 0.780 | 0.787 | 0.788 |
+| | Start-up to 0.60 V from rest (ms) | 15.67 | 3.30 | 1.34 | 0.72 |
+| tt (603) | Clock (kHz) | 1.43 | 4.97 | 11.9 | 22.6 |
+| | Loaded output, least over a period (V) | 0.749 | 0.778 | 0.784 | 0.787 |
+| | Start-up to 0.60 V from rest (ms) | 10.09 | 2.49 | 1.05 | 0.56 |
+| ff (1918) | Clock (kHz) | 1.58 | 4.99 | 11.1 | 19.8 |
 | | Loaded output, least over a period (V) | 0.746 | 0.774 | 0.781 | 0.783 |
-| | Start-up to 0.60 V from rest (ms) | 8.79 | 2.22 | 0.97 | 0.56 |
+| | Start-up to 0.60 V from rest (ms) | 8.20 | 2.22 | 0.96 | 0.54 |
 
-The figures are from `make -j3 temperature-records` (12 runs, extracted core), run on the code of commit 5f573d8. Each run is 80 clock periods long at its own temperature, at a relative tolerance of 3e-4, and would be repeated at 240 periods if the output still moved by more than 1 mV over its last ten. None needed it, and every record ends with less than 1 uV of drift over its last ten periods. The start-up case carries the 10 nA load, unlike the start-up row of the electrical characteristics. At the crossing of an ss die with the low-capacitance MIM (ss_0_rclow) the die holds 0.739 V at 0 C and takes 20.3 ms to reach 0.60 V (one_trim bench outside signoff, design review X1).
+The figures are from `make temperature-records` (12 runs, extracted ring and core), run on the code of commit fc7785f. Each run is 80 clock periods long at its own temperature, at a relative tolerance of 3e-4, and would be repeated at 240 periods if the output still moved by more than 1 mV over its last ten. None needed it, and every record ends with less than 1 uV of drift over its last ten periods. The start-up case carries the 10 nA load, unlike the start-up row of the electrical characteristics. At the crossing of an ss die with the low-capacitance MIM (ss_0_rclow) the die holds 0.739 V at 0 C and takes 20.3 ms to reach 0.60 V (one_trim bench outside signoff, design review X1).
 
-The clock follows the natives' zero-bias current, so it runs 3.2 to 3.7 times slower at 0 C and 4.0 to 5.1 times faster at 70 C than at the trim temperature. The clock limits of 3.75 to 6.25 kHz therefore hold at 27 C only. The loaded output stays above 0.66 V on every die from 0 to 70 C, with the least margin at 0 C (0.746 V, ff die), and start-up takes at most 15.6 ms (ss die at 0 C).
+The clock follows the natives' zero-bias current, so it runs 3.2 to 3.8 times slower at 0 C and 4.0 to 5.1 times faster at 70 C than at the trim temperature. The clock limits of 3.75 to 6.25 kHz therefore hold at 27 C only. The loaded output stays above 0.66 V on every die from 0 to 70 C, with the least margin at 0 C (0.746 V, ff die), and start-up takes at most 15.7 ms (ss die at 0 C).
 
 ### Input drop-out
 
-When the TEG falls to 0 V the clock stops, and the output's charge flows back through the doubler to the dead input. The drop-out run searches the word at 27 C as above and moves the circuit to the corner's own temperature. It starts from the preset (flying capacitors at VIN, output at 0.79 V) with 470 pF and no load, runs 100 clock periods, then drops the TEG from 0.40 V to 0 V in 10 us and runs 20 ms more. Before the fall every output had settled to within 0.7 mV over its last ten periods.
+When the TEG falls to 0 V the clock stops, and the output's charge flows back through the doubler to the dead input. The drop-out run searches the word at 27 C as above and moves the circuit to the corner's own temperature. It starts from the preset (flying capacitors at VIN, output at 0.79 V) with 470 pF and no load, runs 100 clock periods, then drops the TEG from 0.40 V to 0 V in 10 us and runs 20 ms more. Before the fall every output had settled to within 1.2 mV over its last ten periods.
 
 | Figure | ss_0 | tt_27 | ff_70 |
 |---|---|---|---|
-| Word, searched at 27 C | 148 | 639 | 1918 |
-| Clock before the fall (kHz) | 1.35 | 5.01 | 19.8 |
-| Output at the fall (V) | 0.792 | 0.791 | 0.787 |
+| Word, searched at 27 C | 148 | 603 | 1918 |
+| Clock before the fall (kHz) | 1.33 | 4.97 | 19.8 |
+| Output at the fall (V) | 0.792 | 0.789 | 0.789 |
 | Output 1 ms after the fall (V) | 0.656 | 0.598 | 0.496 |
 | Output 5 ms after the fall (V) | 0.607 | 0.546 | 0.406 |
 | Output 20 ms after the fall (V) | 0.563 | 0.497 | 0.245 |
-| Reverse current out of VOUT, 0 to 0.5 ms (nA) | 108 | 159 | 244 |
+| Reverse current out of VOUT, 0 to 0.5 ms (nA) | 108 | 158 | 246 |
 | Reverse current out of VOUT, 4.5 to 5.5 ms (nA) | 2.97 | 3.04 | 6.83 |
-| Current back into the TEG, 0 to 0.5 ms (nA) | 158 | 209 | 277 |
-| Current back into the TEG, 4.5 to 5.5 ms (nA) | 3.33 | 3.25 | 6.85 |
+| Current back into the TEG, 0 to 0.5 ms (nA) | 158 | 208 | 280 |
+| Current back into the TEG, 4.5 to 5.5 ms (nA) | 3.34 | 3.25 | 6.85 |
 
-The figures are from `make -j3 dropout-records` (extracted core), also run on the working tree after commit 62e3c3e with uncommitted changes. The reverse current is 470 pF times the output's fall over the window, divided by the window's length, and is positive while VOUT discharges. The current back into the TEG is the mean current through the TEG source from VIN into its positive terminal, positive when it flows back into the TEG. About half of the first millisecond's loss happens in the first 50 us, where the reverse current reaches 2.6 uA over 20 us (ff_70). Over the first 0.5 ms the TEG takes more than the output gives, because the flying nodes and VIN discharge into it as well, and from 4.5 to 5.5 ms the two agree within 0.4 nA.
+The figures are from `make dropout-records` (extracted ring and core), run on the code of commit fc7785f. The reverse current is 470 pF times the output's fall over the window, divided by the window's length, and is positive while VOUT discharges. The current back into the TEG is the mean current through the TEG source from VIN into its positive terminal, positive when it flows back into the TEG. About half of the first millisecond's loss happens in the first 50 us, where the reverse current reaches 2.6 uA over 20 us (ff_70). Over the first 0.5 ms the TEG takes more than the output gives, because the flying nodes and VIN discharge into it as well, and from 4.5 to 5.5 ms the two agree within 0.4 nA.
 
 Charge stored on VOUT therefore does not carry a load through a drop-out of the input. With no load at all, the output is below 0.66 V within 1 ms of the fall at every corner, and its charge goes back into the TEG.
 
@@ -169,15 +170,15 @@ model/badstep.py solves the doubler's charge balance at one corner:
 
 The model bench (`benches/model_bench.py`) measures every parameter at the corner it runs at. The trim search, the clock, the plate swing and the mean dead time come from the ring and core with VOUT held by a source. The leakage, dead-time current, switch conductances and drop laws come from the core frozen with a static clock and forced flying nodes at leads of 0.75, 0.875 and 1.0 x VIN. The capacitances come from AC runs. The bench then runs the loaded transient of the whole circuit at the same code and prints the error.
 
-| Parameter (model bench, CI sign-off run of commit 7a1f449) | ss_0 | tt_27 | ff_70 |
+| Parameter (model bench, CI sign-off run of commit fc7785f) | ss_0 | tt_27 | ff_70 |
 |---|---|---|---|
-| Clock (kHz) | 5.04 | 5.01 | 5.18 |
-| Mean dead time (ns) | 1640 | 266 | 62 |
+| Clock (kHz) | 4.97 | 4.97 | 5.24 |
+| Mean dead time (ns) | 1679 | 269 | 64 |
 | Cf, Cp (pF) | 78.4, 1.00 | 81.9, 1.19 | 73.0, 1.17 |
-| Output resistance at 10 nA (Mohm) | 1.54 | 1.20 | 1.30 |
-| Settled share of the charge | 0.81 | 1.00 | 1.00 |
+| Output resistance at 10 nA (Mohm) | 1.55 | 1.21 | 1.29 |
+| Settled share of the charge | 0.82 | 1.00 | 1.00 |
 | High-side loss at the solved output (nA) | 0.004 | 0.12 | 6.60 |
-| Dead-time loss (nA) | 1.63 | 2.54 | 2.54 |
+| Dead-time loss (nA) | 1.64 | 2.55 | 2.64 |
 
 ## Layout
 
@@ -187,11 +188,11 @@ The whole macro is drawn: the core (clock generator, doubler and capacitor array
 
 | Cell | Size (um) | Area (um2) | Extracted wiring (fF) |
 |---|---|---|---|
-| badstep (macro) | 376 x 947 | MACRO_AREA | MACRO_WIRING |
+| badstep (macro) | 376 x 947 | 356288 | 13765 |
 | badstep_core | 376 x 443 | 166826 | 10365 |
-| badstep_ring | 210 x 501 | RING_AREA | RING_WIRING |
+| badstep_ring | 210 x 501 | 104352 | 3356 |
 
-Areas and wiring are signoff's figures in the CI run of commit CI_COMMIT (badstep_macro, badstep_core and badstep_ring configurations).
+Areas and wiring are signoff's figures in the CI run of commit fc7785f (badstep_macro, badstep_core and badstep_ring configurations).
 
 ## Limitations
 
@@ -201,5 +202,6 @@ Areas and wiring are signoff's figures in the CI run of commit CI_COMMIT (badste
 - The model is judged at 10 nA and 0.40 V. Near the ss_0 knee (above about 15 nA) and below 0.40 V input it was checked against single transistor runs only, as stated above.
 - Mismatch was run on the clock bench alone, 10 samples at each corner in the sign-off run and 30 at ss_0 in `make mismatch-records` (4.90 to 5.12 kHz, all met). The output rows ran at nominal devices.
 - ngspice transients carry no device noise, so the ripple and clock figures are noiseless.
-- Every row of both sign-off configurations is met in the CI run of commit 7a1f449. signoff/pending lists the planted fault pulldown_width, which the present ring does not see.
+- Every row of the four sign-off configurations is met in the CI run of commit fc7785f. signoff/pending lists the planted fault pulldown_width, which the drawn ring does not see.
+- The drawn CLK route carries 52 fF. At ss_0 its slow edges leave PH1 high 57.3% and PH2 41.1% of the period, with a ring-to-plate delay of 15.9%, and in one mismatch sample the both-low dead time reaches 1.07% of the period, over the 1% that the design plan budgets (README). No row bounds these, and every output row is met with them.
 - The input current is bounded at tt_27 only. At ff_70 it is 607 nA at 10 nA out, and the TEG must supply that at 0.40 V.

@@ -79,6 +79,14 @@ The top-plate load, FLYA to VSS plus twice FLYA to FLYB, is 1.05 pF or 1.3% of t
 
 ## Sign-off figures
 
-From `signoff run signoff/badstep_core.toml` in the CI run on a clean clone of commit 7a1f449 (2026-12-25): zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, badstep_core.area_um2 = 166826 and badstep_core.wiring_fF = 10365, SIGNOFF PASS. The core alone, with a 5 kHz clock through 10 kohm and 470 pF on VOUT, gives an unloaded output of 1.953 (ff_70) to 1.977 times VIN on Magic's netlist. The extracted parasitics in the table above come from `signoff extract` of the same layout, run outside CI.
+From the CI run on a clean clone of commit fc7785f (2026-12-25), every drawn cell has zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match:
 
-The planted layout fault (tests/faults/array_parity.patch) writes the checkerboard's parity with a product for the sum, so the arrays hold 48 and 16 units. In the same run LVS refused it (58800 um2 of MIM against 39200 on FLYA and PH1).
+| Configuration | Cell | Area (um2) | Extracted wiring (fF) | Own row | Verdict |
+|---|---|---|---|---|---|
+| signoff/badstep_core.toml | badstep_core | 166826 | 10365 | unloaded ratio of the core alone, 1.953 (ff_70) to 1.977 | SIGNOFF PASS |
+| signoff/badstep_ring.toml | badstep_ring | 104352 | 3356 | trim-range margin of the ring alone, 23.8% (ff_70, 0.40 V) or more | SIGNOFF PASS |
+| signoff/badstep_macro.toml | badstep | 356288 | 13765 | unloaded ratio of the whole macro after a trim search, 1.959 (ff_70) to 1.977 | SIGNOFF PASS |
+
+The core alone runs with a 5 kHz clock through 10 kohm and 470 pF on VOUT on Magic's netlist. The ring alone has CLK on the clock generator's schematic and the CLK wire of the top level. The macro runs on its whole extraction with the fingers merged, with the deep n-well diode added. The extracted parasitics in the core's table above come from `signoff extract` of the same layout, run outside CI.
+
+The core's planted layout fault (tests/faults/array_parity.patch) writes the checkerboard's parity with a product for the sum, so the arrays hold 48 and 16 units, and LVS refused it in the same run. The ring's (tests/faults/enable_trim_line.patch) draws the 16-unit leg's enable on the 8-unit leg's trim line, and LVS refused it too.

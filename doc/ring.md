@@ -220,7 +220,7 @@ On the old ring the same run gave 21, 26, 170, 276, 288, 284 and then 283 us for
 |---|---|---|---|---|---|---|
 | 30 | 30 | 10 to 13 | 4.896 to 5.118 | 6 or more | none | 0.95% of the period |
 
-No sample trims to a code with a load unit on, because the fastest code at ss_0 (7.13 kHz) leaves the search in the drive field.
+No sample trims to a code with a load unit on, because the fastest code at ss_0 (7.13 kHz on that ring) leaves the search in the drive field.
 
 ### Trim steps
 
@@ -339,17 +339,17 @@ Every probe and the main run read the clock from settled periods (the last four 
 
 | Supply | Corner | Code | f (kHz) | Fastest code (kHz) | Slowest code (kHz) | Mismatch samples (kHz) |
 |---|---|---|---|---|---|---|
-| 0.40 V | ss_0 | 11 | 5.04 | 7.13 | under 0.5 | 4.90 to 5.12 |
-| 0.40 V | tt_27 | 639 | 5.01 | 93.6 | under 0.5 | 4.96 to 5.04 |
-| 0.40 V | ff_70 | 2018 | 5.18 | 1079 | 3.76 | 4.98 to 5.32 |
-| 0.60 V, word of 0.40 V | ss_0 | 11 | 7.74 | 11.17 | under 0.5 | |
-| 0.60 V, word of 0.40 V | ff_70 | 2018 | 4.76 | 1299 | 3.62 | |
-| 0.60 V, searched again | ss_0 | 54 | 4.95 | | | |
-| 0.60 V, searched again | ff_70 | 2018 | 4.76 | | | |
+| 0.40 V | ss_0 | 10 | 4.97 | 6.99 | under 0.5 | 4.90 to 5.06 |
+| 0.40 V | tt_27 | 603 | 4.97 | 91.4 | under 0.5 | 4.96 to 5.02 |
+| 0.40 V | ff_70 | 2018 | 5.23 | 1055 | 3.81 | 5.07 to 5.30 |
+| 0.60 V, word of 0.40 V | ss_0 | 10 | 8.60 | 11.01 | under 0.5 | |
+| 0.60 V, word of 0.40 V | ff_70 | 2018 | 4.85 | 1270 | 3.68 | |
+| 0.60 V, searched again | ss_0 | 52 | 5.00 | | | |
+| 0.60 V, searched again | ff_70 | 2018 | 4.84 | | | |
 
-All figures are from the clock and trim_range benches in the CI sign-off run of commit 62a87b5, extracted core. "Under 0.5" means fewer than four settled periods in 4 ms. Mismatch samples are 10 a corner, each with its own search.
+All figures are from the clock and trim_range benches in the CI sign-off run of commit fc7785f, with the ring and the core extracted. "Under 0.5" means fewer than four settled periods in 4 ms. Mismatch samples are 10 a corner, each with its own search.
 
-At ss_0 the fastest code (7.13 kHz) leaves the search in the drive field at load 0. There codes 9 to 13 run 4.58, 4.81, 5.04, 5.22 and 5.42 kHz, and code 16 (5.70 kHz) runs slower than code 15 (5.76 kHz), the one step of the drive field that goes the wrong way (`make records`, trim record at ss_0, extracted core).
+At ss_0 the fastest code (6.99 kHz) leaves the search in the drive field at load 0. On the schematic ring, before it was drawn, codes 9 to 13 ran 4.58, 4.81, 5.04, 5.22 and 5.42 kHz, and code 16 (5.70 kHz) ran slower than code 15 (5.76 kHz), the one step of the drive field that goes the wrong way (`make records`, trim record at ss_0, extracted core).
 
 `tables/spread.py --trim` holds a longer sweep of the ring alone (trimmed code at both supplies, and mismatch samples with their own searches). Its table goes between the markers below. It was not run for this note.
 
@@ -365,3 +365,4 @@ At ss_0 the fastest code (7.13 kHz) leaves the search in the drive field at load
 - At the crossings (ss_70, ff_0, ss_0_rclow, ff_70_rchigh) only the end codes of the ring alone were run.
 - The extraction, and so every row, uses the kit's nominal capacitance figures at every corner. The section Layout shows the range at the high and low figures.
 - At ff_70 and 0.60 V the whole-circuit clock bench trims to 4.85 kHz with a CLK duty of 0.67, against 0.52 at 0.40 V. The doubler's half periods are then unequal, which no row bounds yet.
+- The drawn CLK route from the interface to the core carries 52 fF (28.2 fF of it inside the ring, most on the interface's stub up its 226 um cell), against about 17 fF in the schematic. At ss_0 the CLK inverter's edges are then slow enough to leave the plates' high times unequal (README). A CLK inverter of twice the width lost its clock in a mismatch sample at ss_0 and was not kept (failure notes).
