@@ -95,4 +95,4 @@ Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 signoff/pending holds one entry, the planted fault pulldown_width. It was caught by clock_trimmed on the first ring. On the drawn ring ten times the pull-down's gate moves the fastest code at ss_0 from 6.99 to 6.34 kHz and the slowest at ff_70 and 0.60 V from 3.68 to 3.60 kHz (fault run of the CI run above, the ring drawn and extracted from the patched copy), inside the trim_range margin at every corner, because the plates and the node wiring outweigh the pull-down's gate and its stronger drive offsets the rest. The design is not weakened to catch it, so it stays planted as a listed miss, and header_length is the second ring fault that is caught. Every row of the specification and every project row is met.
 
-The whole CI run of commit fc7785f (`.ci/run` on a clean clone beside the shared files, 2026-12-25) took 1633 s on this machine's 8 cores, under the 30-minute aim. The whole-circuit rows took 1156 s, the three ring faults 243 s (each draws and extracts the ring again and reruns the trim_range bench only), the macro's configuration 175 s, and the tests, the layouts, their extraction and the core's and the ring's configurations the rest. The longest single transient took 99 CPU seconds (the model bench at ss_0), while eight benches shared the cores. Every clock bench reads overlap and dead time from one settled period at a 10 ns step, which with the drawn ring was most of its time.
+The whole CI run of commit fc7785f (`.ci/run` on a clean clone beside the shared files, 2026-12-25) took 1633 s on this machine's 8 cores, under the 30-minute aim. The whole-circuit rows took 1156 s, the three ring faults 243 s (each draws and extracts the ring again and reruns the trim_range bench only), the macro's configuration 175 s, and the tests, the layouts, their extraction and the core's and the ring's configurations the rest. The longest single transient took 99 CPU seconds (the model bench at ss_0), while eight benches shared the cores. Every clock bench reads overlap and dead time from one settled period at a 10 ns step, which with the drawn ring was most of its time. A second run on a clean clone of commit ce7a983, which changed only the documents, gave the same verdicts and took 1721 s (whole-circuit rows 1278 s), so the run time varies by about 100 s and stays within 80 s of the aim at worst so far.
