@@ -34,6 +34,9 @@ SUPPLIES = (0.40, 0.60)
 CLK_LOAD = 5e-15  # first static gate of the clock generator
 CLK_WIRE = 2e-15  # wire estimate
 TARGET = 5.0e3
+# ends the range must reach, the target with the 10% margin of the trim_range row
+FASTEST_LEAST = 5.5e3
+SLOWEST_MOST = 4.5e3
 # supply current of the output interface, taken at its two PMOS devices: the one gated by N0 and the
 # one gated by S1, found by their gates since the extraction renames them
 INTERFACE_GATES = ("n0", "s1")
@@ -270,8 +273,8 @@ def format_spread(table, corners=CORNERS):
     for vdd in SUPPLIES:
         fast_ss = table[("ss_0", vdd, FASTEST)].get("f", 0)
         slow_ff = table[("ff_70", vdd, SLOWEST)].get("f", float("inf"))
-        checks.append(f"At {vdd:.2f} V the fastest code at ss_0 runs at {fast_ss / 1e3:.2f} kHz (at least 5.5 needed) "
-                      f"and the slowest code at ff_70 at {slow_ff / 1e3:.2f} kHz (at most 4.5 allowed).")
+        checks.append(f"At {vdd:.2f} V the fastest code at ss_0 runs at {fast_ss / 1e3:.2f} kHz (at least {FASTEST_LEAST / 1e3:g} needed) "
+                      f"and the slowest code at ff_70 at {slow_ff / 1e3:.2f} kHz (at most {SLOWEST_MOST / 1e3:g} allowed).")
     return "\n".join(rows) + "\n\n" + "\n".join(checks) + "\n"
 
 
@@ -283,9 +286,9 @@ def cover_checks(table, corners):
         slow = max(corners, key=lambda c: table[(c, vdd, SLOWEST)].get("f", float("inf")))
         f_fast = table[(fast, vdd, FASTEST)].get("f", 0)
         f_slow = table[(slow, vdd, SLOWEST)].get("f", float("inf"))
-        verdict = "covered" if f_fast >= 4.5e3 and f_slow <= 5.5e3 else "NOT covered"
-        checks.append(f"At {vdd:.2f} V the slowest fastest code is {f_fast / 1e3:.2f} kHz at {fast} (at least 5.5 needed) "
-                      f"and the fastest slowest code {f_slow / 1e3:.2f} kHz at {slow} (at most 4.5 allowed): 5 kHz is {verdict}.")
+        verdict = "covered" if f_fast >= FASTEST_LEAST and f_slow <= SLOWEST_MOST else "NOT covered"
+        checks.append(f"At {vdd:.2f} V the slowest fastest code is {f_fast / 1e3:.2f} kHz at {fast} (at least {FASTEST_LEAST / 1e3:g} needed) "
+                      f"and the fastest slowest code {f_slow / 1e3:.2f} kHz at {slow} (at most {SLOWEST_MOST / 1e3:g} allowed): 5 kHz is {verdict}.")
     return "\n".join(checks)
 
 
