@@ -19,7 +19,7 @@ RECORD := $(PYTHON) benches/records.py --work $(RECORD_WORK) --out $(RECORDS)
 
 .PHONY: sim test pytest layout layout-core layout-ring layout-macro extract extract-core extract-ring extract-macro \
 	layout-png signoff tables spread records temperature-records dropout-records mismatch-records model-records \
-	ring-caps-records curves \
+	ring-caps-records stage2-records curves \
 	clean
 
 # signoff runs the benches as python3, so the environment's bin goes first on PATH
@@ -71,11 +71,24 @@ layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/badstep_core.gds doc/layout.png --zoom -100 -35 100 5 --zoom -25 388 25 410
 	$(PYTHON) layout/plot.py build/gds/badstep.gds doc/macro.png --zoom -195 -300 -60 -200
 
+# The blocks' and the macro's configurations run beside the whole circuit's, whose last runs leave
+# cores idle; their logs follow its own. Each plants its faults in a copy of the project.
+SIDE_CONFIGS := $(filter-out signoff/badstep.toml,$(CONFIGS))
+
 signoff: $(VENV)/ready
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff-logs
+	@status=0; pids=""; \
+	for config in $(SIDE_CONFIGS); do \
+		signoff run $$config > build/signoff-logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run signoff/badstep.toml"; \
+	signoff run signoff/badstep.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIDE_CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 tables: $(VENV)/ready
 	$(PYTHON) tables/devices.py
@@ -169,3 +182,21 @@ curves: $(VENV)/ready
 
 clean:
 	rm -rf build spec
+
+# second stage, EN2 high: VOUT2 at 0.30 V on the 27 C word at every corner, VOUT2 against load at 0.30 and
+# 0.40 V at tt_27 and at 0.40 V at ss_0, each with the chained model's figure, and VOUT2 unloaded at
+# 0.60 V, where it comes nearest the devices' rating. The 0.30 V run at tt_27 holds the start-up of VOUT2
+# from the step. Misses are kept as rows.
+STAGE2_LOADS := 0 5n 10n 20n 30n 40n
+STAGE2_RECORDS := $(RECORD_CORNERS:%=$(RECORDS)/vout2_%_0.30_10n.csv) \
+	$(foreach vdd,0.30 0.40,$(STAGE2_LOADS:%=$(RECORDS)/vout2_tt_27_$(vdd)_%.csv)) \
+	$(STAGE2_LOADS:%=$(RECORDS)/vout2_ss_0_0.40_%.csv) \
+	$(RECORD_CORNERS:%=$(RECORDS)/vout2_%_0.60_0.csv)
+
+stage2-records: $(RECORDS)/vout2.csv
+
+$(RECORDS)/vout2.csv: $(sort $(STAGE2_RECORDS))
+	$(PYTHON) benches/vout2.py --join $@ $^
+
+$(RECORDS)/vout2_%.csv: $(RECORD_INPUTS) benches/vout2.py benches/model_bench.py circuits/stage2.spice model/badstep.py
+	$(PYTHON) benches/vout2.py --record $* --work $(RECORD_WORK) --out $(RECORDS)

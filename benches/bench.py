@@ -74,6 +74,8 @@ WITNESS_MODELS = ("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt")
 TOP = ROOT / "benches" / "top.spice"
 RING = ROOT / "build" / "extracted" / "badstep_ring_fingers.spice"
 CORE = ROOT / "build" / "extracted" / "badstep_core_fingers.spice"
+# the second stage is not drawn yet, so the benches simulate its schematic with its wire estimates
+STAGE2 = ROOT / "circuits" / "stage2.spice"
 
 # The core's deep n-well over the substrate (8.4 x 14.2 um, on VIN). Magic extracts its capacitance
 # but no diode, so its leakage is added to every deck. The kit diode keeps its anode on VSS: with the
@@ -107,7 +109,7 @@ def context_standalone(corner, vdd, folder, seed=None, core=None, temp=None, rin
     header = folder / "header.spice"
     temp = kit.CORNERS[corner]["temp"] if temp is None else temp
     header.write_text(kit.header(corner, vdd, mismatch=seed is not None, seed=seed or 1, temp=temp))
-    netlist = [Path(ring or RING).resolve()] + ([] if core is False else [Path(core or CORE).resolve()])
+    netlist = [Path(ring or RING).resolve()] + ([] if core is False else [Path(core or CORE).resolve(), STAGE2])
     for path in netlist:
         if not path.is_file():
             raise FileNotFoundError(f"no netlist {path} (make extract)")
@@ -128,6 +130,29 @@ def subcircuit(netlist_files, name):
 def is_macro(netlist_files):
     """True where the whole macro is one extracted subcircuit rather than its blocks."""
     return subcircuit(netlist_files, "badstep") is not None
+
+
+# nets of the benches' top level by the port of the circuit under test
+PORT_NETS = {"VIN": "vin", "VOUT": "vout", "VOUT2": "vout2", "VSS": "0", "EN2": "en2"}
+
+
+def dut_nets(netlist_files):
+    """Subcircuit under test and the bench nets on its ports, in its port order: the extracted macro,
+    or the benches' own top level over the blocks."""
+    name, found = "badstep", subcircuit(netlist_files, "badstep")
+    if found is None:
+        name, found = "badstep_bench", subcircuit([TOP], "badstep_bench")
+    if found is None:
+        raise RuntimeError(f"neither badstep in the netlist nor badstep_bench in {TOP}")
+    nets = []
+    for port in found[0]:
+        if re.fullmatch(r"TRIM\d+", port, re.IGNORECASE):
+            nets.append(port.lower())
+        elif port.upper() in PORT_NETS:
+            nets.append(PORT_NETS[port.upper()])
+        else:
+            raise RuntimeError(f"{name} has a port {port} that no bench net is given for")
+    return name, nets
 
 
 def trim_width(netlist_files):
@@ -160,6 +185,7 @@ class Stimulus:
     hold_vout: float = 0.0      # output held by a source for block runs of the ring and clock generator; 0 leaves it free
     preset: bool = True         # flying caps and output start near where they settle
     fall_s: float = 0.0         # TEG falls to 0 V over 10 us from here; 0 never
+    en2: bool = False           # second stage on, its load on VOUT2
 
 
 STIMULI = {
@@ -170,6 +196,7 @@ STIMULI = {
     "startup": Stimulus(ramp_s=10e-6, preset=False),
     "one_trim": Stimulus(ramp_s=10e-6, load="current", preset=False),
     "ring_range": Stimulus(preset=False),
+    "vout2": Stimulus(ramp_s=10e-6, load="current", preset=False, en2=True),
 }
 LOAD_RESISTOR_V = 0.66
 
@@ -183,7 +210,9 @@ def write_deck(context, bench, stimulus):
         raise ValueError(f"unknown load {stimulus.load!r}")
     vdd = context.vdd
     macro = is_macro(context.netlist)
-    trims = " ".join(f"trim{i}" for i in range(width))
+    dut, nets = dut_nets(context.netlist)
+    if stimulus.en2 and "en2" not in nets:
+        raise RuntimeError(f"{dut} has no EN2, so the second stage cannot be enabled")
     lines = [
         f"* Badstep {bench} bench, {context.corner}, VIN {vdd} V",
         f".include {context.header}",
@@ -204,21 +233,30 @@ def write_deck(context, bench, stimulus):
     lines += [f"Rteg teg vin {SOURCE_OHM}", "", "* trim store"]
     for i in range(width):
         lines += [f"Vtrim{i} store{i} 0 0", f"Rtrim{i} store{i} trim{i} {TRIM_OHM:g}"]
+    if "en2" in nets:
+        lines += ["", "* second stage enable, held like the trim word",
+                  f"Ven2 store_en2 0 {vdd if stimulus.en2 else 0}", f"Rtrim_en2 store_en2 en2 {TRIM_OHM:g}"]
     lines += ["", "* load"]
+    out = "vout2" if stimulus.en2 else "vout"
     if stimulus.hold_vout > 0:
         lines.append(f"Vhold vout 0 {stimulus.hold_vout:g}")
     else:
-        lines.append(f"Cload vout 0 {LOAD_F:g}")
+        lines.append(f"Cload {out} 0 {LOAD_F:g}")
         if stimulus.load == "current":
-            lines.append(f"Iload vout 0 {stimulus.current:g}")
+            lines.append(f"Iload {out} 0 {stimulus.current:g}")
         elif stimulus.load == "resistor":
-            lines.append(f"Rload vout 0 {LOAD_RESISTOR_V / stimulus.current:g}")
-    lines += ["", f"Xdut vin vout 0 {trims} {'badstep' if macro else 'badstep_bench'}", DEEP_WELL, ""]
+            lines.append(f"Rload {out} 0 {LOAD_RESISTOR_V / stimulus.current:g}")
+    lines += ["", f"Xdut {' '.join(nets)} {dut}", DEEP_WELL, ""]
     if stimulus.preset:
         # flying caps charged to VIN with both plates low, output near where it settles
         start = stimulus.hold_vout or 2 * vdd - (0.06 if stimulus.load != "none" else 0.01)
         flying = [node_path("xcore.fly" + side, macro) for side in "ab"]
-        lines.append(f".ic v(vin)={vdd} v(vout)={start:.4f} v({flying[0]})={vdd} v({flying[1]})={vdd}")
+        preset = f".ic v(vin)={vdd} v(vout)={start:.4f} v({flying[0]})={vdd} v({flying[1]})={vdd}"
+        if "en2" in nets and not stimulus.en2:
+            # an idle second stage follows VOUT through its input pair, so it starts there too
+            second = [node_path("xstage2.fly2" + side, macro) for side in "ab"]
+            preset += f" v(vout2)={start:.4f} v({second[0]})={start:.4f} v({second[1]})={start:.4f}"
+        lines.append(preset)
     lines += [".end", ""]
     deck = context.folder / f"{bench}.sp"
     deck.write_text("\n".join(lines))
@@ -275,6 +313,8 @@ class Bench:
         writer = write_ring_deck if bench == "ring_range" else write_deck
         self.deck, self.width = writer(context, bench, self.stimulus)
         self.macro = is_macro(context.netlist)
+        self.enable = "en2" in dut_nets(context.netlist)[1]
+        self.en2 = self.stimulus.en2
         self.witness_name = witness_path(context.netlist)
         if session is None:
             init = [line for line in kit.SPICEINIT.splitlines() if line.strip()]
@@ -306,6 +346,15 @@ class Bench:
         else:
             self.session.command(f"alter vteg dc={vin:g}")
         self.context = replace(self.context, vdd=vin)
+        self.set_enable(self.en2)
+
+    def set_enable(self, on):
+        """EN2 high at the input's level, or low; the load stays where the deck put it."""
+        if on and not self.enable:
+            raise RuntimeError("the circuit under test has no EN2")
+        if self.enable:
+            self.session.command(f"alter ven2 dc={self.context.vdd if on else 0:g}")
+        self.en2 = on
 
     def settled_run(self, windows, step=2e-6):
         """Runs from rest, each longer than the last, until the clock's last periods have settled.
@@ -365,7 +414,8 @@ class Bench:
         return trim.Probe(result.f_hz, result.bounded)
 
     def plate_run(self, clock):
-        """Clock and both plates over a few periods, with the points after the ring has settled marked.
+        """Clock and both plates over a few periods, with the points after the ring has settled marked,
+        and the second stage's plates where it is enabled.
 
         The run restarts from rest, so the plates are read from where the settled periods of the
         given clock began.
@@ -374,8 +424,16 @@ class Bench:
         # plate edges at ff_70 last tens of ns, so the phases come from a short run with a bounded step
         self.tran(start + PLATE_PERIODS / clock.f_hz, 1e-6, limit=PLATE_STEP_S)
         t = self.session.vector("time")
-        waves = [self.session.vector(self.node(name)) for name in ("clk", "xcore.ph1", "xcore.ph2")]
-        return (t, *waves, t > start)
+        waves = [self.session.vector(self.node(name)) for name in ("clk", *self.plates())]
+        second = [self.session.vector(self.node(name)) for name in self.plates(second=True)] if self.en2 else []
+        return (t, *waves, t > start, *second)
+
+    def plates(self, second=False):
+        """Paths of the two plates below the circuit under test: the core's ports, or the second stage's."""
+        if second:
+            return ("xstage2.p2a", "xstage2.p2b")
+        # the extracted macro keeps the core's plates as inner nets
+        return ("xcore.ph1", "xcore.ph2") if self.macro else ("ph1", "ph2")
 
     def node(self, path):
         return node_path(path, self.macro)
@@ -479,11 +537,15 @@ def run_clock(b, result):
 
     # plate half periods from the settled main run; the plate run below restarts the ring
     late = t >= final.start
-    for plate in ("ph1", "ph2"):
-        wave = b.session.vector(b.node(f"xcore.{plate}"))
+    for plate, path in zip(("ph1", "ph2"), b.plates()):
+        wave = b.session.vector(b.node(path))
         figures[f"{plate}_high_pct"] = 100 * measure.high_time(t[late], wave[late], b.context.vdd / 2) * final.f_hz
 
-    t, clk, ph1, ph2, settled = b.plate_run(final)
+    # the plate run enables the second stage, so both pairs of plates come from one fine run; the
+    # first pair's timing does not depend on EN2, and the clock above was read with EN2 low
+    if b.enable:
+        b.set_enable(True)
+    t, clk, ph1, ph2, settled, *second = b.plate_run(final)
     half = b.context.vdd / 2
     plates = measure.phases(t[settled], ph1[settled], ph2[settled], half)
     clk_edges = np.concatenate([measure.crossings(t[settled], clk[settled], half, rising) for rising in (True, False)])
@@ -493,6 +555,11 @@ def run_clock(b, result):
     figures["dead_us"] = plates.dead_min_s * 1e6
     figures["dead_pct"] = 100 * plates.dead_s * final.f_hz
     figures["delay_pct"] = 100 * lag * 2 * final.f_hz
+    if second:
+        plates = measure.phases(t[settled], second[0][settled], second[1][settled], half)
+        figures["overlap2_us"] = plates.overlap_s * 1e6
+        figures["dead2_us"] = plates.dead_min_s * 1e6
+        b.set_enable(False)
 
     # f_khz is the trimmed clock; away from TRIM_VDD it is what a search at this input reaches,
     # which no die runs but which shows the range covers the target there
@@ -503,6 +570,18 @@ def run_clock(b, result):
         figures["code_reach"] = reach.code
         figures["f_khz"] = 0.0 if reach.bounded else reach.f_hz / 1e3
     return figures
+
+
+def enabled_current(b, result):
+    """Input current with EN2 high and VOUT2 unloaded, from a second run at the same word and preset."""
+    b.set_enable(True)
+    b.tran(STEADY_S, 2e-6, limit=period_limit(1 / result.f_hz))
+    t = b.session.vector("time")
+    edges = measure.crossings(t, b.session.vector("xdut.clk"), b.context.vdd / 2, True)
+    first, last = measure.whole_periods(edges, t[-1] - DRIFT_S)
+    current = measure.window_mean(t, -b.session.vector("vteg#branch"), first, last)
+    b.set_enable(False)
+    return current
 
 
 def run(context, bench):
@@ -551,6 +630,8 @@ def run(context, bench):
             if bench == "loaded":
                 ratio = measure.efficiency(t, b.session.vector("vin"), current, vout, LOAD_A, first, last)
                 emit("efficiency_pct", 100 * ratio)
+            if bench == "noload" and b.enable:
+                emit("iin2_na", enabled_current(b, result) * 1e9)
 
     if b.witness() != held:
         raise RuntimeError("mismatch draw changed between the search and the main run")

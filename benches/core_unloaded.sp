@@ -8,7 +8,7 @@ rteg teg vin 10
 vclk clksrc 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 rclk clksrc clk 10k
 
-xcore vin vout 0 clk badstep_core
+xcore vin vout 0 clk ph1 ph2 badstep_core
 cload vout 0 470p
 
 * flying caps at VIN with PH1 low, output near where it settles

@@ -24,7 +24,9 @@ CLOCK_WINDOWS_S = (*bench.MAIN_WINDOWS_S, 16e-3)
 LEADS = (0.75, 0.875, 1.0)    # output lead over VIN at which the core is frozen, as shares of VIN
 STEP = 0.01                   # V, reference drop across a switch for its conductance
 DROPS = (0.005, 0.01, 0.02, 0.04, 0.08)
-NODE_HZ = 10e3
+# the capacitances are read where the plate drivers' on-resistance is negligible: at 10 kHz it took
+# 14% off the flying capacitance at ss_0
+NODE_HZ = 100
 # the plate-to-node gain is read where the switches' conductance is negligible against the node's
 # capacitance; at 0.60 V and 1 MHz it still took a fifth off the gain
 GAIN_HZ = 1e8
@@ -40,7 +42,7 @@ def core_deck(context, vin, name, title, sources):
         f"Vin vin 0 {vin}",
         f"Vclk clk 0 {vin}",
         *sources,
-        "Xcore vin vout 0 clk badstep_core",
+        "Xcore vin vout 0 clk ph1 ph2 badstep_core",
         ".end",
     ]
     deck = context.folder / f"{name}.sp"
@@ -59,8 +61,8 @@ def frozen_deck(context, vin):
 def plate_deck(context, vin):
     return core_deck(context, vin, "model_plates", "plates driven in antiphase, flying nodes free", [
         f"Vout vout 0 {2 * vin - HOLD_DROP:.4f}",
-        f"Vph1 xcore.ph1 0 dc {vin} ac 1",
-        "Vph2 xcore.ph2 0 dc 0 ac 1 180",
+        f"Vph1 ph1 0 dc {vin} ac 1",
+        "Vph2 ph2 0 dc 0 ac 1 180",
     ])
 
 
@@ -79,43 +81,98 @@ def admittance(session, source, hertz, part):
     return float(session.vector("reading")[0])
 
 
+def stage2_deck(context, vin, level, name, title, sources):
+    """The second stage alone, enabled, with PH1 high and PH2 low, its input held at level."""
+    lines = [
+        f"* Badstep model bench: {title}, {context.corner}, VIN {vin} V",
+        f".include {context.header}",
+        *(f".include {path}" for path in context.netlist),
+        "",
+        f"Vsupply supply 0 {vin}",
+        f"Ven2 en2 0 {vin}",
+        f"Vph1 ph1 0 {vin}",
+        "Vph2 ph2 0 0",
+        f"Vin input 0 {level:.4f}",
+        *sources,
+        "Xstage2 supply input output 0 ph1 ph2 en2 badstep_stage2",
+        ".end",
+    ]
+    deck = context.folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
 def core_parameters(session, context, vin):
     """Switch conductances, losses and capacitances of the core, frozen at each output lead."""
-    session.load(frozen_deck(context, vin))
+    return doubler_parameters(session, frozen_deck(context, vin), plate_deck(context, vin), vin, vin,
+                              ("ph1", "ph2"), ("xcore.flya", "xcore.flyb"))
 
-    # with CLK high one plate is high; its flying node is the one delivering to VOUT
-    session.command(f"alter vfa dc={vin}")
+
+def stage2_parameters(session, context, vin, level):
+    """The same of the second stage, its doubler's input held at level (an estimate of VOUT) and its
+    plates driven from VIN."""
+    # the plates are held by sources too: through the header and the final PMOS, the high plate is
+    # not an AC ground at ss_0, and the flying node's capacitance read 15% low
+    frozen = stage2_deck(context, vin, level, "model_stage2", "second stage frozen with forced flying nodes", [
+        f"Vpa xstage2.p2a 0 {vin}",
+        "Vpb xstage2.p2b 0 0",
+        f"Vout output 0 {level + vin:.4f}",
+        f"Vfa xstage2.fly2a 0 dc {level + vin:.4f} ac 0",
+        f"Vfb xstage2.fly2b 0 dc {level:.4f} ac 0",
+    ])
+    plates = stage2_deck(context, vin, level, "model_stage2_plates", "second plates driven in antiphase", [
+        f"Vout output 0 {level + vin - HOLD_DROP:.4f}",
+        f"Vpa xstage2.p2a 0 dc {vin} ac 1",
+        "Vpb xstage2.p2b 0 dc 0 ac 1 180",
+    ])
+    return doubler_parameters(session, frozen, plates, level, vin, ("xstage2.p2a", "xstage2.p2b"),
+                              ("xstage2.fly2a", "xstage2.fly2b"))
+
+
+def doubler_parameters(session, frozen, plates, level, vin, plate_nodes, flying_nodes):
+    """Switch conductances, losses and capacitances of a doubler frozen at each output lead.
+
+    The frozen deck holds the doubler's input (source vin) at level, its output (vout) and its
+    flying nodes (vfa, vfb) by sources, with its plates static; the plate deck drives the plates in
+    antiphase. Leads and drops scale with the plate swing, VIN. Beside the model's parameters it
+    returns c_core_out and c_input, the block's own capacitance on its output and its input, and
+    i_input, the current its input gives away at the middle lead.
+    """
+    session.load(frozen)
+
+    # one plate is high; its flying node is the one delivering to the output
+    session.command(f"alter vfa dc={level}")
     session.command("op")
-    ph1 = float(session.vector("xcore.ph1")[0])
-    ph2 = float(session.vector("xcore.ph2")[0])
-    if abs(ph1 - ph2) < 0.9 * vin:
-        raise RuntimeError(f"plates not at opposite rails with a static clock (PH1 {ph1:.3f} V, PH2 {ph2:.3f} V)")
-    high, low = ("vfa", "vfb") if ph1 > ph2 else ("vfb", "vfa")
+    high_plate = float(session.vector(plate_nodes[0])[0])
+    low_plate = float(session.vector(plate_nodes[1])[0])
+    if abs(high_plate - low_plate) < 0.9 * vin:
+        raise RuntimeError(f"plates not at opposite rails with a static clock ({high_plate:.3f} V, {low_plate:.3f} V)")
+    high, low = ("vfa", "vfb") if high_plate > low_plate else ("vfb", "vfa")
 
     leads = tuple(round(share * vin, 6) for share in LEADS)
     curves = {"g_charge": [], "g_deliver": [], "i_leak": [], "i_dead": []}
     for lead in leads:
-        vout = vin + lead
-        base = operating_point(session, {"vout": vout, high: vout, low: vin})
+        vout = level + lead
+        base = operating_point(session, {"vout": vout, high: vout, low: level})
         # loss: everything the output and the delivering node give away
         curves["i_leak"].append(-(base["vout"] + base[high]))
         # a switch stepped by STEP has its gate drive raised by STEP too
         raised = operating_point(session, {high: vout + STEP})
         curves["g_deliver"].append((raised["vout"] - base["vout"]) / STEP)
-        lowered = operating_point(session, {high: vout, low: vin - STEP})
+        lowered = operating_point(session, {high: vout, low: level - STEP})
         curves["g_charge"].append((base["vin"] - lowered["vin"]) / STEP)
-        # both plates low: both flying nodes near VIN and both PMOS devices on
-        dead = operating_point(session, {low: vin, high: vin})
+        # both plates low: both flying nodes near the input and both PMOS devices on
+        dead = operating_point(session, {low: level, high: level})
         curves["i_dead"].append(-dead["vout"])
 
     # drop laws at the middle lead: gate drive held at lead + STEP while the drop moves
     drive = leads[1] + STEP
-    vout = vin + leads[1]
+    vout = level + leads[1]
     charge, deliver = [], []
     for drop in DROPS:
-        gate = vin - drop + drive
-        before = operating_point(session, {"vout": vout, high: gate, low: vin})
-        after = operating_point(session, {low: vin - drop})
+        gate = level - drop + drive
+        before = operating_point(session, {"vout": vout, high: gate, low: level})
+        after = operating_point(session, {low: level - drop})
         charge.append((before["vin"] - after["vin"]) / drop)
         gate = vout + drop - drive
         before = operating_point(session, {high: vout, low: gate})
@@ -125,15 +182,17 @@ def core_parameters(session, context, vin):
     drops = {"drop_charge": [value / charge[reference] for value in charge],
              "drop_deliver": [value / deliver[reference] for value in deliver]}
 
-    middle = vin + leads[1]
-    operating_point(session, {"vout": middle, high: middle, low: vin})
+    middle = level + leads[1]
+    held = operating_point(session, {"vout": middle, high: middle, low: level})
     c_node = admittance(session, high, NODE_HZ, f"-imag({high}#branch)/(2*pi*{NODE_HZ:g})")
     c_core_out = admittance(session, "vout", NODE_HZ, f"-imag(vout#branch)/(2*pi*{NODE_HZ:g})")
+    c_input = admittance(session, "vin", NODE_HZ, f"-imag(vin#branch)/(2*pi*{NODE_HZ:g})")
 
-    session.load(plate_deck(context, vin))
+    session.load(plates)
     session.command(f"ac lin 1 {GAIN_HZ:g} {GAIN_HZ:g}")
     # 1/v is Ctotal/Cfly less j G/(w Cfly), so its real part drops what conductance remains
-    session.command("let reading = (real(1 / v(xcore.flya)) - real(1 / v(xcore.flyb))) / 2")
+    first, second = flying_nodes
+    session.command(f"let reading = (real(1 / v({first})) - real(1 / v({second}))) / 2")
     gain = 1 / float(session.vector("reading")[0])
     if not 0 < gain < 1:
         raise RuntimeError(f"plate-to-node gain {gain:.4f} is not a capacitive divider")
@@ -146,6 +205,7 @@ def core_parameters(session, context, vin):
             raise RuntimeError(f"{name} is not positive at every drop: {values}")
     drives = tuple(round(lead + STEP, 6) for lead in leads)
     return dict(c_fly=gain * c_node, c_par=(1 - gain) * c_node, c_out=bench.LOAD_F + c_core_out,
+                c_core_out=c_core_out, c_input=c_input, i_input=-held["vin"],
                 **{name: badstep.Curve(drives if name.startswith("g_") else leads, tuple(values))
                    for name, values in curves.items()},
                 **{name: badstep.Curve(DROPS, tuple(values)) for name, values in drops.items()})
@@ -164,6 +224,11 @@ def clock_parameters(b, vin, code):
     middle = (wave.max() + wave.min()) / 2
     swing = float(np.median(wave[wave > middle]) - np.median(wave[wave < middle]))
     return dict(f_clk=clock.f_hz, t_dead=plates.dead_mean_s, swing=swing)
+
+
+def model_fields(measured):
+    """The model's own parameters among those a block run returns."""
+    return {name: value for name, value in measured.items() if name in badstep.SCALARS + badstep.CURVES}
 
 
 def hold(b, vin):
@@ -191,7 +256,7 @@ def run(context, sweep=(), records=None, transient=True):
         hold(block, level)
         clock = clock_parameters(block, level, result.code)
         core = core_parameters(block.session, context, level)
-        parameters[level] = badstep.Parameters(vin=level, **clock, **core)
+        parameters[level] = badstep.Parameters(vin=level, **clock, **model_fields(core))
     if records:
         records.mkdir(parents=True, exist_ok=True)
         for level, p in parameters.items():

@@ -36,6 +36,10 @@ FATAL = ("error", "timestep too small", "singular matrix", "could not find", "un
          "no such vector", "simulation interrupted", "aborted")
 
 
+# Lines of a transient halted at a stop condition, which resume carries on.
+PAUSE = ("interrupted", "pause requested")
+
+
 class Session:
     """A single ngspice instance in this process. ngspice keeps global state, so there is one per process."""
 
@@ -81,8 +85,12 @@ class Session:
         self.exited = True
         return 0
 
-    def command(self, text):
-        """Run one command and return what it printed; raise on a line that voids the result."""
+    def command(self, text, pausing=False):
+        """Run one command and return what it printed; raise on a line that voids the result.
+
+        With pausing, a halt at a stop condition that was set is expected, and its interrupt lines
+        pass when the condition is reported met.
+        """
         start = len(self.lines)
         if self.log:
             self.log.write(f"> {text}\n")
@@ -90,7 +98,9 @@ class Session:
         printed = self.lines[start:]
         if status != 0 or self.exited:
             raise SimulationError(f"ngspice refused {text!r}: " + " | ".join(printed[-5:]))
-        bad = [line for line in printed if any(word in line.lower() for word in FATAL)]
+        halted = pausing and any("condition met" in line for line in printed)
+        bad = [line for line in printed if any(word in line.lower() for word in FATAL)
+               and not (halted and any(word in line.lower() for word in PAUSE))]
         if bad:
             raise SimulationError(f"{text!r}: " + " | ".join(bad[:5]))
         return printed
@@ -117,4 +127,27 @@ class Session:
         time = self.vector("time")
         if time[-1] < stop * (1 - 1e-6):
             raise SimulationError(f"transient stopped at {time[-1]:g} s of {stop:g} s")
+        return time
+
+    def tran_until(self, step, stop, pause, limit=None):
+        """Start a transient towards stop that halts once past pause; resume_until carries it on."""
+        self._halt_at(pause)
+        bound = f" {limit:.15g}" if limit else ""
+        self.command(f"tran {step:.15g} {stop:.15g} 0{bound} uic", pausing=True)
+        return self._reached(pause)
+
+    def resume_until(self, pause):
+        """Carry on the halted transient until it passes pause."""
+        self._halt_at(pause)
+        self.command("resume", pausing=True)
+        return self._reached(pause)
+
+    def _halt_at(self, pause):
+        self.command("delete all")
+        self.command(f"stop when time > {pause:.15g}")
+
+    def _reached(self, pause):
+        time = self.vector("time")
+        if time[-1] < pause * (1 - 1e-6):
+            raise SimulationError(f"transient halted at {time[-1]:g} s, before {pause:g} s")
         return time

@@ -284,8 +284,9 @@ def core(cell, units=caparray.UNITS, labels=True):
     label(cell, "m1", "VSS", (rail[0] + rail[2]) / 2, (rail[1] + rail[3]) / 2)
     lo, hi = above["ends"]["VOUT"]
     label(cell, "m3", "VOUT", (lo + hi) / 2, above["track_y"]["VOUT"])
-    lo, hi = below["ends"]["CLK"]
-    label(cell, "m3", "CLK", (lo + hi) / 2, below["track_y"]["CLK"])
+    for net in ("CLK", "PH1", "PH2"):
+        lo, hi = below["ends"][net]
+        label(cell, "m3", net, (lo + hi) / 2, below["track_y"][net])
     return array, below, above
 
 

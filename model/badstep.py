@@ -1,5 +1,6 @@
 """Badstep's output from the doubler's charge balance, with its parameters from block runs."""
 
+import dataclasses
 import json
 import math
 from dataclasses import dataclass
@@ -202,6 +203,57 @@ def solve(p, i_load, tolerance=1e-7, limit=200):
     ripple = output_ripple(p, trace, i_out) if trace else i_out / (2 * p.f_clk * p.c_out)
     return Result(vout_mean=vout, vout_least=vout - ripple / 2, ripple=ripple, r_out=r_out,
                   settling=slow_switching / r_out, i_leak=i_leak, i_dead=i_dead, iterations=iteration)
+
+
+# SECOND STAGE
+
+
+@dataclass(frozen=True)
+class Chain:
+    first: Result
+    second: Result       # solved with its input at VOUT
+    vout: float          # V, first stage's mean output
+    vout2_mean: float    # V
+    vout2_least: float   # V, mean less half the ripple
+    i_in2: float         # A, drawn from VOUT by the second stage, load of the first
+    iterations: int
+
+
+def solve_chain(first, second, i_load, i_input=0.0, tolerance=1e-7, limit=50):
+    """Both stages at a load current on VOUT2, by fixed point on VOUT.
+
+    The second stage's curves are against VOUT2 - VOUT, so it is solved with its input moved to
+    VOUT. Its dead-time current is drawn from VOUT2 and returns there within the period, so only
+    its leakage and i_input (the input pair's wells, less what its off device returns) load VOUT on top of the load itself.
+    """
+    for name, p in (("first", first), ("second", second)):
+        if not isinstance(p, Parameters):
+            raise ModelError(f"{name} stage is not a Parameters: {p!r}")
+    for name, current in (("load", i_load), ("input", i_input)):
+        if not isinstance(current, (int, float)) or isinstance(current, bool) or not math.isfinite(current):
+            raise ModelError(f"{name} current must be a finite number: {current!r}")
+    if i_load < 0:
+        raise ModelError(f"load current must not be negative: {i_load!r}")
+
+    # the input pair's off device leaks from the high node back into VOUT, so i_input may be negative
+    vout = solve(first, max(i_load + i_input, 0.0)).vout_mean
+    for iteration in range(1, limit + 1):
+        upper = solve(dataclasses.replace(second, vin=vout), i_load)
+        i_in2 = i_load + upper.i_leak + i_input
+        if i_in2 < 0:
+            raise ModelError(f"the second stage would feed VOUT ({i_in2:.3g} A)")
+        lower = solve(first, i_in2)
+        settled = abs(lower.vout_mean - vout) < tolerance
+        vout = lower.vout_mean
+        if settled:
+            break
+    else:
+        raise ModelError(f"VOUT between the stages did not settle in {limit} iterations")
+
+    # second stage once more at the settled VOUT
+    upper = solve(dataclasses.replace(second, vin=vout), i_load)
+    return Chain(first=lower, second=upper, vout=vout, vout2_mean=upper.vout_mean,
+                 vout2_least=upper.vout_least, i_in2=i_in2, iterations=iteration)
 
 
 # PARAMETER FILES

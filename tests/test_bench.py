@@ -262,3 +262,50 @@ def test_clock_wire_is_read_from_the_top_level(tmp_path, monkeypatch):
     top.write_text(".subckt badstep_bench VIN VOUT VSS\nCwire CLK VSS 17.5f\n.ends\n")
     with pytest.raises(RuntimeError):
         bench.clock_wire()
+
+
+# SECOND STAGE
+
+def block_context(tmp_path):
+    return bench.Context(corner="tt_27", vdd=0.40, folder=tmp_path, header=tmp_path / "header.spice",
+                         netlist=[ROOT / "circuits" / "ring.spice", ROOT / "circuits" / "core.spice",
+                                  ROOT / "circuits" / "stage2.spice"], seed="", temp=27.0)
+
+
+def test_bench_nets_follow_the_port_order_of_the_circuit_under_test():
+    name, nets = bench.dut_nets([ROOT / "circuits" / "ring.spice"])
+    assert name == "badstep_bench"
+    assert nets[:5] == ["vin", "vout", "vout2", "0", "en2"] and nets[5:] == [f"trim{i}" for i in range(11)]
+    name, nets = bench.dut_nets([ROOT / "tests" / "cases" / "macro_flat.spice"])
+    assert name == "badstep" and "en2" not in nets and nets[:3] == ["vin", "vout", "0"]
+
+
+def test_a_port_with_no_bench_net_fails(tmp_path, monkeypatch):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt badstep_bench VIN VOUT VSS VBIAS\n.ends\n")
+    monkeypatch.setattr(bench, "TOP", top)
+    with pytest.raises(RuntimeError):
+        bench.dut_nets([ROOT / "circuits" / "ring.spice"])
+
+
+def test_idle_second_stage_is_held_low_and_starts_at_vout(tmp_path):
+    deck, _ = bench.write_deck(block_context(tmp_path), "loaded", bench.STIMULI["loaded"])
+    text = deck.read_text()
+    assert "Ven2 store_en2 0 0\n" in text
+    assert "Cload vout 0 4.7e-10" in text and "Iload vout 0 1e-08" in text and "load vout2" not in text
+    assert "v(vout2)=0.7400 v(xdut.xstage2.fly2a)=0.7400 v(xdut.xstage2.fly2b)=0.7400" in text
+
+
+def test_enabled_second_stage_carries_the_load_from_rest(tmp_path):
+    deck, _ = bench.write_deck(block_context(tmp_path), "vout2", bench.STIMULI["vout2"])
+    text = deck.read_text()
+    assert "Ven2 store_en2 0 0.4\n" in text
+    assert "Cload vout2 0 4.7e-10" in text and "Iload vout2 0 1e-08" in text and "Cload vout 0" not in text
+    assert ".ic" not in text
+
+
+def test_enabling_a_macro_without_en2_fails(tmp_path):
+    context = bench.Context(corner="tt_27", vdd=0.40, folder=tmp_path, header=tmp_path / "header.spice",
+                            netlist=[ROOT / "tests" / "cases" / "macro_flat.spice"], seed="", temp=27.0)
+    with pytest.raises(RuntimeError):
+        bench.write_deck(context, "vout2", bench.STIMULI["vout2"])

@@ -258,3 +258,79 @@ def test_switch_current_follows_the_drop_law_and_holds_past_it():
     assert current[2] == pytest.approx(current[3]) == pytest.approx(current[4])
     # a constant law is a plain resistor at every drop
     assert badstep.switch_conductance(gate, Curve((0.01,), (1.0,)), 0.36, 0.32) == pytest.approx(1e-6)
+
+
+# SECOND STAGE
+
+C_FLY2 = 25e-12
+
+
+def test_ideal_chain_adds_both_slow_switching_drops():
+    first, second = ideal(), ideal(c_fly=C_FLY2)
+    drop1 = I_LOAD / (2 * F_CLK * C_FLY)
+    drop2 = I_LOAD / (2 * F_CLK * C_FLY2)
+    chain = badstep.solve_chain(first, second, I_LOAD)
+    assert chain.vout == pytest.approx(2 * VIN - drop1, abs=1e-9)
+    assert chain.vout2_mean == pytest.approx(3 * VIN - drop1 - drop2, abs=1e-9)
+    assert chain.first.vout_mean == chain.vout and chain.i_in2 == I_LOAD
+
+    heavier = badstep.solve_chain(first, second, 2 * I_LOAD)
+    assert 2 * VIN - heavier.vout == pytest.approx(2 * drop1, abs=1e-9)
+    assert VIN - (heavier.vout2_mean - heavier.vout) == pytest.approx(2 * drop2, abs=1e-9)
+
+
+def test_second_stage_leakage_and_input_current_load_the_first_stage():
+    first, second = ideal(), ideal(c_fly=C_FLY2)
+    leak = 2e-9
+    r_first = 1 / (2 * F_CLK * C_FLY)
+    r_second = 1 / (2 * F_CLK * C_FLY2)
+    base = badstep.solve_chain(first, second, I_LOAD)
+
+    leaky = badstep.solve_chain(first, dataclasses.replace(second, i_leak=Curve((0.4,), (leak,))), I_LOAD)
+    assert leaky.i_in2 == pytest.approx(I_LOAD + leak, rel=1e-12)
+    assert leaky.vout - base.vout == pytest.approx(-leak * r_first, abs=1e-9)
+    assert leaky.vout2_mean - base.vout2_mean == pytest.approx(-leak * (r_first + r_second), abs=1e-9)
+
+    drawn = badstep.solve_chain(first, second, I_LOAD, i_input=leak)
+    assert drawn.i_in2 == pytest.approx(I_LOAD + leak, rel=1e-12)
+    assert drawn.vout - base.vout == pytest.approx(-leak * r_first, abs=1e-9)
+    assert drawn.vout2_mean - base.vout2_mean == pytest.approx(-leak * r_first, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"swing": 0.35}, {"c_fly": C_FLY / 2}, {"i_leak": Curve((0.4,), (3e-9,))}])
+def test_second_stage_rides_on_the_first(change):
+    second = ideal(c_fly=C_FLY2)
+    base = badstep.solve_chain(ideal(), second, I_LOAD)
+    lower = badstep.solve_chain(ideal(**change), second, I_LOAD)
+    assert lower.vout < base.vout - 1e-3
+    assert lower.vout2_mean - base.vout2_mean == pytest.approx(lower.vout - base.vout, abs=1e-9)
+
+
+def test_chain_accepts_an_input_current_that_the_leakage_outweighs():
+    second = ideal(c_fly=C_FLY2, i_leak=Curve((0.4,), (2e-9,)))
+    chain = badstep.solve_chain(ideal(), second, 0.0, i_input=-1e-9)
+    assert chain.i_in2 == pytest.approx(1e-9, rel=1e-9)
+    assert chain.vout == pytest.approx(2 * VIN - 1e-9 / (2 * F_CLK * C_FLY), abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(i_load=-1e-9), dict(i_load=math.nan), dict(i_load=math.inf),
+    dict(i_input=-2 * I_LOAD), dict(i_input=math.nan), dict(i_input=math.inf), dict(i_input="1e-9"),
+    dict(first=None), dict(second=badstep.to_dict(ideal())),
+])
+def test_chain_refuses_garbled_arguments(arguments):
+    values = dict(first=ideal(), second=ideal(c_fly=C_FLY2), i_load=I_LOAD, i_input=0.0)
+    values.update(arguments)
+    with pytest.raises(ModelError):
+        badstep.solve_chain(**values)
+
+
+def test_measured_chain_settles_between_vout_and_one_swing_above():
+    second = measured()
+    chain = badstep.solve_chain(measured(), second, I_LOAD, i_input=0.5e-9)
+    assert chain.vout < chain.vout2_least < chain.vout2_mean < chain.vout + second.swing
+    assert chain.vout == chain.first.vout_mean
+    assert chain.second == badstep.solve(dataclasses.replace(second, vin=chain.vout), I_LOAD)
+    # dead-time charge of the second stage returns to VOUT2, so only its leakage loads VOUT
+    assert chain.i_in2 == pytest.approx(I_LOAD + chain.second.i_leak + 0.5e-9, rel=1e-9)
+    assert chain.first == badstep.solve(measured(), chain.i_in2)

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -61,3 +62,22 @@ def test_transient_runs_to_a_stop_that_needs_every_digit():
     assert done.returncode == 0, done.stdout + done.stderr
     end = float(done.stdout.split("end")[-1])
     assert end == pytest.approx(4.0139449e-6, rel=1e-9)
+
+
+def test_halted_and_resumed_transient_follows_the_rc_charge():
+    done = run("session.load('charging.sp'); t = session.tran_until(1e-6, 10e-3, 1e-3, limit=1e-5); "
+               "print('first', t[-1]); t = session.resume_until(3e-3); "
+               "print('second', t[-1]); print('out', session.vector('out')[-1])")
+    assert done.returncode == 0, done.stdout + done.stderr
+    first = float(done.stdout.split("first")[1].split()[0])
+    second = float(done.stdout.split("second")[1].split()[0])
+    out = float(done.stdout.split("out")[1].split()[0])
+    assert 1e-3 <= first < 1.02e-3
+    assert 3e-3 <= second < 3.02e-3
+    # the resumed run carries the charge on, so its last point is 1 - exp(-t / tau), not a restart
+    assert out == pytest.approx(1 - math.exp(-(second - 0.5e-6) / 1e-3), abs=2e-3)
+
+
+def test_a_transient_that_never_reaches_its_pause_fails():
+    done = run("session.load('charging.sp'); session.tran_until(1e-6, 1e-3, 2e-3, limit=1e-5)")
+    assert done.returncode == 3, done.stdout + done.stderr

@@ -4,20 +4,27 @@ Badstep is the cold-start charge pump of a battery-free radio tag, on SKY130. Fr
 
 A ring of dynamic leakage-suppression (DLS) inverters makes a clock near 5 kHz, set by an 11-bit static trim word. A clock generator of static gates turns it into two complementary phases with a both-low dead time and drives the bottom plates of two 78 pF MIM flying capacitors. A cross-coupled doubler moves their charge to the output. The doubler's switches run on about 0.4 V of gate drive, so their wells are biased: the PMOS pair is dynamic-threshold, and the NMOS pair sits in an isolated p-well at VIN.
 
+A second pump stage makes the same macro usable from a cooler TEG. With the static pin EN2 high, a second pair of plate drivers follows the first stage's plates, and a second doubler with its own 78 pF arrays lifts VOUT by about one more VIN to VOUT2, where the load then sits. From 0.30 V it holds VOUT2 above 0.66 V into 10 nA at tt_27, where one stage reaches only 0.59 V unloaded. With EN2 low a header cuts the second drivers' supply, their NMOS hold both second plates low, and every row of the specification is judged on VOUT as before. The second stage is simulated as a schematic with its wire and plate estimates and is not drawn yet.
+
 A die is trimmed once, at 27 C and 0.40 V input, and keeps its word. Its clock then runs 3.2 to 3.8 times slower at 0 C, and the flying capacitors and the output PMOS pair are sized so that a slow die still starts from rest and holds its output there.
 
-The whole macro is drawn. The core (clock generator, doubler and capacitor array) and the ring (five identical stages, five identical load fields and their interface) are each drawn by a short gdstk script, and a third script assembles them into the macro badstep with every pin on metal at its edge. Each block and the macro are signed off extracted, with zero DRC errors and an LVS match, and every row of the specification simulates both blocks extracted.
+The single-stage macro is drawn. The core (clock generator, doubler and capacitor array) and the ring (five identical stages, five identical load fields and their interface) are each drawn by a short gdstk script, and a third script assembles them into the macro badstep with every pin on metal at its edge. Each block and the drawn macro are signed off extracted, with zero DRC errors and an LVS match, and every row of the specification simulates both blocks extracted beside the second stage's schematic. The drawn macro holds the ring and the core (circuits/badstep_drawn.spice is its LVS netlist), and EN2 and VOUT2 join its edge when the second stage is drawn.
 
 ```
  TEG 0.40 V --10 ohm--+-- VIN ---------------------------------------------+
                       |                                                    |
-                 +----v------+  CLK   +------------+ PH1,PH2 +-------------v--+  VOUT
- TRIM0..TRIM10 ->| ring      |------->| clockgen   |-------->| caparray       |----+---- 470 pF || 10 nA
-                 | 5 DLS     |        | NAND latch |         | 2 x 78 pF MIM  |
-                 | stages    |        | + drivers  |         | doubler        |
-                 +-----------+        +------------+         +----------------+
-                 badstep_ring         \__________ badstep_core ____________/
-                 \_______________________ badstep (drawn macro) __________________/
+                 +----v------+  CLK   +------------+ PH1,PH2 +-------------v--+  VOUT (EN2 low:
+ TRIM0..TRIM10 ->| ring      |------->| clockgen   |----+--->| caparray       |--+-- 470 pF || 10 nA)
+                 | 5 DLS     |        | NAND latch |    |    | 2 x 78 pF MIM  |  |
+                 | stages    |        | + drivers  |    |    | doubler        |  |
+                 +-----------+        +------------+    |    +----------------+  |
+                 badstep_ring         \__________ badstep_core ____________/      |
+                                                        |    +----------------+  |
+                                           EN2 -------->+--->| 2nd drivers    |<-+  VOUT2 (EN2 high:
+                                                             | 2 x 78 pF MIM  |-----+-- 470 pF || 10 nA)
+                                                             | doubler        |
+                                                             +----------------+
+                                                             badstep_stage2 (schematic)
 ```
 
 ## Results

@@ -15,8 +15,10 @@ Every figure below names the run that made it and the netlist it ran on. "Extrac
 | VSS | ground | substrate and return |
 | TRIM10 to TRIM5 | static input | load field of the trim word (a set bit adds load, slower clock) |
 | TRIM4 to TRIM0 | static input | drive field of the trim word (a set bit adds footer drive, faster clock) |
+| EN2 | static input | second stage enable, held at VIN (on) or VSS (off) like the trim word |
+| VOUT2 | supply out | second stage's output with EN2 high, about VOUT + VIN less the load's drop |
 
-The clock (CLK) and the plates (PH1, PH2) are internal. CLK is the one signal between the ring and the core inside the macro. Every pin is labelled on metal at the macro's edge, ready for a router: VIN, VSS and TRIM0 to TRIM10 on met3 at the left edge, VOUT on met4 at the top edge.
+EN2 and VOUT2 are ports of the macro's netlist (circuits/badstep.spice) and of the second stage, which is not drawn yet, so the drawn macro does not carry them at its edge. With EN2 low VOUT is the output and VOUT2 is not driven. With EN2 high the load sits on VOUT2 and VOUT only passes the charge on. The clock (CLK) and the plates (PH1, PH2) are internal. CLK is the one signal between the ring and the core inside the macro. Every pin is labelled on metal at the macro's edge, ready for a router: VIN, VSS and TRIM0 to TRIM10 on met3 at the left edge, VOUT on met4 at the top edge.
 
 ## Trim word
 
@@ -167,6 +169,8 @@ model/badstep.py solves the doubler's charge balance at one corner:
 - Output resistance: the gap over 2 f times that charge. It equals 1/(2 f (Cf + Cp)) when both switches settle.
 - Losses: the leakage and junction current of the high side, and the current drawn from VOUT while both plates are low, times the dead time and f. Both grow steeply with VOUT - VIN (the high-side loss at ff_70 rises 2.6 times from 0.30 to 0.40 V of lead, and 36 times from 0.45 to 0.60 V), so they are fitted in log at three leads.
 - VOUT = open output less the output resistance times (load + losses), solved by fixed point. The least output is that less half the ripple, where the ripple follows the delivered charge over the half period against the load.
+
+With EN2 high the model chains two such stages (`badstep.solve_chain`). VOUT2 is VOUT plus the second stage's open output lift, less its output resistance times the load and its losses, and the first stage carries the second stage's input current: the load, the second stage's high-side loss, and what its input pair's wells draw from VOUT. The second stage's parameters come from its own block run at the corner, frozen like the core's with its input held at 2 VIN - 50 mV. The VOUT2 bench (`benches/vout2.py`) makes both block runs, then reads the clock, both plate swings and both mean dead times from the last 2 ms of its run from rest, and prints the model's VOUT2 beside the transistors'.
 
 The model bench (`benches/model_bench.py`) measures every parameter at the corner it runs at. The trim search, the clock, the plate swing and the mean dead time come from the ring and core with VOUT held by a source. The leakage, dead-time current, switch conductances and drop laws come from the core frozen with a static clock and forced flying nodes at leads of 0.75, 0.875 and 1.0 x VIN. The capacitances come from AC runs. The bench then runs the loaded transient of the whole circuit at the same code and prints the error.
 

@@ -72,6 +72,12 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **Drop-out record started from an output still rising.** After 40 periods from the preset the tt_27 output still rose 1.2 mV over its last ten periods before the fall. The record now settles for 100 periods (0.46 mV).
 - **The trim search needs a measurable fastest code.** With 90 fF more on CLK (a fault candidate, not the design), the output inverter stops swinging CLK at the fastest code (about 200 kHz at tt_27), the search reports trim_above_range, and the bench ends in an error. On the design CLK swings at the fastest code at every corner. Not fixed: a bench that cannot run fails, which is the right outcome there.
 
+## Second stage
+
+- **VOUT2 runs ended unsettled.** The first VOUT2 bench ran five slow time constants of the VOUT and 470 pF ladder, taken from the chained model's output resistances (1.1 ms at tt_27 and 0.40 V), and repeated an unsettled run once at twice the length. VOUT2 still drifted 6.3 mV over the last 2 ms after 11.7 ms at tt_27, 2.9 mV after 51 ms at ss_0 and 4.0 mV after 53 ms at 0.30 V (`benches/vout2.py` outside signoff, schematic second stage without a reservoir). Two things were wrong. The model's output resistance is a chord, load over droop, while the ladder's tail follows the slope, which at 0.30 V is about twice as steep (the tail's time constant was 11 ms against 5.3 ms estimated). And the start from rest is slower than the ladder, because both stages' switches start far from their settled bias: at tt_27 and 0.40 V VOUT2 stays 29 mV short after 8 ms and then closes in with a 1.3 ms time constant. The ladder's time constant now comes from the model's slope at the load, and the run halts at five of them, then every half of one, until the drift over its last 2 ms is 0.5 mV or less, and at 25 at most. ngspice's stop and resume carry one run on, so no run is repeated from rest.
+- **Chained model refused a negative input current.** The second stage's block run read -4.8 pA at its input at tt_27, because the off device of the input pair leaks from the high flying node back into VOUT. That charge returns to VOUT, so the chain now accepts a negative input current and refuses only a second stage that would feed VOUT on balance.
+- **Second flying capacitance read 15% low.** In the second stage's block run the high plate was held by its driver through the EN2 header, and at 10 kHz at ss_0 their on-resistance took 15% off the flying node's capacitance (66.6 against 78.4 pF), so the model's second stage resistance was 18% high and its VOUT2 16.6 mV low. The block run now holds both second plates by sources. The first stage's block run had the same bias through the clock generator's final PMOS, 14% at ss_0 (78.4 against 91.6 pF), which the model's knee at 5 kHz hid. Both capacitances are now read at 100 Hz.
+
 ## Model
 
 - **Model 18 mV high at tt_27 from the plate swing.** The model bench first took the plate swing as the peak-to-peak of PH1, which includes the overshoot at each edge (0.420 V against 0.400 V). It then took the 25th and 75th percentiles of the settled plate waveform, and the tt_27 error fell to 1.2 mV (model bench outside signoff, extracted core). Those both fall on the high plateau where the plate's duty is 0.67 (ff_70 at 0.60 V, in the model records), which gave a swing of zero. The swing is now the median above mid-swing less the median below it.
