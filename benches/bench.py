@@ -30,6 +30,9 @@ PROBE_S = 1.5e-3
 # have settled, and one that has too few periods even in the last window is below every target
 PROBE_WINDOWS_S = (20e-6, 0.25e-3, PROBE_S, 4e-3)
 MAIN_WINDOWS_S = (PROBE_S, 4e-3)
+# a probe's clock may read up to the settling tolerance above its true value, so a bound from one is
+# taken this much higher
+SKIP_MARGIN = 1.1
 # the time step is bounded to a fraction of the window, and of the period that the last window
 # showed: with too few points a period the crossings jitter by 1% or more, which reads as unsettled
 WINDOW_STEPS = 1000
@@ -40,7 +43,12 @@ TRIM_VDD = 0.40
 TRIM_TEMP = 27
 PLATE_START_S = 60e-6
 PLATE_PERIODS = 1.2      # one settled period holds each plate's rise and fall; its 10 ns steps cost most of a clock run
+# The plate run's step is a fifth of the least both-low time that the main run showed, between these
+# bounds: edges of tens of ns at ff_70 need the lower, while at ss_0 the dead time is 1.5 us and 10 ns
+# steps made the plate run most of a clock bench's time.
 PLATE_STEP_S = 10e-9
+PLATE_STEP_MOST_S = 100e-9
+PLATE_STEP_SHARE = 1 / 5
 STEADY_S = 8e-3
 STARTUP_S = 22e-3
 DRIFT_S = 2e-3
@@ -323,6 +331,7 @@ class Bench:
         self.session.load(self.deck)
         self.cpu = []
         self.code = None
+        self.probed = {}
 
     def set_code(self, code):
         for i in range(self.width):
@@ -347,6 +356,8 @@ class Bench:
             self.session.command(f"alter vteg dc={vin:g}")
         self.context = replace(self.context, vdd=vin)
         self.set_enable(self.en2)
+        # clocks probed at another input bound nothing here
+        self.probed.clear()
 
     def set_enable(self, on):
         """EN2 high at the input's level, or low; the load stays where the deck put it."""
@@ -356,14 +367,18 @@ class Bench:
             self.session.command(f"alter ven2 dc={self.context.vdd if on else 0:g}")
         self.en2 = on
 
-    def settled_run(self, windows, step=2e-6):
+    def settled_run(self, windows, step=2e-6, fastest_hz=None):
         """Runs from rest, each longer than the last, until the clock's last periods have settled.
 
         A clock that is still moving at the last window fails; one with too few periods there
-        is returned bounded.
+        is returned bounded. Given the fastest clock the code can run, a window in which that clock
+        could not show three rising edges is skipped: it could neither settle nor give the next
+        window its period, so the result is the same.
         """
         period = None
         for index, length in enumerate(windows):
+            if fastest_hz and index < len(windows) - 1 and SKIP_MARGIN * fastest_hz * length < 2:
+                continue
             limit = min(step, length / WINDOW_STEPS)
             if period:
                 limit = min(limit, period / PERIOD_STEPS)
@@ -394,6 +409,7 @@ class Bench:
     def set_temperature(self, temp):
         """Move the loaded circuit to another temperature; the mismatch draw stays."""
         self.session.command(f"option temp={temp:g}")
+        self.probed.clear()
 
     def period_from_rest(self):
         """Last whole clock period of a run from rest, to size a run that counts periods."""
@@ -405,15 +421,41 @@ class Bench:
                 return float(rises[-1] - rises[-2])
         raise measure.MeasureError(f"code {self.code} shows fewer than two periods in {length * 1e3:g} ms")
 
+    def faster_bound(self, code):
+        """Least settled clock of the codes probed so far that this code cannot outrun: it holds every
+        load bit of theirs and no drive bit that they lack. None where no such code was probed."""
+        slowing = sum(1 << pin for field in FIELDS if not field.speeds for pin in field.pins)
+        speeding = sum(1 << pin for field in FIELDS if field.speeds for pin in field.pins)
+        bounds = [f_hz for known, f_hz in self.probed.items()
+                  if not known & slowing & ~code and not code & speeding & ~known]
+        return min(bounds) if bounds else None
+
     def probe(self, code):
-        """Settled clock at one code: a brief window first, which settles a fast code by itself."""
+        """Settled clock at one code: a brief window first, which settles a fast code by itself, unless
+        a faster code already probed shows that the brief windows cannot hold enough periods."""
         self.set_code(code)
-        result = self.settled_run(PROBE_WINDOWS_S)
+        result = self.settled_run(PROBE_WINDOWS_S, fastest_hz=self.faster_bound(code))
+        if not result.bounded:
+            self.probed[code] = result.f_hz
         print(f"probe code {code}: {result.f_hz / 1e3:.4g} kHz{' (bound)' if result.bounded else ''}, "
               f"{result.periods} settled periods, {self.cpu[-1]:.1f} s", file=sys.stderr)
         return trim.Probe(result.f_hz, result.bounded)
 
-    def plate_run(self, clock):
+    def plate_step(self, clock):
+        """Step bound of the plate run, from the both-low time of the run just made; the least bound
+        where that run shows no both-low interval, or an overlap."""
+        t = self.session.vector("time")
+        late = t >= clock.start
+        first, second = (self.session.vector(self.node(path))[late] for path in self.plates())
+        try:
+            plates = measure.phases(t[late], first, second, self.context.vdd / 2)
+        except measure.MeasureError:
+            return PLATE_STEP_S
+        if plates.events == 0 or plates.overlap_s > 0:
+            return PLATE_STEP_S
+        return float(np.clip(PLATE_STEP_SHARE * plates.dead_min_s, PLATE_STEP_S, PLATE_STEP_MOST_S))
+
+    def plate_run(self, clock, step=PLATE_STEP_S):
         """Clock and both plates over a few periods, with the points after the ring has settled marked,
         and the second stage's plates where it is enabled.
 
@@ -422,7 +464,7 @@ class Bench:
         """
         start = max(PLATE_START_S, clock.start)
         # plate edges at ff_70 last tens of ns, so the phases come from a short run with a bounded step
-        self.tran(start + PLATE_PERIODS / clock.f_hz, 1e-6, limit=PLATE_STEP_S)
+        self.tran(start + PLATE_PERIODS / clock.f_hz, 1e-6, limit=step)
         t = self.session.vector("time")
         waves = [self.session.vector(self.node(name)) for name in ("clk", *self.plates())]
         second = [self.session.vector(self.node(name)) for name in self.plates(second=True)] if self.en2 else []
@@ -543,9 +585,11 @@ def run_clock(b, result):
 
     # the plate run enables the second stage, so both pairs of plates come from one fine run; the
     # first pair's timing does not depend on EN2, and the clock above was read with EN2 low
+    step = b.plate_step(final)
+    figures["plate_step_ns"] = step * 1e9
     if b.enable:
         b.set_enable(True)
-    t, clk, ph1, ph2, settled, *second = b.plate_run(final)
+    t, clk, ph1, ph2, settled, *second = b.plate_run(final, step)
     half = b.context.vdd / 2
     plates = measure.phases(t[settled], ph1[settled], ph2[settled], half)
     clk_edges = np.concatenate([measure.crossings(t[settled], clk[settled], half, rising) for rising in (True, False)])

@@ -217,7 +217,7 @@ def clock_parameters(b, vin, code):
     clock = b.settled_run(CLOCK_WINDOWS_S, step=1e-6)
     if clock.bounded:
         raise RuntimeError(f"fewer than {measure.SETTLE_PERIODS} settled clock periods at code {code}")
-    t, _, ph1, ph2, settled = b.plate_run(clock)
+    t, _, ph1, ph2, settled = b.plate_run(clock, b.plate_step(clock))
     plates = measure.phases(t[settled], ph1[settled], ph2[settled], vin / 2)
     # plateau levels, not the edges' overshoot; the plate's duty reaches 0.67 at ff_70 and 0.60 V
     wave = ph1[settled]
@@ -236,6 +236,7 @@ def hold(b, vin):
     b.session.command(f"alter vteg dc={vin}")
     b.session.command(f"alter vhold dc={2 * vin - HOLD_DROP:.4f}")
     b.context = dataclasses.replace(b.context, vdd=vin)
+    b.probed.clear()
 
 
 def emit(name, value):

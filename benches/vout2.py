@@ -136,7 +136,11 @@ def run(context, load=bench.LOAD_A):
             raise measure.MeasureError(f"fewer than {measure.SETTLE_PERIODS} settled periods at code {result.code}")
         vout2 = b.session.vector("vout2")
         settled = measure.output(t, vout2, 1 / clock.f_hz, bench.DRIFT_S)
-        if abs(settled.drift) <= SETTLED_V or pause >= stop:
+        # a second stage that has not lifted VOUT2 over VOUT after five time constants is not pumping,
+        # so the run ends there with the figures it has
+        last = (t[-1] - 1 / clock.f_hz, t[-1])
+        lifted = measure.window_mean(t, vout2, *last) > measure.window_mean(t, b.session.vector("vout"), *last)
+        if abs(settled.drift) <= SETTLED_V or pause >= stop or not lifted:
             break
         pause = min(stop, pause + CHECK_TIME_CONSTANTS * tau)
         b.session.resume_until(pause)
@@ -152,6 +156,7 @@ def run(context, load=bench.LOAD_A):
         # a crossing that never happens is reported as the run length
         "t_cross_ms": (cross if cross is not None else t[-1]) * 1e3,
         "run_ms": t[-1] * 1e3,
+        "lifted": int(lifted),
     })
 
     # JUNCTIONS OF THE SECOND DOUBLER

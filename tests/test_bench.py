@@ -1,6 +1,7 @@
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -309,3 +310,62 @@ def test_enabling_a_macro_without_en2_fails(tmp_path):
                             netlist=[ROOT / "tests" / "cases" / "macro_flat.spice"], seed="", temp=27.0)
     with pytest.raises(RuntimeError):
         bench.write_deck(context, "vout2", bench.STIMULI["vout2"])
+
+
+# PLATE RUN STEP
+
+def plate_session(dead, overlap=0.0, period=200e-6, points=40001):
+    """Antiphase plates 0 to 0.4 V over four periods, both low for dead (or both high for overlap) at each change."""
+    t = np.linspace(0, 4 * period, points)
+    phase = np.mod(t, period)
+    gap = dead - overlap
+    ph1 = np.where(phase < period / 2 - gap / 2, 0.4, 0.0) * (phase >= gap / 2)
+    ph2 = np.where((phase >= period / 2 + gap / 2) & (phase < period - gap / 2), 0.4, 0.0)
+    vectors = {"time": t, "xdut.ph1": ph1, "xdut.ph2": ph2}
+    fake = SimpleNamespace(session=SimpleNamespace(vector=vectors.__getitem__), context=SimpleNamespace(vdd=0.40),
+                           node=lambda path: bench.node_path(path, False), plates=lambda: ("ph1", "ph2"))
+    return fake, SimpleNamespace(start=period)
+
+
+@pytest.mark.parametrize("dead, step", [(1e-6, 100e-9), (0.25e-6, 50e-9), (0.1e-6, 20e-9), (0.03e-6, 10e-9)])
+def test_plate_step_is_a_fifth_of_the_dead_time_within_its_bounds(dead, step):
+    fake, clock = plate_session(dead)
+    assert bench.Bench.plate_step(fake, clock) == pytest.approx(step, rel=0.05)
+
+
+def test_plate_step_is_the_least_where_the_plates_overlap():
+    fake, clock = plate_session(0.0, overlap=2e-6)
+    assert bench.Bench.plate_step(fake, clock) == bench.PLATE_STEP_S
+
+
+# PROBES BOUNDED BY A FASTER CODE
+
+def search_on(tmp_path, die, bounded):
+    b = bench.Bench.__new__(bench.Bench)
+    b.context, b.session, b.width, b.cpu, b.code, b.probed = context(tmp_path, 27.0), die, 11, [], None, {}
+    if not bounded:
+        b.faster_bound = lambda code: None
+    return bench.trim.search(bench.FIELDS, b.probe, bench.TARGET_HZ)
+
+
+def test_a_faster_code_skips_windows_and_leaves_the_word_alone(tmp_path):
+    free, bounded = Die(), Die()
+    free.temp = bounded.temp = 27.0
+    plain = search_on(tmp_path, free, bounded=False)
+    quick = search_on(tmp_path, bounded, bounded=True)
+    assert quick.code == plain.code and quick.f_hz == pytest.approx(plain.f_hz, rel=0.01)
+    assert len(bounded.runs) < len(free.runs)
+
+
+def test_faster_bound_needs_every_load_bit_and_no_new_drive_bit():
+    b = bench.Bench.__new__(bench.Bench)
+    load, drive = 1 << 10, 1 << 4
+    b.probed = {drive: 9e3, load | drive: 6e3}
+    # more load, same drive: bounded by both, so by the slower
+    assert b.faster_bound(load | drive | 1 << 5) == 6e3
+    # a drive bit that neither has: no bound, in either order of the probes
+    assert b.faster_bound(load | drive | 1) is None
+    b.probed = {load | drive: 6e3, drive: 9e3}
+    assert b.faster_bound(load | drive | 1) is None
+    # fewer load bits than a probed code: only the code without load bounds it
+    assert b.faster_bound(drive) == 9e3

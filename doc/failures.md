@@ -76,6 +76,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 
 - **VOUT2 runs ended unsettled.** The first VOUT2 bench ran five slow time constants of the VOUT and 470 pF ladder, taken from the chained model's output resistances (1.1 ms at tt_27 and 0.40 V), and repeated an unsettled run once at twice the length. VOUT2 still drifted 6.3 mV over the last 2 ms after 11.7 ms at tt_27, 2.9 mV after 51 ms at ss_0 and 4.0 mV after 53 ms at 0.30 V (`benches/vout2.py` outside signoff, schematic second stage without a reservoir). Two things were wrong. The model's output resistance is a chord, load over droop, while the ladder's tail follows the slope, which at 0.30 V is about twice as steep (the tail's time constant was 11 ms against 5.3 ms estimated). And the start from rest is slower than the ladder, because both stages' switches start far from their settled bias: at tt_27 and 0.40 V VOUT2 stays 29 mV short after 8 ms and then closes in with a 1.3 ms time constant. The ladder's time constant now comes from the model's slope at the load, and the run halts at five of them, then every half of one, until the drift over its last 2 ms is 0.5 mV or less, and at 25 at most. ngspice's stop and resume carry one run on, so no run is repeated from rest.
 - **Chained model refused a negative input current.** The second stage's block run read -4.8 pA at its input at tt_27, because the off device of the input pair leaks from the high flying node back into VOUT. That charge returns to VOUT, so the chain now accepts a negative input current and refuses only a second stage that would feed VOUT on balance.
+- **Unloaded VOUT2 records had no model figure.** The chain refused any run where the load and the second stage's input current summed below zero, which the unloaded records (-0.3 pA at ss_0, -98 pA at ff_70 and 0.60 V) did, although the second stage's high-side loss still drew from VOUT. It now refuses only a balance that would feed VOUT once that loss is counted.
 - **Second flying capacitance read 15% low.** In the second stage's block run the high plate was held by its driver through the EN2 header, and at 10 kHz at ss_0 their on-resistance took 15% off the flying node's capacitance (66.6 against 78.4 pF), so the model's second stage resistance was 18% high and its VOUT2 16.6 mV low. The block run now holds both second plates by sources. The first stage's block run had the same bias through the clock generator's final PMOS, 14% at ss_0 (78.4 against 91.6 pF), which the model's knee at 5 kHz hid. Both capacitances are now read at 100 Hz.
 
 ## Model
