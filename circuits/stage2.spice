@@ -5,13 +5,14 @@
 .subckt badstep_stage2 VIN VOUT VOUT2 VSS PH1 PH2 EN2
 
 * ENABLE
-* EN2 is static, so the inverter is small and long; the header cuts the final PMOS
-* supply while EN2 is low (the off drivers would leak 2 to 8 nA from VIN).
+* EN2 is static, so the inverter is small; the header cuts the final PMOS supply while
+* EN2 is low, where both final PMOS are off together and would leak from VIN.
 XPE enb EN2 VIN VIN sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNE enb EN2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* one plate rises at a time, so the header carries one final PMOS: twice its width
-* keeps the rail within a tenth of VIN on the edge
-XPH vdr enb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=100 l=0.6 nf=100 ad=14.5 as=14.79 pd=129 ps=131.58
+* Narrow, so that with EN2 low the rail sinks until the final PMOS pair is reverse biased:
+* at w = 100 the idle stage leaked 210 nA at ff_70 and 1.9 nA at tt_27, at w = 20 66 and
+* 0.6 nA. Enabled, it slows a plate's rise, which costs VOUT2 about 1 mV.
+XPH vdr enb VIN VIN sky130_fd_pr__pfet_01v8_lvt w=20 l=0.6 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
 
 * P2A DRIVER
 * NAND on VIN, so a low EN2 holds na high and the final NMOS holds the plate low.

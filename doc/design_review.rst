@@ -8,10 +8,12 @@ first whole circuit added R11 to R13 (R12 was run with the datasheet's records),
 runs at the crossings of the specification's ranges are kept as X1. The review of the drawn core, the
 model and the datasheet added R14 to R19. R15 to R18 are mended in the ring and its benches, R14 in the
 doubler and its array with rows of its own, and R19 is given in the datasheet. The review of the ring as a
-die runs it added R20, which is shown on the drawn ring. The table keeps each finding with its failing case,
+die runs it added R20, which is shown on the drawn ring. The review of the second stage and the macro plan
+added S1 to S5. S1, S3, S4 and S5 are shown on the second stage on transistors, and S2 waits for the second
+stage's drawing. The table keeps each finding with its failing case,
 its severity, the fix and the run that now covers it. Whole-circuit figures of R1 to X1 are from the CI
 sign-off run of commit ca0d348 on the extracted core, block figures from the block notes, and those of R14
-to R20 name their own runs.
+to S5 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +272,47 @@ to R20 name their own runs.
        the circuit is needed.
      - ``make ring-caps-records`` (``benches/ring_caps.py``, Magic styles ngspice(hrhc), ngspice(lrlc) and
        the nominal one, ring alone with CLK on the clock generator), recorded in the ring note
+   * - S1
+     - One trim against the second stage. An ss die trimmed at 27 C runs its clock at 1.35 kHz at 0 C, where
+       each stage's slow-switching resistance was taken as 8.3 Mohm with the cap-high MIM, so VOUT2 at
+       0.40 V and 10 nA was budgeted at 984 mV, under a 1.00 V row that only a search at 0 C would meet.
+     - blocks a row
+     - Every VOUT2 row runs on the word searched once at 0.40 V and 27 C on the corner's process, at the
+       corner's own temperature and input, and the 0.40 V row holds at least 0.95 V. The second arrays are
+       78 pF a side like the first (91.6 pF at the cap-high corner), so at ss_0 on its 1.33 kHz clock each
+       stage's resistance at 10 nA is @S1_R@ Mohm in the chained model and VOUT2 is @S1_SS@ V.
+     - project rows vout2_loaded at ss_0, tt_27 and ff_70 (@S1_ROWS@ V) and vout2_loaded_0v30 at tt_27
+       (@S1_030@ V), @RUN@
+   * - S3
+     - Settling of two stages. The ladder of VOUT and the 470 pF settles at least twice as slowly as one
+       stage, so a run of fixed length started near the answer could pass a 0.66 V row while still moving.
+     - a binding row could pass falsely
+     - Every VOUT2 run starts from rest with no preset. It halts after five slow time constants of the
+       ladder, taken from the chained model's slope at the load, then every half of one, until VOUT2 moves
+       by 0.5 mV or less over its last 2 ms, at 25 time constants at most. The start from rest is slower
+       than the ladder, so the runs last 12 to 15 time constants (failure notes).
+     - project rows drift2 at ss_0, tt_27 and ff_70 (@S3_ROWS@ mV) and drift2_0v30 at tt_27 (@S3_030@ mV),
+       each within 1 mV, on runs of @S3_RUNS@ ms, @RUN@
+   * - S4
+     - Run time. Ten more trim-searching runs, the settled 0.30 V runs and the larger decks take CI from
+       about 23 to 31 to 36 minutes on 8 cores.
+     - blocks the run-time aim
+     - The 0.30 V figures at ss_0 and ff_70, VOUT2 against load and the 0.30 V start-up are
+       ``make stage2-records``, outside CI. The model's VOUT2 is taken inside the VOUT2 bench. The first CI
+       run with the second stage took 2257 s, and the time was then found in the benches: each plate run
+       steps by a fifth of the dead time that its main run showed (10 to 100 ns, where every plate run
+       had stepped by 10 ns), a probe skips the windows that a faster code already probed shows cannot
+       hold three clock edges, a VOUT2 run is resumed rather than repeated, a run whose second stage has
+       not lifted VOUT2 over VOUT ends there, the second plates' overlap comes from the clock bench's plate
+       run, and the three small configurations run beside the whole circuit's.
+     - the CI time in the README, @CI_TIME@ s, @RUN@
+   * - S5
+     - Idle second drivers. With EN2 low both second plates sit low, so both second PMOS drivers are off
+       together and would leak 2 to 8 nA each from VIN at tt_27, on a no-load current of 24 nA against a
+       limit of 40 nA, and with EN2 high the added current had no row.
+     - erodes margin on a locked row
+     - A PMOS header (100/0.6) that EN2 turns off cuts the second drivers' supply, and each driver's input
+       NAND takes EN2, so its final NMOS holds the plate low. With the idle stage the no-load current at
+       tt_27 is @S5_LOW@ nA, against 27.9 nA without it (CI run of commit fc7785f).
+     - locked row iin_noload with EN2 low (@S5_LOW@ nA) and the printed stretch row iin2_noload with EN2
+       high and VOUT2 unloaded (@S5_HIGH@ nA, over the 40 nA that the row prints against), @RUN@

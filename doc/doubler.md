@@ -145,7 +145,7 @@ The junctions of the second doubler see these biases in the VOUT2 runs from rest
 |---|---|---|---|
 | Input pair n+ to p-well at VOUT, forward (mV) | 297, 37 | 415, 1 | 737, 23 |
 | Output pair p+ to its n-well on the other flying node, forward (mV) | 435, 421 | 710, 600 | 808, 621 |
-| N-wells and flying nodes under the substrate, forward (mV) | 154, -709 | 393, -1176 | 393, -1116 |
+| N-wells and flying nodes under the substrate, forward (mV) | 154, -709 | 393, -1177 | 393, -1116 |
 | Largest voltage between two terminals of a device (V) | 0.44, 0.42 | 0.71, 0.61 | 0.81, 0.62 |
 | Highest node, VOUT2 (V) | 1.106, 1.106 | 1.772, 1.772 | 1.711, 1.711 |
 

@@ -24,7 +24,7 @@ The macro is 376 x 947 um (356290 um2, signoff's figure for badstep). The space 
 
 The macro's own configuration (signoff/badstep_macro.toml) runs DRC, LVS and extraction on the whole cell, so what the assembly draws between the blocks is checked as well as the blocks. The rows of the specification simulate the two blocks each extracted on its own, joined by `benches/top.spice`, whose CLK wire (17.4 fF) is the macro's CLK capacitance less what the ring's and the core's own extractions carry on it (28.2 and 6.4 fF).
 
-The deep n-well of the doubler's NMOS pair has no diode in Magic's extraction, so no layout can show its junction to LVS. We keep that junction in the benches: every deck adds the kit's ps2dn diode (118 um2, 45 um) between VSS and VIN. The macro's schematic, circuits/badstep.spice, holds the two blocks alone and matches the drawn macro.
+The deep n-well of the doubler's NMOS pair has no diode in Magic's extraction, so no layout can show its junction to LVS. We keep that junction in the benches: every deck adds the kit's ps2dn diode (118 um2, 45 um) between VSS and VIN. The drawn macro's LVS netlist, circuits/badstep_drawn.spice, holds the two drawn blocks alone. The macro's own netlist, circuits/badstep.spice, adds the second stage with VOUT2 and EN2, which is not drawn yet.
 
 ## Ring
 
@@ -45,7 +45,7 @@ The drawn core holds the capacitor array in the middle, the clock generator belo
 | Doubler | above the array, 30 x 19 um | NMOS pair in one deep n-well, an output PMOS each side in its own n-well, a met3 channel below |
 | VIN riser | left of the array | met2 from the VIN rail of the clock generator to the doubler's well strap |
 
-The ports are labelled on metal in the top cell: VIN and VSS on the two met1 rails of the clock generator, CLK on its met3 channel track and VOUT on the doubler's channel track.
+The ports are labelled on metal in the top cell: VIN and VSS on the two met1 rails of the clock generator, CLK, PH1 and PH2 on their met3 channel tracks and VOUT on the doubler's channel track. PH1 and PH2 are ports so that the second stage's drivers can follow the plates.
 
 ### Matching
 
