@@ -118,6 +118,8 @@ def run(context, load=bench.LOAD_A):
         resistances = (incremental_resistance(p1, guess.i_in2),
                        incremental_resistance(dataclasses.replace(p2, vin=guess.vout), load))
     except badstep.ModelError:
+        resistances = (0.0, 0.0)
+    if min(resistances) <= 0:
         # past the load where the model folds, twice the slow-switching limit of each stage
         resistances = (period / first["c_fly"], period / second["c_fly"])
     tau = slow_time_constant(*resistances, first["c_core_out"] + second["c_input"], second["c_out"])
@@ -218,7 +220,7 @@ def parse_record(stem):
 def write_record(folder, stem, corner, vdd, load, figures, wave, miss=""):
     """One row of figures, a miss with its reason kept as a row too, and the run's VOUT and VOUT2."""
     folder.mkdir(parents=True, exist_ok=True)
-    row = {"corner": corner, "vin_v": vdd, "load_na": load * 1e9, "status": miss or "ran", **figures}
+    row = {"corner": corner, "vin_v": vdd, "load_na": round(load * 1e9, 6), "status": miss or "ran", **figures}
     with open(folder / f"vout2_{stem}.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(row))
         writer.writeheader()

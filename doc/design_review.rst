@@ -280,9 +280,9 @@ to S5 name their own runs.
      - Every VOUT2 row runs on the word searched once at 0.40 V and 27 C on the corner's process, at the
        corner's own temperature and input, and the 0.40 V row holds at least 0.95 V. The second arrays are
        78 pF a side like the first (91.6 pF at the cap-high corner), so at ss_0 on its 1.33 kHz clock each
-       stage's resistance at 10 nA is @S1_R@ Mohm in the chained model and VOUT2 is @S1_SS@ V.
-     - project rows vout2_loaded at ss_0, tt_27 and ff_70 (@S1_ROWS@ V) and vout2_loaded_0v30 at tt_27
-       (@S1_030@ V), @RUN@
+       stage's resistance at 10 nA is 4.17 Mohm in the chained model and VOUT2 is 1.100 V.
+     - project rows vout2_loaded at ss_0, tt_27 and ff_70 (1.100, 1.157 and 1.166 V) and vout2_loaded_0v30 at tt_27
+       (0.776 V), CI run of commit 9b14046
    * - S3
      - Settling of two stages. The ladder of VOUT and the 470 pF settles at least twice as slowly as one
        stage, so a run of fixed length started near the answer could pass a 0.66 V row while still moving.
@@ -290,9 +290,9 @@ to S5 name their own runs.
      - Every VOUT2 run starts from rest with no preset. It halts after five slow time constants of the
        ladder, taken from the chained model's slope at the load, then every half of one, until VOUT2 moves
        by 0.5 mV or less over its last 2 ms, at 25 time constants at most. The start from rest is slower
-       than the ladder, so the runs last 12 to 15 time constants (failure notes).
-     - project rows drift2 at ss_0, tt_27 and ff_70 (@S3_ROWS@ mV) and drift2_0v30 at tt_27 (@S3_030@ mV),
-       each within 1 mV, on runs of @S3_RUNS@ ms, @RUN@
+       than the ladder, so the runs last 9.5 to 17.6 time constants (failure notes).
+     - project rows drift2 at ss_0, tt_27 and ff_70 (0.48, 0.38 and 0.33 mV) and drift2_0v30 at tt_27 (0.49 mV),
+       each within 1 mV, on runs of 62.1, 15.5, 5.6 and 77.3 ms, CI run of commit 9b14046
    * - S4
      - Run time. Ten more trim-searching runs, the settled 0.30 V runs and the larger decks take CI from
        about 23 to 31 to 36 minutes on 8 cores.
@@ -305,14 +305,16 @@ to S5 name their own runs.
        hold three clock edges, a VOUT2 run is resumed rather than repeated, a run whose second stage has
        not lifted VOUT2 over VOUT ends there, the second plates' overlap comes from the clock bench's plate
        run, and the three small configurations run beside the whole circuit's.
-     - the CI time in the README, @CI_TIME@ s, @RUN@
+     - the CI time in the README, 1323 s, CI run of commit 9b14046
    * - S5
      - Idle second drivers. With EN2 low both second plates sit low, so both second PMOS drivers are off
        together and would leak 2 to 8 nA each from VIN at tt_27, on a no-load current of 24 nA against a
        limit of 40 nA, and with EN2 high the added current had no row.
      - erodes margin on a locked row
-     - A PMOS header (100/0.6) that EN2 turns off cuts the second drivers' supply, and each driver's input
-       NAND takes EN2, so its final NMOS holds the plate low. With the idle stage the no-load current at
-       tt_27 is @S5_LOW@ nA, against 27.9 nA without it (CI run of commit fc7785f).
-     - locked row iin_noload with EN2 low (@S5_LOW@ nA) and the printed stretch row iin2_noload with EN2
-       high and VOUT2 unloaded (@S5_HIGH@ nA, over the 40 nA that the row prints against), @RUN@
+     - A PMOS header (20/0.6) that EN2 turns off cuts the second drivers' supply, and each driver's input
+       NAND takes EN2, so its final NMOS holds the plate low. The header is narrow so that its rail sinks
+       and reverse biases the final PMOS pair (a header of 100 um leaked 210 nA at ff_70, failure notes).
+       With the idle stage the no-load current at tt_27 is 28.9 nA, against 27.9 nA without it (CI run of
+       commit fc7785f).
+     - locked row iin_noload with EN2 low (28.9 nA) and the printed stretch row iin2_noload with EN2
+       high and VOUT2 unloaded (44.6 nA, over the 40 nA that the row prints against), CI run of commit 9b14046

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+import badstep
 import measure
 import vout2
 
@@ -111,3 +112,34 @@ def test_junction_biases_refuse_a_missing_node():
     del values["fly2b"]
     with pytest.raises(KeyError):
         vout2.junction_biases(values)
+
+
+def ideal_stage(c_fly):
+    flat = badstep.Curve((0.01,), (1.0,))
+    return badstep.Parameters(vin=0.40, swing=0.40, f_clk=5e3, c_fly=c_fly, c_par=0.0, c_out=1.0, t_dead=0.0,
+                              drop_charge=flat, drop_deliver=flat, g_charge=badstep.Curve((0.4,), (math.inf,)),
+                              g_deliver=badstep.Curve((0.4,), (math.inf,)), i_leak=badstep.Curve((0.4,), (0.0,)),
+                              i_dead=badstep.Curve((0.4,), (0.0,)))
+
+
+@pytest.mark.parametrize("c_fly", [40e-12, 80e-12])
+def test_incremental_resistance_of_an_ideal_stage_is_the_slow_switching_limit(c_fly):
+    for current in (0.0, 10e-9):
+        assert vout2.incremental_resistance(ideal_stage(c_fly), current) == pytest.approx(1 / (2 * 5e3 * c_fly),
+                                                                                           rel=1e-6)
+
+
+def test_records_join_with_a_miss_keeping_its_reason(tmp_path):
+    ran, miss = tmp_path / "vout2_tt_27_0.40_10n.csv", tmp_path / "vout2_ss_0_0.30_10n.csv"
+    vout2.write_record(tmp_path, "tt_27_0.40_10n", "tt_27", 0.40, 10e-9, {"vout2": 1.157}, None)
+    vout2.write_record(tmp_path, "ss_0_0.30_10n", "ss_0", 0.30, 10e-9, {}, None, "miss: no clock")
+    out = tmp_path / "vout2.csv"
+    vout2.join(out, [miss, ran])
+    rows = out.read_text().splitlines()
+    assert rows[0] == "corner,vin_v,load_na,status,vout2"
+    assert rows[1].startswith("ss_0,0.3,10.0,miss: no clock,") and rows[2] == "tt_27,0.4,10.0,ran,1.157"
+
+
+def test_joining_no_records_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        vout2.join(tmp_path / "vout2.csv", [])

@@ -56,28 +56,28 @@ The corners are ss_0 (slow devices, 0 C, resistors and capacitors high), tt_27 a
 
 ## Electrical characteristics
 
-At VIN 0.40 V, 470 pF, after trim at 0.40 V, from the CI sign-off run of commit fc7785f on the extracted ring and core. Every row was met; the run ended in SIGNOFF OPEN because one planted fault is listed as a miss (see the README).
+At VIN 0.40 V, 470 pF, after trim at 0.40 V, EN2 low, from the CI sign-off run of commit 9b14046 on the extracted ring and core beside the second stage's schematic. Every row was met, and the run ended in SIGNOFF OPEN because one planted fault is listed as a miss (see the README).
 
 | Parameter | Condition | ss_0 | tt_27 | ff_70 | Limit |
 |---|---|---|---|---|---|
 | Loaded output, least over a period (V) | 10 nA | 0.776 | 0.777 | 0.772 | at least 0.66 |
-| Unloaded output over VIN | no load | 1.977 | 1.972 | 1.959 | at least 1.75 |
-| Unloaded output over VIN, whole macro extracted | no load | 1.977 | 1.972 | 1.959 | at least 1.75 |
-| Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 4.53 | 2.29 | 1.60 | at most 20 |
-| Trimmed clock (kHz) | | 4.97 | 4.97 | 5.23 | 3.75 to 6.25 |
-| Trimmed clock, 10 mismatch samples (kHz) | | 4.90 to 5.06 | 4.96 to 5.02 | 5.07 to 5.30 | 3.75 to 6.25 |
+| Unloaded output over VIN | no load | 1.977 | 1.973 | 1.961 | at least 1.75 |
+| Unloaded output over VIN, drawn macro extracted | no load | 1.977 | 1.971 | 1.961 | at least 1.75 |
+| Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 4.97 | 2.51 | 1.89 | at most 20 |
+| Trimmed clock (kHz) | | 4.97 | 4.97 | 5.24 | 3.75 to 6.25 |
+| Trimmed clock, 10 mismatch samples (kHz) | | 4.90 to 5.06 | 4.96 to 5.02 | 5.07 to 5.31 | 3.75 to 6.25 |
 | Clock at VIN 0.60 V, word searched at 0.40 V (kHz) | | 8.60 | | 4.85 | |
-| Clock that a search at VIN 0.60 V reaches (kHz) | | 5.00 | | 4.84 | 3.75 to 6.25 |
-| Input current (nA) | no load | | 27.9 | | at most 40 |
-| Start-up from 0.30 V to 0.45 V (ms) | stretch, word searched at 0.40 V | | 8.88 | | at most 20 |
-| Loaded output, word searched at 27 C, own temperature (V) | 10 nA, from rest | 0.7499 (0 C) | | 0.7829 (70 C) | at least 0.66 (project row) |
-| Start-up of that die to 0.60 V (ms) | 10 nA, from rest | 15.67 | | 0.54 | at most 20 (stretch) |
-| Loaded output, model (V) | 10 nA | 0.7746 | 0.7778 | 0.7667 | |
-| Model against transistors (mV) | 10 nA | 1.37 | 0.50 | 4.68 | at most 15 |
-| Input current (nA) | 10 nA out | 34.8 | 47.9 | 607 | |
-| Conversion efficiency (%) | 10 nA out | 55.8 | 40.6 | 3.2 | |
+| Clock that a search at VIN 0.60 V reaches (kHz) | | 5.01 | | 4.84 | 3.75 to 6.25 |
+| Input current (nA) | no load | | 28.9 | | at most 40 |
+| Start-up from 0.30 V to 0.45 V (ms) | stretch, word searched at 0.40 V | | 9.74 | | at most 20 |
+| Loaded output, word searched at 27 C, own temperature (V) | 10 nA, from rest | 0.7490 (0 C) | | 0.7821 (70 C) | at least 0.66 (project row) |
+| Start-up of that die to 0.60 V (ms) | 10 nA, from rest | 17.22 | | 0.62 | at most 20 (stretch) |
+| Loaded output, model (V) | 10 nA | 0.7761 | 0.7778 | 0.7667 | |
+| Model against transistors (mV) | 10 nA | 0.16 | 0.72 | 5.23 | at most 15 |
+| Input current (nA) | 10 nA out | 35.1 | 48.4 | 674 | |
+| Conversion efficiency (%) | 10 nA out | 55.4 | 40.2 | 2.9 | |
 
-The model rows come from the model bench in the same run, which runs its own loaded transient at the code that its block runs found. The efficiency is the output power into the 10 nA load over the power drawn at VIN, both averaged over whole clock periods of the loaded bench's last 2 ms. About 28 nA of the input current at tt_27 is drawn with no load, as the no-load row shows. At ff_70 the doubler's load accounts for about 20 nA of the 607 nA, and the rest is leakage at 70 C, which the run does not split between the blocks. The specification bounds the input current at tt_27 only.
+The model rows come from the model bench in the same run, which runs its own loaded transient at the code that its block runs found. The efficiency is the output power into the 10 nA load over the power drawn at VIN, both averaged over whole clock periods of the loaded bench's last 2 ms. About 29 nA of the input current at tt_27 is drawn with no load, as the no-load row shows. At ff_70 the doubler's load accounts for about 20 nA of the 674 nA, and the rest is leakage at 70 C, 67 nA of it from the idle second stage (607 nA in the CI run of commit fc7785f, before the second stage), which the run does not split further. The specification bounds the input current at tt_27 only. The idle second stage also loads VOUT with its flying capacitors and reservoir, so the start-up rows are 0.4 to 1.6 ms longer than in that run. The curves and records below were made before the second stage was added, on the circuit with one stage, except where a section names a later run.
 
 ## Output against load and input
 
@@ -174,21 +174,58 @@ With EN2 high the model chains two such stages (`badstep.solve_chain`). VOUT2 is
 
 The model bench (`benches/model_bench.py`) measures every parameter at the corner it runs at. The trim search, the clock, the plate swing and the mean dead time come from the ring and core with VOUT held by a source. The leakage, dead-time current, switch conductances and drop laws come from the core frozen with a static clock and forced flying nodes at leads of 0.75, 0.875 and 1.0 x VIN. The capacitances come from AC runs. The bench then runs the loaded transient of the whole circuit at the same code and prints the error.
 
-| Parameter (model bench, CI sign-off run of commit fc7785f) | ss_0 | tt_27 | ff_70 |
+| Parameter (model bench, CI sign-off run of commit 9b14046) | ss_0 | tt_27 | ff_70 |
 |---|---|---|---|
 | Clock (kHz) | 4.97 | 4.97 | 5.24 |
-| Mean dead time (ns) | 1679 | 269 | 64 |
-| Cf, Cp (pF) | 78.4, 1.00 | 81.9, 1.19 | 73.0, 1.17 |
-| Output resistance at 10 nA (Mohm) | 1.55 | 1.21 | 1.29 |
-| Settled share of the charge | 0.82 | 1.00 | 1.00 |
+| Mean dead time (ns) | 1681 | 268 | 64 |
+| Cf, Cp (pF) | 91.6, 1.17 | 82.0, 1.20 | 73.0, 1.17 |
+| Output resistance at 10 nA (Mohm) | 1.41 | 1.21 | 1.29 |
+| Settled share of the charge | 0.77 | 1.00 | 1.00 |
 | High-side loss at the solved output (nA) | 0.004 | 0.12 | 6.60 |
-| Dead-time loss (nA) | 1.64 | 2.55 | 2.64 |
+| Dead-time loss (nA) | 1.70 | 2.54 | 2.63 |
+
+The capacitances are read at 100 Hz. Until commit 36d8fc8 they were read at 10 kHz, where at ss_0 the clock generator's final PMOS in series with the plate took 14% off the flying capacitance (78.4 against 91.6 pF, failure notes).
+
+The VOUT2 bench's chained model, on both stages' block runs in the same bench (CI run of commit 9b14046, 10 nA on VOUT2):
+
+| Figure | ss_0 | tt_27 | ff_70 | tt_27, 0.30 V |
+|---|---|---|---|---|
+| Clock of the die on its 27 C word (kHz) | 1.33 | 4.97 | 19.8 | 1.69 |
+| First and second stage output resistance (Mohm) | 4.17, 4.18 | 1.21, 1.21 | 0.34, 0.34 | 5.64, 5.64 |
+| Current the second stage draws from VOUT (nA) | 10.0 | 10.1 | 16.9 | 10.1 |
+| VOUT2, model and transistors (V) | 1.1003, 1.0999 | 1.1561, 1.1566 | 1.1628, 1.1656 | 0.7698, 0.7756 |
+
+## Second stage
+
+With EN2 high the second stage follows the first stage's plates and lifts VOUT by about one more VIN to VOUT2, and the load sits on VOUT2. VOUT then only passes charge between the stages, through an internal 19.6 pF reservoir. The figures below are `make stage2-records` (benches/vout2.py) on the circuit of commit 9b14046, each a run from rest on the word searched at 27 C and 0.40 V on the corner's process, at the corner's own temperature and input, with the chained model's VOUT2 from block runs in the same bench. The second stage is its schematic with estimated parasitics.
+
+VOUT2 into 470 pF and a current sink, least over the last period (V), transistors and model:
+
+| Load (nA) | 0 | 5 | 10 | 20 | 30 | 40 |
+|---|---|---|---|---|---|---|
+| tt_27, 0.40 V | 1.179, 1.180 | 1.168, 1.168 | 1.157, 1.156 | 1.133, 1.132 | 1.110, 1.108 | 1.085, 1.082 |
+| ss_0, 0.40 V | 1.182, 1.183 | 1.143, 1.143 | 1.100, 1.100 | 0.966, 0.977 | folds | folds |
+| tt_27, 0.30 V | 0.880, 0.881 | 0.837, 0.836 | 0.776, 0.770 | 0.483, none | folds | folds |
+
+- At tt_27 and 0.40 V VOUT2 falls about 2.3 mV per nA, and the model follows within 3.1 mV to 40 nA.
+- At ss_0 the first stage folds between 20 and 30 nA, as it does alone, and the model follows it to 20 nA within 11 mV. "Folds" marks a run in which VOUT2 fell under VOUT, so the run ended at its first check with VOUT2 near or under zero, pulled there by the ideal sink.
+- At 0.30 V the model finds no output above the input from about 15 nA, while the transistors still give 0.483 V at 20 nA. The model's first stage folds early at low inputs (Output against load and input).
+- The run from rest at tt_27 and 0.30 V crosses 0.66 V after 32.3 ms into 10 nA (16.9 ms unloaded).
+
+| VOUT2 at 10 nA, 0.30 V, word searched at 0.40 V and 27 C | ss_0 | tt_27 | ff_70 |
+|---|---|---|---|
+| Clock (kHz) | under 0.75 | 1.69 | 9.97 |
+| VOUT2 (V) | not finished (miss) | 0.776 | 0.851 |
+
+At ss_0 and 0.30 V the clock on the 27 C word is under 0.75 kHz, and the run from rest was stopped after 65 CPU minutes before its first check at 196 ms (failure notes). The record keeps that as a miss. Unloaded at 0.60 V input VOUT2 reaches 1.769 V (ss_0), 1.756 V (tt_27) and 1.706 V (ff_70), under the 1.8 V rating of the devices. The doubler note gives the junction biases of the second doubler.
+
+The no-load input current at tt_27 is 28.9 nA with EN2 low and 44.6 nA with EN2 high and VOUT2 unloaded (noload bench, CI run of commit 9b14046).
 
 ## Layout
 
 ![Macro layout: whole macro, and the ring's interface with its first stage](macro.png)
 
-The whole macro is drawn: the core (clock generator, doubler and capacitor array) on top and the ring below it, joined by CLK, VIN and VSS. Its floorplan, the matching of each block and the extracted capacitances are described in the layout and ring notes.
+The single-stage macro is drawn: the core (clock generator, doubler and capacitor array) on top and the ring below it, joined by CLK, VIN and VSS. The second stage is not drawn yet. Its floorplan, the matching of each block and the extracted capacitances are described in the layout and ring notes.
 
 | Cell | Size (um) | Area (um2) | Extracted wiring (fF) |
 |---|---|---|---|
@@ -202,10 +239,11 @@ Areas and wiring are signoff's figures in the CI run of commit fc7785f (badstep_
 
 - The vertical bipolars that the kit's MOS models leave out are not simulated in any sign-off run. The NMOS pair's vertical NPN is kept off by design, because its p-well sits at VIN with the deep n-well (finding R10). The PMOS pair's vertical PNPs were run in the doubler block testbench at ff_70 alone: they cost 0.5 mV of loaded output at 0.40 V, and 9.9 mV of output, 0.021 of unloaded ratio and 7.9 nA of no-load input current at 0.60 V (finding R11). With the PNPs scaled by junction perimeter, the bound that run gives, the unloaded ratio at ff_70 and 0.60 V is 1.776 against the limit of 1.75. That block run used the earlier 40 pF array and the 3/2 output pair and was not repeated. The PMOS junction areas are unchanged, and the whole circuit on the present extracted core gives an unloaded ratio of 1.868 at ff_70 and 0.60 V without the PNPs (unloaded bench outside signoff, word searched at 0.40 V).
 - The extraction uses the kit's nominal capacitance figures at every corner. With the drawn ring extracted at the kit's high figures the fastest code at ss_0 runs 6.09 kHz against 7.00 kHz, still 21.9% above the 5.5 kHz that the trim range needs (ring note).
-- The deep n-well junction of the doubler's NMOS pair has no device in the kit's extraction. The benches add it as the kit's ps2dn diode between VSS and VIN, and the macro's LVS does not see it.
+- The deep n-well junction of the doubler's NMOS pair has no device in the kit's extraction. The benches add it as the kit's ps2dn diode between VSS and VIN, and the macro's LVS does not see it. The second doubler's deep n-well, on VOUT, is the same diode in the second stage's schematic.
 - The model is judged at 10 nA and 0.40 V. Near the ss_0 knee (above about 15 nA) and below 0.40 V input it was checked against single transistor runs only, as stated above.
 - Mismatch was run on the clock bench alone, 10 samples at each corner in the sign-off run and 30 at ss_0 in `make mismatch-records` (4.90 to 5.12 kHz, all met). The output rows ran at nominal devices.
 - ngspice transients carry no device noise, so the ripple and clock figures are noiseless.
-- Every row of the four sign-off configurations is met in the CI run of commit fc7785f. signoff/pending lists the planted fault pulldown_width, which the drawn ring does not see.
+- Every row of the four sign-off configurations is met in the CI run of commit 9b14046. signoff/pending lists the planted fault pulldown_width, which the drawn ring does not see, and the second stage's layout, which is not drawn yet. The second stage's figures are from its schematic with the first array's extracted parasitics standing in for its own.
+- The idle second stage draws 67 nA more at ff_70 and 1 nA more at tt_27, and lengthens the start-up from rest by up to 1.6 ms (ss_0, die trimmed at 27 C). With EN2 high the no-load current at tt_27 is 44.6 nA.
 - The drawn CLK route carries 52 fF. At ss_0 its slow edges leave PH1 high 57.3% and PH2 41.1% of the period, with a ring-to-plate delay of 15.9%, and in one mismatch sample the both-low dead time reaches 1.07% of the period, over the 1% that the design plan budgets (README). No row bounds these, and every output row is met with them.
 - The input current is bounded at tt_27 only. At ff_70 it is 607 nA at 10 nA out, and the TEG must supply that at 0.40 V.

@@ -135,23 +135,23 @@ At 0.40 V the PNPs cost 0.5 mV of loaded output and 0.002 of ratio, so the pair 
 
 ## Second doubler
 
-The second stage (circuits/stage2.spice) reuses the doubler and the array unchanged, with VOUT on the doubler's input port, so its input pair sits in a p-well at VOUT and its deep n-well is on VOUT too. Its plates swing 0 to VIN from the second drivers, which follow PH1 and PH2 through a NAND with EN2 and a final inverter sized as the first stage's. The NAND pulls its output up promptly and down through two series NMOS, so a second plate falls with its first plate and rises later, and the second plates keep at least the first plates' dead time (1.93 us against 1.58 us at ss_0, clock bench outside signoff). Eight more 35 x 35 um units (19.6 pF) sit on VOUT as its reservoir. VOUT only passes charge from one stage to the next within a phase, and with no reservoir it dipped by up to 70 mV at a plate edge (10 mV with it) while VOUT2 moved by less than 0.5 mV (tt_27, ngspice runs outside the benches).
+The second stage (circuits/stage2.spice) reuses the doubler and the array unchanged, with VOUT on the doubler's input port, so its input pair sits in a p-well at VOUT and its deep n-well is on VOUT too. Its plates swing 0 to VIN from the second drivers, which follow PH1 and PH2 through a NAND with EN2 and a final inverter sized as the first stage's, on a rail behind a 20 um header that EN2 turns off. The NAND pulls its output up promptly and down through two series NMOS, and the header slows the final PMOS, so a second plate falls with its first plate and rises later. The second plates keep more than the first plates' dead time: 3.36 against 1.58 us at ss_0, 0.37 against 0.26 us at tt_27 and 77 against 57 ns at ff_70 (clock bench, CI run of commit 9b14046). Eight more 35 x 35 um units (19.6 pF) sit on VOUT as its reservoir. VOUT only passes charge from one stage to the next within a phase, and with no reservoir it dipped by up to 70 mV at a plate edge (10 mV with it) while VOUT2 moved by less than 0.5 mV (tt_27, ngspice runs outside the benches).
 
 Until the stage is drawn it carries the first array's extracted parasitics as its estimates: 0.87 pF from each bottom plate to the substrate, 0.33 pF between the bottom plates, 0.21 pF from each top plate to the substrate, 0.42 pF between the top plates, 3.44 pF of fringe beside each MIM, and the first doubler's deep n-well as a kit diode on VOUT.
 
-The junctions of the second doubler see these biases in the VOUT2 runs from rest (`make stage2-records`, EN2 high, schematic second stage beside the extracted ring and core). The first column is the worst over the whole run, which holds the start from rest, and the second the worst over the last period. Forward biases are positive.
+The junctions of the second doubler see these biases in the VOUT2 runs from rest (`make stage2-records` on the circuit of commit 9b14046, EN2 high, schematic second stage beside the extracted ring and core). The first column is the worst over the whole run, which holds the start from rest, and the second the worst over the last period. Forward biases are positive.
 
 | Junction or pair of terminals | 0.40 V, 10 nA, ss_0 | 0.60 V, no load, ss_0 | 0.60 V, no load, ff_70 |
 |---|---|---|---|
-| Input pair n+ to p-well at VOUT, forward (mV) | 297, 37 | 415, 1 | 737, 23 |
-| Output pair p+ to its n-well on the other flying node, forward (mV) | 435, 421 | 710, 600 | 808, 621 |
-| N-wells and flying nodes under the substrate, forward (mV) | 154, -709 | 393, -1177 | 393, -1116 |
-| Largest voltage between two terminals of a device (V) | 0.44, 0.42 | 0.71, 0.61 | 0.81, 0.62 |
-| Highest node, VOUT2 (V) | 1.106, 1.106 | 1.772, 1.772 | 1.711, 1.711 |
+| Input pair n+ to p-well at VOUT, forward (mV) | 314, 43 | 425, 1 | 732, 23 |
+| Output pair p+ to its n-well on the other flying node, forward (mV) | 417, 412 | 653, 599 | 748, 616 |
+| N-wells and flying nodes under the substrate, forward (mV) | 139, -709 | 388, -1178 | 393, -1116 |
+| Largest voltage between two terminals of a device (V) | 0.42, 0.41 | 0.65, 0.61 | 0.75, 0.62 |
+| Highest node, VOUT2 (V) | 1.105, 1.105 | 1.771, 1.771 | 1.711, 1.711 |
 
 - In steady state the stage sees what the first one does, one VOUT higher. The conducting output PMOS has its p+ about VIN over its well, and the input pair's n+ dips a few tens of mV under the p-well while a flying node recharges.
 - At start-up the second plates swing at once, while VOUT and VOUT2 are still near VSS. A falling plate then pulls its flying node up to 0.39 V under the substrate at 0.60 V input, so the output pair's n-well and the input pair's n+ conduct from the substrate and from VOUT into that node, in the direction that charges it. These forward biases last the first few periods and are not in the kit's models beyond the MOS junction diodes.
-- No two terminals of a device see more than 0.81 V, and VOUT2 peaks at 1.77 V at 0.60 V input with no load, under the 1.8 V rating. With a load VOUT2 is lower.
+- No two terminals of a device see more than 0.75 V, and VOUT2 peaks at 1.77 V at 0.60 V input with no load, under the 1.8 V rating. With a load VOUT2 is lower.
 
 ## Limitations and open points
 

@@ -1,6 +1,6 @@
 # Layout
 
-Badstep is drawn whole. `layout/macro.py` places the drawn core (`layout/core.py`) with the drawn ring (`layout/ring.py`) below it, draws CLK, VIN and VSS between them, and labels every pin on metal at the macro's edge. Every script is a short gdstk program over the device helpers in `layout/parts.py`. `make layout` writes build/gds/badstep_core.gds, badstep_ring.gds and badstep.gds, and `make extract` extracts all three and merges their fingers.
+Badstep's first stage is drawn whole, and the second stage is not drawn yet. `layout/macro.py` places the drawn core (`layout/core.py`) with the drawn ring (`layout/ring.py`) below it, draws CLK, VIN and VSS between them, and labels every pin on metal at the macro's edge. Every script is a short gdstk program over the device helpers in `layout/parts.py`. `make layout` writes build/gds/badstep_core.gds, badstep_ring.gds and badstep.gds, and `make extract` extracts all three and merges their fingers.
 
 ![Macro layout: whole macro, and the ring's interface with its first stage](macro.png)
 
@@ -79,13 +79,13 @@ The top-plate load, FLYA to VSS plus twice FLYA to FLYB, is 1.05 pF or 1.3% of t
 
 ## Sign-off figures
 
-From the CI run on a clean clone of commit fc7785f (2026-12-25), every drawn cell has zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match:
+From the CI run on a clean clone of commit 9b14046 (2026-12-25), every drawn cell has zero DRC errors in the kit's KLayout deck and Magic's full rules and an LVS match:
 
 | Configuration | Cell | Area (um2) | Extracted wiring (fF) | Own row | Verdict |
 |---|---|---|---|---|---|
 | signoff/badstep_core.toml | badstep_core | 166826 | 10365 | unloaded ratio of the core alone, 1.953 (ff_70) to 1.977 | SIGNOFF PASS |
 | signoff/badstep_ring.toml | badstep_ring | 104352 | 3356 | trim-range margin of the ring alone, 23.8% (ff_70, 0.40 V) or more | SIGNOFF PASS |
-| signoff/badstep_macro.toml | badstep | 356288 | 13765 | unloaded ratio of the whole macro after a trim search, 1.959 (ff_70) to 1.977 | SIGNOFF PASS |
+| signoff/badstep_macro.toml | badstep | 356288 | 13765 | unloaded ratio of the drawn macro after a trim search, 1.961 (ff_70) to 1.977 | SIGNOFF PASS |
 
 The core alone runs with a 5 kHz clock through 10 kohm and 470 pF on VOUT on Magic's netlist. The ring alone has CLK on the clock generator's schematic and the CLK wire of the top level. The macro runs on its whole extraction with the fingers merged, with the deep n-well diode added. The extracted parasitics in the core's table above come from `signoff extract` of the same layout, run outside CI.
 
