@@ -32,22 +32,29 @@ NODE_HZ = 100
 GAIN_HZ = 1e8
 
 
-def core_deck(context, vin, name, title, sources):
-    """The core alone with a static clock high and the given sources on its pins and inner nets."""
+def block_deck(context, vin, name, title, body):
+    """A deck of one block with the netlist that is simulated and the given sources and instance."""
     lines = [
         f"* Badstep model bench: {title}, {context.corner}, VIN {vin} V",
         f".include {context.header}",
         *(f".include {path}" for path in context.netlist),
         "",
-        f"Vin vin 0 {vin}",
-        f"Vclk clk 0 {vin}",
-        *sources,
-        "Xcore vin vout 0 clk ph1 ph2 badstep_core",
+        *body,
         ".end",
     ]
     deck = context.folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def core_deck(context, vin, name, title, sources):
+    """The core alone with a static clock high and the given sources on its pins and inner nets."""
+    return block_deck(context, vin, name, title, [
+        f"Vin vin 0 {vin}",
+        f"Vclk clk 0 {vin}",
+        *sources,
+        "Xcore vin vout 0 clk ph1 ph2 badstep_core",
+    ])
 
 
 def frozen_deck(context, vin):
@@ -83,11 +90,7 @@ def admittance(session, source, hertz, part):
 
 def stage2_deck(context, vin, level, name, title, sources):
     """The second stage alone, enabled, with PH1 high and PH2 low, its input held at level."""
-    lines = [
-        f"* Badstep model bench: {title}, {context.corner}, VIN {vin} V",
-        f".include {context.header}",
-        *(f".include {path}" for path in context.netlist),
-        "",
+    return block_deck(context, vin, name, title, [
         f"Vsupply supply 0 {vin}",
         f"Ven2 en2 0 {vin}",
         f"Vph1 ph1 0 {vin}",
@@ -95,11 +98,7 @@ def stage2_deck(context, vin, level, name, title, sources):
         f"Vin input 0 {level:.4f}",
         *sources,
         "Xstage2 supply input output 0 ph1 ph2 en2 badstep_stage2",
-        ".end",
-    ]
-    deck = context.folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    ])
 
 
 def core_parameters(session, context, vin):
