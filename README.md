@@ -121,4 +121,4 @@ Only a sign-off run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means 
 
 signoff/pending holds two entries. The first is the planted fault pulldown_width. It was caught by clock_trimmed on the first ring. On the drawn ring ten times the pull-down's gate moves the fastest code at ss_0 from 6.99 to 6.34 kHz and the slowest at ff_70 and 0.60 V from 3.68 to 3.60 kHz (fault run of the CI run of commit 9b14046, the ring drawn and extracted from the patched copy), inside the trim_range margin at every corner, because the plates and the node wiring outweigh the pull-down's gate and its stronger drive offsets the rest. The design is not weakened to catch it, so it stays planted as a listed miss, and header_length is the second ring fault that is caught. The second entry is the second stage's layout, which is not drawn yet: the stage runs in every bench as its schematic, and the drawn macro has no VOUT2 or EN2 pin. Every row of the specification and every project row is met. The stretch row iin2_noload prints 44.6 nA against 40 nA, which it does not gate.
 
-The whole CI run of commit 9b14046 (`.ci/run` on a clean clone beside the shared files, 2026-12-25) took 1323 s on this machine's 8 cores, under the 30-minute aim. The whole-circuit rows took 1081 s and the four faults of signoff/badstep.toml 219 s, while the three small configurations ran beside them. The first run with the second stage (commit 36d8fc8) took 2257 s, and the time was found in the benches (failure notes, design review S4): the plate runs step by a fifth of the dead time that their main run showed, a probe skips the windows that a faster code already probed shows cannot hold three edges, a VOUT2 run is resumed rather than repeated and ends once its second stage has not lifted VOUT2, the longest rows are queued first, and the blocks' and the macro's configurations run beside the whole circuit's. No row, corner or sample was dropped. The run time varied by about 200 s between runs of the same code before this change.
+The whole CI run of commit 9b14046 (`.ci/run` on a clean clone beside the shared files, 2026-12-25) took 1323 s on this machine's 8 cores, under the 30-minute aim. The whole-circuit rows took 1081 s and the four faults of signoff/badstep.toml 219 s, while the three small configurations ran beside them. The first run with the second stage (commit 36d8fc8) took 2257 s, and the time was found in the benches (failure notes, design review S4): the plate runs step by a fifth of the dead time that their main run showed, a probe skips the windows that a faster code already probed shows cannot hold three edges, a VOUT2 run is resumed rather than repeated and ends once its second stage has not lifted VOUT2, the longest rows are queued first, and the blocks' and the macro's configurations run beside the whole circuit's. No row, corner or sample was dropped. A second run on a clean clone of commit cf8a6b8, which added the documents and a fallback of the VOUT2 bench that no row reached, printed the same figures and verdicts and took 1265 s. The run time varied by about 200 s between runs of the same code before this change.
