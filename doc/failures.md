@@ -81,7 +81,7 @@ Each entry is a failure met while designing, with its cause and the fix. Attempt
 - **The planted second-stage fault first stopped the VOUT2 bench.** With both second plates on PH1 the chained model reads half of each period as both-low time and found no solution at tt_27 and ff_70, and the bench ended in an error, which signoff does not count as a catch. The bench now prints the transistors' figures whatever the model does, and prints no model figure where the model has no solution, so model2_agreement fails there instead. A first candidate fault, the second doubler instanced with its input on VIN, stopped the second stage's block run (its input source no longer reached the switches) and was not kept.
 - **Chained model refused a negative input current.** The second stage's block run read -4.8 pA at its input at tt_27, because the off device of the input pair leaks from the high flying node back into VOUT. That charge returns to VOUT, so the chain now accepts a negative input current and refuses only a second stage that would feed VOUT on balance.
 - **Unloaded VOUT2 records had no model figure.** The chain refused any run where the load and the second stage's input current summed below zero, which the unloaded records (-0.3 pA at ss_0, -98 pA at ff_70 and 0.60 V) did, although the second stage's high-side loss still drew from VOUT. It now refuses only a balance that would feed VOUT once that loss is counted.
-- **Second flying capacitance read 15% low.** In the second stage's block run the high plate was held by its driver through the EN2 header, and at 10 kHz at ss_0 their on-resistance took 15% off the flying node's capacitance (66.6 against 78.4 pF), so the model's second stage resistance was 18% high and its VOUT2 16.6 mV low. The block run now holds both second plates by sources. The first stage's block run had the same bias through the clock generator's final PMOS, 14% at ss_0 (78.4 against 91.6 pF), which the model's knee at 5 kHz hid. Both capacitances are now read at 100 Hz.
+- **Second flying capacitance read 15% low.** In the second stage's block run the high plate was held by its driver through the EN2 header, and at 10 kHz at ss_0 their on-resistance took 15% off the flying node's capacitance (66.6 against 78.4 pF), so the model's second stage resistance was 18% high and its VOUT2 16.6 mV low. The block run now holds both second plates by sources. The first stage's block run had the same bias through the clock generator's final PMOS, 14% at ss_0 (78.4 against 91.6 pF). The locked model row did not show it, because at 5 kHz the switches' settling sets most of the first stage's output resistance (1.37 mV at ss_0 in the CI run of commit fc7785f, 0.16 mV with the capacitance read at 100 Hz in the CI run of commit 9b14046). Both capacitances are now read at 100 Hz.
 
 ## Model
 
