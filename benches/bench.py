@@ -616,16 +616,22 @@ def run_clock(b, result):
     return figures
 
 
+def input_current(b):
+    """Current drawn from the TEG over the run just made, and the whole clock periods of its last
+    DRIFT_S that its mean is taken over."""
+    t = b.session.vector("time")
+    edges = measure.crossings(t, b.session.vector("xdut.clk"), b.context.vdd / 2, True)
+    first, last = measure.whole_periods(edges, t[-1] - DRIFT_S)
+    return -b.session.vector("vteg#branch"), first, last
+
+
 def enabled_current(b, result):
     """Input current with EN2 high and VOUT2 unloaded, from a second run at the same word and preset."""
     b.set_enable(True)
     b.tran(STEADY_S, 2e-6, limit=period_limit(1 / result.f_hz))
-    t = b.session.vector("time")
-    edges = measure.crossings(t, b.session.vector("xdut.clk"), b.context.vdd / 2, True)
-    first, last = measure.whole_periods(edges, t[-1] - DRIFT_S)
-    current = measure.window_mean(t, -b.session.vector("vteg#branch"), first, last)
+    current, first, last = input_current(b)
     b.set_enable(False)
-    return current
+    return measure.window_mean(b.session.vector("time"), current, first, last)
 
 
 def run(context, bench):
@@ -657,7 +663,6 @@ def run(context, bench):
             emit("t_cross_ms", (cross if cross is not None else stop) * 1e3)
             emit("t_start_ms", (start if start is not None else stop) * 1e3)
         else:
-            clk = b.session.vector("xdut.clk")
             final, settled = b.settled()
             emit("f_khz", final.f_hz / 1e3)
             if bench == "loaded":
@@ -667,9 +672,7 @@ def run(context, bench):
                 emit("ratio", settled.least / context.vdd)
             emit("drift_mv", settled.drift * 1e3)
             if bench in ("noload", "loaded"):
-                edges = measure.crossings(t, clk, context.vdd / 2, True)
-                first, last = measure.whole_periods(edges, t[-1] - DRIFT_S)
-                current = -b.session.vector("vteg#branch")
+                current, first, last = input_current(b)
                 emit("iin_na", measure.window_mean(t, current, first, last) * 1e9)
             if bench == "loaded":
                 ratio = measure.efficiency(t, b.session.vector("vin"), current, vout, LOAD_A, first, last)

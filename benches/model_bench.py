@@ -218,11 +218,14 @@ def clock_parameters(b, vin, code):
         raise RuntimeError(f"fewer than {measure.SETTLE_PERIODS} settled clock periods at code {code}")
     t, _, ph1, ph2, settled = b.plate_run(clock, b.plate_step(clock))
     plates = measure.phases(t[settled], ph1[settled], ph2[settled], vin / 2)
-    # plateau levels, not the edges' overshoot; the plate's duty reaches 0.67 at ff_70 and 0.60 V
-    wave = ph1[settled]
+    return dict(f_clk=clock.f_hz, t_dead=plates.dead_mean_s, swing=plateau_swing(ph1[settled]))
+
+
+def plateau_swing(wave):
+    """Swing between a plate's plateau levels, not its edges' overshoot: the median above mid-swing
+    less the median below it, since the plate's duty reaches 0.67 at ff_70 and 0.60 V."""
     middle = (wave.max() + wave.min()) / 2
-    swing = float(np.median(wave[wave > middle]) - np.median(wave[wave < middle]))
-    return dict(f_clk=clock.f_hz, t_dead=plates.dead_mean_s, swing=swing)
+    return float(np.median(wave[wave > middle]) - np.median(wave[wave < middle]))
 
 
 def model_fields(measured):

@@ -71,9 +71,7 @@ def settled_plates(t, first, second, level):
     plates = measure.phases(t, first, second, level)
     if plates.events == 0:
         raise measure.MeasureError("the plates show no both-low interval")
-    middle = (first.max() + first.min()) / 2
-    swing = float(np.median(first[first > middle]) - np.median(first[first < middle]))
-    return swing, plates
+    return model_bench.plateau_swing(first), plates
 
 
 def junction_biases(waves):
@@ -136,25 +134,25 @@ def run(context, load=bench.LOAD_A):
         clock = b.clock()
         if clock.bounded:
             raise measure.MeasureError(f"fewer than {measure.SETTLE_PERIODS} settled periods at code {result.code}")
-        vout2 = b.session.vector("vout2")
+        vout, vout2 = b.session.vector("vout"), b.session.vector("vout2")
         settled = measure.output(t, vout2, 1 / clock.f_hz, bench.DRIFT_S)
         # a second stage that has not lifted VOUT2 over VOUT after five time constants is not pumping,
         # so the run ends there with the figures it has
         last = (t[-1] - 1 / clock.f_hz, t[-1])
-        lifted = measure.window_mean(t, vout2, *last) > measure.window_mean(t, b.session.vector("vout"), *last)
+        lifted = measure.window_mean(t, vout2, *last) > measure.window_mean(t, vout, *last)
         if abs(settled.drift) <= SETTLED_V or pause >= stop or not lifted:
             break
         pause = min(stop, pause + CHECK_TIME_CONSTANTS * tau)
         b.session.resume_until(pause)
     b.cpu.append(time.process_time() - started)
-    vout = measure.output(t, b.session.vector("vout"), 1 / clock.f_hz, bench.DRIFT_S)
+    first_output = measure.output(t, vout, 1 / clock.f_hz, bench.DRIFT_S)
     cross = measure.first_crossing(t, vout2, CROSS2_V)
     figures.update({
         "f_khz": clock.f_hz / 1e3,
         "vout2": settled.least,
         "ripple2_mv": settled.ripple * 1e3,
         "drift2_mv": settled.drift * 1e3,
-        "vout": vout.least,
+        "vout": first_output.least,
         # a crossing that never happens is reported as the run length
         "t_cross_ms": (cross if cross is not None else t[-1]) * 1e3,
         "run_ms": t[-1] * 1e3,
@@ -163,7 +161,7 @@ def run(context, load=bench.LOAD_A):
 
     # JUNCTIONS OF THE SECOND DOUBLER
     # over the whole run from rest, and over its last period
-    waves = {"vout": b.session.vector("vout"), "vout2": vout2,
+    waves = {"vout": vout, "vout2": vout2,
              **{name: b.session.vector(b.node(f"xstage2.{name}")) for name in ("fly2a", "fly2b")}}
     figures.update(junction_biases(waves))
     last = t >= t[-1] - 1 / clock.f_hz
@@ -172,10 +170,9 @@ def run(context, load=bench.LOAD_A):
 
     # MODEL
     late = t >= t[-1] - bench.DRIFT_S
-    swing, plates = settled_plates(t[late], b.session.vector(b.node("ph1"))[late],
-                                   b.session.vector(b.node("ph2"))[late], vin / 2)
-    swing2, plates2 = settled_plates(t[late], b.session.vector(b.node("xstage2.p2a"))[late],
-                                     b.session.vector(b.node("xstage2.p2b"))[late], vin / 2)
+    swing, plates = settled_plates(t[late], *(b.session.vector(b.node(path))[late] for path in b.plates()), vin / 2)
+    swing2, plates2 = settled_plates(t[late], *(b.session.vector(b.node(path))[late] for path in b.plates(second=True)),
+                                     vin / 2)
     measured = {"vin": vin, "f_clk": clock.f_hz, "swing": swing, "t_dead": plates.dead_mean_s,
                 "swing2": swing2, "t_dead2": plates2.dead_mean_s}
     figures["overlap2_run_us"] = plates2.overlap_s * 1e6
@@ -202,7 +199,7 @@ def run(context, load=bench.LOAD_A):
         raise RuntimeError("mismatch draw changed between the search and the main run")
     figures["cpu_s"] = max(b.cpu)
     grid = np.linspace(0, t[-1], WAVE_POINTS)
-    wave = np.column_stack([grid, np.interp(grid, t, b.session.vector("vout")), np.interp(grid, t, vout2)])
+    wave = np.column_stack([grid, np.interp(grid, t, vout), np.interp(grid, t, vout2)])
     return figures, wave
 
 
