@@ -30,15 +30,15 @@ The word is TRIM10 to TRIM0 read as a binary number, with TRIM10 the most signif
 
 The word is set once on each die, by straps to VIN or VSS (metal option or fuse), and is never changed in the field. The code is found by a successive-approximation search on the clock, field by field from the fastest code, as `benches/trim.py` does on the testbench: the load field from its most significant bit, then the drive field. The testbench drives each pin through 10 kohm from a static source.
 
-| Corner | Code | Trimmed clock (kHz) | Fastest code (kHz) | Slowest code (kHz) | Largest step near 5 kHz |
+| Corner | Code searched at the corner's own temperature | Trimmed clock (kHz) | Fastest code (kHz) | Slowest code (kHz) | Largest step near 5 kHz |
 |---|---|---|---|---|---|
 | ss_0 | 10 | 4.97 | 6.99 | under 0.5 | 1.085x |
 | tt_27 | 603 | 4.97 | 91.4 | under 0.5 | 1.034x |
 | ff_70 | 2018 | 5.23 | 1055 | 3.81 | 1.190x |
 
-Codes, trimmed clocks and range ends are from the CI sign-off run of commit fc7785f (clock and trim_range benches, extracted, settled readings). "Under 0.5" means fewer than four settled periods in 4 ms. The steps are the largest ratio between a code and the next slower one, among the codes whose clocks reach into 3.75 to 6.25 kHz, from `make records` (trim records, extracted core, settled probes of up to 4 ms), which were not repeated on the drawn ring. The clock is read only once the ring has settled, and from rest every code settles within its first periods (ring note).
+Codes, trimmed clocks and range ends are from the CI sign-off run of commit fc7785f (clock and trim_range benches, extracted, settled readings). The clock bench searches the word at 0.40 V and the corner's own temperature, as the specification's trim range allows, so the codes at ss_0 and ff_70 are not the words of a die trimmed at 27 C. Such a die keeps 148 (ss) or 1918 (ff) and runs 1.33 kHz at 0 C and 19.8 kHz at 70 C (Temperature). "Under 0.5" means fewer than four settled periods in 4 ms. The steps are the largest ratio between a code and the next slower one, among the codes whose clocks reach into 3.75 to 6.25 kHz, from `make records` (trim records, extracted core, settled probes of up to 4 ms), which were not repeated on the drawn ring. The clock is read only once the ring has settled, and from rest every code settles within its first periods (ring note).
 
-A die keeps its word when its input moves. At 0.60 V the word searched at 0.40 V runs 8.60 kHz at ss_0 and 4.85 kHz at ff_70 (clock bench, same run), so the clock limits hold at the trim input only.
+A die keeps its word when its input moves. At 0.60 V the word searched at 0.40 V and the corner's temperature runs 8.60 kHz at ss_0 and 4.85 kHz at ff_70 (clock bench, same run), so the clock limits hold at the trim input only.
 
 ![Clock against trim code at the three corners](trim.png)
 
@@ -56,7 +56,7 @@ The corners are ss_0 (slow devices, 0 C, resistors and capacitors high), tt_27 a
 
 ## Electrical characteristics
 
-At VIN 0.40 V, 470 pF, after trim at 0.40 V, EN2 low, from the CI sign-off run of commit 9b14046 on the extracted ring and core beside the second stage's schematic. Every row was met, and the run ended in SIGNOFF OPEN because one planted fault is listed as a miss (see the README).
+At VIN 0.40 V, 470 pF, EN2 low, from the CI sign-off run of commit 9b14046 on the extracted ring and core beside the second stage's schematic. Each row runs on the word searched at 0.40 V and the corner's own temperature (codes 10, 603 and 2018 in the clock rows), except the rows that name another search. The word searched at 27 C is the one that a die trimmed once keeps. Every row was met, and the run ended in SIGNOFF OPEN because one planted fault is listed as a miss (see the README).
 
 | Parameter | Condition | ss_0 | tt_27 | ff_70 | Limit |
 |---|---|---|---|---|---|
@@ -64,8 +64,9 @@ At VIN 0.40 V, 470 pF, after trim at 0.40 V, EN2 low, from the CI sign-off run o
 | Unloaded output over VIN | no load | 1.977 | 1.973 | 1.961 | at least 1.75 |
 | Unloaded output over VIN, drawn macro extracted | no load | 1.977 | 1.971 | 1.961 | at least 1.75 |
 | Start-up to 0.60 V (ms) | 470 pF alone, 10 us input step | 4.97 | 2.51 | 1.89 | at most 20 |
-| Trimmed clock (kHz) | | 4.97 | 4.97 | 5.24 | 3.75 to 6.25 |
-| Trimmed clock, 10 mismatch samples (kHz) | | 4.90 to 5.06 | 4.96 to 5.02 | 5.07 to 5.31 | 3.75 to 6.25 |
+| Trimmed clock (kHz) | word searched at the corner's own temperature | 4.97 | 4.97 | 5.24 | 3.75 to 6.25 |
+| Trimmed clock, 10 mismatch samples (kHz) | each word searched at the corner's own temperature | 4.90 to 5.06 | 4.96 to 5.02 | 5.07 to 5.31 | 3.75 to 6.25 |
+| Clock, word searched at 27 C, own temperature (kHz) | 10 nA, from rest | 1.33 (0 C) | | 19.8 (70 C) | |
 | Clock at VIN 0.60 V, word searched at 0.40 V (kHz) | | 8.60 | | 4.85 | |
 | Clock that a search at VIN 0.60 V reaches (kHz) | | 5.01 | | 4.84 | 3.75 to 6.25 |
 | Input current (nA) | no load | | 28.9 | | at most 40 |
@@ -246,4 +247,5 @@ Areas and wiring are signoff's figures in the CI run of commit fc7785f (badstep_
 - Every row of the four sign-off configurations is met in the CI run of commit 9b14046. signoff/pending lists the planted fault pulldown_width, which the drawn ring does not see, and the second stage's layout, which is not drawn yet. The second stage's figures are from its schematic with the first array's extracted parasitics standing in for its own.
 - The idle second stage draws 67 nA more at ff_70 and 1 nA more at tt_27, and lengthens the start-up from rest by up to 1.6 ms (ss_0, die trimmed at 27 C). With EN2 high the no-load current at tt_27 is 44.6 nA.
 - The drawn CLK route carries 52 fF. At ss_0 its slow edges leave PH1 high 57.3% and PH2 41.1% of the period, with a ring-to-plate delay of 15.9%, and in one mismatch sample the both-low dead time reaches 1.07% of the period, over the 1% that the design plan budgets (README). No row bounds these, and every output row is met with them.
-- The input current is bounded at tt_27 only. At ff_70 it is 607 nA at 10 nA out, and the TEG must supply that at 0.40 V.
+- The input current is bounded at tt_27 only. At ff_70 it is 674 nA at 10 nA out, and the TEG must supply that at 0.40 V.
+- The IP is signed off at ss_0, tt_27 and ff_70 only, and the kit's skewed corners (fs and sf) are outside them. At the fs corner the ring was seen to give no clock that the clock generator resolves, at 27 C and at 70 C (whole-circuit runs from rest outside signoff, not kept as records). A die there cannot be trimmed, and the pump does not start. The sf corner was not run.
