@@ -29,7 +29,7 @@ The single-stage macro is drawn. The core (clock generator, doubler and capacito
 
 ## Results
 
-Every figure below was printed in the CI run of 2026-12-25 on a clean clone of commit 9b14046 (`.ci/run`, which calls `make test`), which took 1323 s. signoff/badstep_core.toml, signoff/badstep_ring.toml and signoff/badstep_macro.toml ended in SIGNOFF PASS. signoff/badstep.toml ended in SIGNOFF OPEN, with every row met and one planted fault (pulldown_width) on the pending list, because the drawn ring does not move with it (see Pending). The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the drawn ring and the drawn core, each extracted with its fingers merged (see the layout note), joined by the CLK wire of the macro's extraction, beside the second stage as a schematic with its wire estimates. signoff marks these rows "schematic" for that reason. The block rows come from the blocks' own configurations and the macro row from the drawn macro's extraction. All rows are at 0.40 V input unless noted, at the corners ss_0, tt_27 and ff_70. The kit's skewed corners (fs and sf) are outside the corners the IP is signed off on. At the fs corner the ring was seen to give no clock that the clock generator resolves, at 27 C and 70 C in whole-circuit runs from rest outside signoff, so a die there cannot be trimmed and the pump does not start. The sf corner was not run. The rows of the specification search the trim word at 0.40 V at their own corner, temperature included, because its trim range covers the spread over process, supply and temperature. Their words at ss_0 and ff_70 (codes 10 and 2018 in the clock rows) are therefore not the words of a die trimmed once at 27 C, which keeps code 148 (ss) or 1918 (ff) in the datasheet's temperature records and runs 1.33 kHz at 0 C and 19.8 kHz at 70 C (one-trim rows). The one-trim and VOUT2 rows search the word at 27 C and 0.40 V on the corner's process, as a die is trimmed, and run the circuit at the corner's own temperature and input. Every clock figure is read from settled periods (the last four or more whole periods within 1% of their mean, the first period from rest never counted).
+Every figure below was printed in the CI run of 2026-12-25 on a clean clone of commit 9b14046 (`.ci/run`, which calls `make test`), which took 1323 s. signoff/badstep_core.toml, signoff/badstep_ring.toml and signoff/badstep_macro.toml ended in SIGNOFF PASS. signoff/badstep.toml ended in SIGNOFF OPEN, with every row met and one planted fault (pulldown_width) on the pending list, because the drawn ring does not move with it (see Pending). The whole-circuit rows come from `signoff run signoff/badstep.toml`, which simulates the drawn ring and the drawn core, each extracted with its fingers merged (see the layout note), joined by the CLK wire of the macro's extraction, beside the second stage as a schematic with its wire estimates. signoff marks these rows "schematic" for that reason. The block rows come from the blocks' own configurations and the macro row from the drawn macro's extraction. All rows are at 0.40 V input unless noted, at the corners ss_0, tt_27 and ff_70. The kit's skewed corners (fs and sf) are outside the corners the IP is signed off on. At the fs corner the ring was seen to give no clock that the clock generator resolves, at 27 C and 70 C in whole-circuit runs from rest outside signoff, so a die there cannot be trimmed and the pump does not start. The sf corner was not run. The rows of the specification search the trim word at 0.40 V at their own corner, temperature included, because its trim range covers the spread over process, supply and temperature. Their words at ss_0 and ff_70 (codes 10 and 2018 in the clock rows) are therefore not the words of a die trimmed once at 27 C, whose clock at its own temperature the one-trim rows give. The one-trim and VOUT2 rows search the word at 27 C and 0.40 V on the corner's process, as a die is trimmed, and run the circuit at the corner's own temperature and input. Every clock figure is read from settled periods (the last four or more whole periods within 1% of their mean, the first period from rest never counted).
 
 With EN2 low (every row of the specification, judged on VOUT):
 
@@ -40,7 +40,7 @@ With EN2 low (every row of the specification, judged on VOUT):
 | Unloaded output over VIN, drawn macro extracted | at least 1.75 (project row) | 1.977 | 1.971 | 1.961 | extracted macro, no second stage | macro |
 | Unloaded output over VIN, core alone with a 5 kHz clock | at least 1.75 | 1.977 | 1.973 | 1.953 | extracted core | core |
 | Start-up to 0.60 V (ms) | at most 20 | 4.97 | 2.51 | 1.89 | extracted ring and core | startup |
-| Trimmed clock, word searched at the corner's own temperature (kHz; a die trimmed at 27 C runs 1.33 and 19.8 at ss_0 and ff_70, one-trim rows) | 3.75 to 6.25 | 4.97 | 4.97 | 5.24 | extracted ring and core | clock |
+| Trimmed clock, word searched at the corner's own temperature (kHz; a die trimmed at 27 C: one-trim rows) | 3.75 to 6.25 | 4.97 | 4.97 | 5.24 | extracted ring and core | clock |
 | Trimmed clock, 10 mismatch samples a corner, each word searched at the corner's own temperature (kHz) | 3.75 to 6.25 | 4.90 to 5.06 | 4.96 to 5.02 | 5.07 to 5.31 | extracted ring and core | clock |
 | Loaded output of a die trimmed at 27 C, from rest at its own temperature (V) | at least 0.66 (project row) | 0.7490 | | 0.7821 | extracted ring and core | one_trim |
 | Drift of that output over its last ten periods (mV) | within 1 (project row) | 0.30 | | 0.16 | extracted ring and core | one_trim |

@@ -36,7 +36,7 @@ The word is set once on each die, by straps to VIN or VSS (metal option or fuse)
 | tt_27 | 603 | 4.97 | 91.4 | under 0.5 | 1.034x |
 | ff_70 | 2018 | 5.23 | 1055 | 3.81 | 1.190x |
 
-Codes, trimmed clocks and range ends are from the CI sign-off run of commit fc7785f (clock and trim_range benches, extracted, settled readings). The clock bench searches the word at 0.40 V and the corner's own temperature, as the specification's trim range allows, so the codes at ss_0 and ff_70 are not the words of a die trimmed at 27 C. Such a die keeps 148 (ss) or 1918 (ff) and runs 1.33 kHz at 0 C and 19.8 kHz at 70 C (Temperature). "Under 0.5" means fewer than four settled periods in 4 ms. The steps are the largest ratio between a code and the next slower one, among the codes whose clocks reach into 3.75 to 6.25 kHz, from `make records` (trim records, extracted core, settled probes of up to 4 ms), which were not repeated on the drawn ring. The clock is read only once the ring has settled, and from rest every code settles within its first periods (ring note).
+Codes, trimmed clocks and range ends are from the CI sign-off run of commit fc7785f (clock and trim_range benches, extracted, settled readings). The clock bench searches the word at 0.40 V and the corner's own temperature, as the specification's trim range allows, so the codes at ss_0 and ff_70 are not the words of a die trimmed at 27 C, whose words and clocks are given under Temperature. "Under 0.5" means fewer than four settled periods in 4 ms. The steps are the largest ratio between a code and the next slower one, among the codes whose clocks reach into 3.75 to 6.25 kHz, from `make records` (trim records, extracted core, settled probes of up to 4 ms), which were not repeated on the drawn ring. The clock is read only once the ring has settled, and from rest every code settles within its first periods (ring note).
 
 A die keeps its word when its input moves. At 0.60 V the word searched at 0.40 V and the corner's temperature runs 8.60 kHz at ss_0 and 4.85 kHz at ff_70 (clock bench, same run), so the clock limits hold at the trim input only.
 
